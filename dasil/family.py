@@ -1,0 +1,216 @@
+# ------------------------------------------------------------------------
+# family.py
+# Reader of the family parameter file
+# ------------------------------------------------------------------------
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
+            "k": 1e3, "M": 1e6, "G": 1e9}
+
+# ---------------------------------------------------------------- schema
+# Each key maps to its unit ("" for a plain number, "int" for a count).
+BLOCK_KEYS = {
+    "topology":           "text",
+    "supply":             "V",
+    "centre":             "Hz",
+    "tank_inductor":      "H",
+    "choke_inductor":     "H",
+    "inductor_q":         "",
+    "dc_resistance":      "ohm/H",
+    "coupling_capacitor": "F",
+}
+TABLE_KEYS = {"controls", "grid", "weakest"}
+CONTROLS = ("vwell", "vbias_p")
+TRANSISTOR_KEYS = {"w": "m", "l": "m", "ng": "int"}
+CAPACITOR_KEYS = {"w": "m", "l": "m"}
+TRANSISTORS = ("M1", "M2", "M3", "M4", "M5")
+CAPACITORS = ("C1", "C2")
+OPTIONAL_CAPACITORS = ("C3",)
+TOPOLOGIES = ("coupled",)
+NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(\S*)\s*$")
+
+
+class FamilyError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    w: float
+    l: float
+    ng: int
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    w: float
+    l: float
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    topology: str
+    supply: float
+    centre: float
+    tank_inductor: float
+    choke_inductor: float
+    inductor_q: float
+    dc_resistance: float
+    coupling_capacitor: float
+    controls: dict
+    grid: dict
+    weakest: dict
+    transistors: dict = field(default_factory=dict)
+    capacitors: dict = field(default_factory=dict)
+
+
+# ---------------------------------------------------------------- values
+def parse_quantity(text, unit, where):
+    if unit == "":
+        if isinstance(text, bool) or not isinstance(text, (int, float)):
+            raise FamilyError(f"{where}: expected a plain number, got {text!r}")
+        value = float(text)
+    elif unit == "int":
+        if isinstance(text, bool) or not isinstance(text, int):
+            raise FamilyError(f"{where}: expected a whole number, got {text!r}")
+        value = text
+    elif unit == "text":
+        if not isinstance(text, str):
+            raise FamilyError(f"{where}: expected text, got {text!r}")
+        value = text
+    else:
+        if not isinstance(text, str):
+            raise FamilyError(f"{where}: expected a value with the unit {unit}, got {text!r}")
+        match = NUMBER.match(text)
+        if not match:
+            raise FamilyError(f"{where}: cannot read {text!r} as a number with a unit")
+        number, spelled = float(match.group(1)), match.group(2)
+        value = number * unit_scale(spelled, unit, where)
+    if isinstance(value, float) and not math.isfinite(value):
+        raise FamilyError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def unit_scale(spelled, unit, where):
+    if "/" in unit:
+        numerator, denominator = unit.split("/")
+        parts = spelled.split("/")
+        if len(parts) != 2:
+            raise FamilyError(f"{where}: unit {spelled!r} is not {unit}")
+        return unit_scale(parts[0], numerator, where) / unit_scale(parts[1], denominator, where)
+    if not spelled.endswith(unit):
+        raise FamilyError(f"{where}: unit {spelled!r} is not {unit}")
+    prefix = spelled[: len(spelled) - len(unit)]
+    if prefix not in PREFIXES:
+        raise FamilyError(f"{where}: unit {spelled!r} is not {unit}")
+    return PREFIXES[prefix]
+
+
+# ---------------------------------------------------------------- tables
+def read_device(table, keys, where):
+    if not isinstance(table, dict):
+        raise FamilyError(f"{where}: expected a table")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise FamilyError(f"{where}.{unknown[0]}: unknown key")
+    values = {}
+    for key, unit in keys.items():
+        if key not in table:
+            raise FamilyError(f"{where}.{key}: missing key")
+        values[key] = parse_quantity(table[key], unit, f"{where}.{key}")
+        if values[key] <= 0:
+            raise FamilyError(f"{where}.{key}: must be positive, got {table[key]!r}")
+    return values
+
+
+def read_controls(table, where, listed):
+    if not isinstance(table, dict):
+        raise FamilyError(f"{where}: expected a table")
+    unknown = sorted(set(table) - set(CONTROLS))
+    if unknown:
+        raise FamilyError(f"{where}.{unknown[0]}: unknown key")
+    values = {}
+    for control in CONTROLS:
+        if control not in table:
+            raise FamilyError(f"{where}.{control}: missing key")
+        entry = table[control]
+        if listed:
+            if not isinstance(entry, list) or not entry:
+                raise FamilyError(f"{where}.{control}: expected a list of voltages")
+            values[control] = [parse_quantity(item, "V", f"{where}.{control}") for item in entry]
+        else:
+            values[control] = parse_quantity(entry, "V", f"{where}.{control}")
+    return values
+
+
+def read_block(name, table, source):
+    where = f"{source}: {name}"
+    if not isinstance(table, dict):
+        raise FamilyError(f"{where}: expected a table")
+    devices = set(TRANSISTORS) | set(CAPACITORS) | set(OPTIONAL_CAPACITORS)
+    unknown = sorted(set(table) - set(BLOCK_KEYS) - TABLE_KEYS - devices)
+    if unknown:
+        raise FamilyError(f"{where}.{unknown[0]}: unknown key")
+    missing = [key for key in list(BLOCK_KEYS) + sorted(TABLE_KEYS) + list(TRANSISTORS) + list(CAPACITORS)
+               if key not in table]
+    if missing:
+        raise FamilyError(f"{where}.{missing[0]}: missing key")
+
+    values = {key: parse_quantity(table[key], unit, f"{where}.{key}") for key, unit in BLOCK_KEYS.items()}
+    if values["topology"] not in TOPOLOGIES:
+        raise FamilyError(f"{where}.topology: unknown topology {values['topology']!r}")
+    for key, unit in BLOCK_KEYS.items():
+        if unit not in ("text",) and values[key] <= 0:
+            raise FamilyError(f"{where}.{key}: must be positive, got {table[key]!r}")
+
+    controls = read_controls(table["controls"], f"{where}.controls", listed=True)
+    grid = read_controls(table["grid"], f"{where}.grid", listed=True)
+    weakest = read_controls(table["weakest"], f"{where}.weakest", listed=False)
+
+    # Controls stay inside the rails
+    for control, span in controls.items():
+        if len(span) != 2 or not 0.0 <= span[0] < span[1] <= values["supply"]:
+            raise FamilyError(f"{where}.controls.{control}: expected [low, high] inside 0 V to the supply")
+        for point in grid[control] + [weakest[control]]:
+            if not span[0] - 1e-12 <= point <= span[1] + 1e-12:
+                raise FamilyError(f"{where}.grid.{control}: {point} V lies outside the control range")
+
+    transistors = {device: Transistor(device, **read_device(table[device], TRANSISTOR_KEYS, f"{where}.{device}"))
+                   for device in TRANSISTORS}
+    capacitors = {device: Capacitor(device, **read_device(table[device], CAPACITOR_KEYS, f"{where}.{device}"))
+                  for device in CAPACITORS + OPTIONAL_CAPACITORS if device in table}
+
+    return Block(name=name, controls=controls, grid=grid, weakest=weakest,
+                 transistors=transistors, capacitors=capacitors, **values)
+
+
+# ---------------------------------------------------------------- file
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FamilyError(f"{path}: no such family file")
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except tomllib.TOMLDecodeError as error:
+        raise FamilyError(f"{path}: cannot parse TOML ({error})") from error
+    if not data:
+        raise FamilyError(f"{path}: holds no block")
+    return {name: read_block(name, table, path) for name, table in data.items()}
+
+
+def block(path, name):
+    blocks = load(path)
+    if name not in blocks:
+        raise FamilyError(f"{path}: {name}: missing block")
+    return blocks[name]

@@ -1,0 +1,269 @@
+# ------------------------------------------------------------------------
+# measure.py
+# Oscillator figures from bench waveforms
+# ------------------------------------------------------------------------
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dasil import family
+from dasil.netlist import ROOT, grid_files
+
+CYCLES = 20
+SETTLE_TOLERANCE = 0.02
+MINIMUM_AMPLITUDE = 0.05
+STARTUP_FRACTION = 0.9
+STARTUP_AMPLITUDE = 0.4
+
+# Printed in place of a figure that a run cannot give, each on the failing
+# side of its row (a maximum row gets a large number, a minimum row zero).
+FAIL_HIGH = 999.0
+FAIL_LOW = 0.0
+
+COLUMNS = ("time", "v(ntank_p)", "v(ntank_n)", "v(ptank_p)", "v(ptank_n)", "v(xdut.psrc)",
+           "v(vwell)", "v(vbias_p)", "v(vdd)", "i(vdd)")
+
+
+class WaveformError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- reading
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if tuple(header) != COLUMNS:
+        raise WaveformError(f"{path}: unexpected columns {header}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise WaveformError(f"{path}:{number}: expected {len(COLUMNS)} values, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: {error}") from error
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: holds no waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+# ---------------------------------------------------------------- cycles
+def rising_crossings(time, signal):
+    below = signal[:-1] < 0
+    above = signal[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    fraction = -signal[index] / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+@dataclass
+class Settled:
+    ok: bool
+    reason: str
+    amplitude: float = 0.0
+    frequency: float = 0.0
+    window: tuple = (0.0, 0.0)
+
+
+def window_amplitude(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        return 0.0
+    return (signal[inside].max() - signal[inside].min()) / 2
+
+
+def settle(time, signal, cycles=CYCLES):
+    """Amplitude and frequency of the last cycles, checked against the cycles before them."""
+    crossings = rising_crossings(time, signal)
+    if len(crossings) < 2 * cycles + 1:
+        return Settled(False, f"{len(crossings)} rising crossings, fewer than {2 * cycles + 1}")
+    last = crossings[-(cycles + 1):]
+    before = crossings[-(2 * cycles + 1):-cycles]
+    amplitude = window_amplitude(time, signal, last[0], last[-1])
+    earlier = window_amplitude(time, signal, before[0], before[-1])
+    period = (last[-1] - last[0]) / cycles
+    earlier_period = (before[-1] - before[0]) / cycles
+    result = Settled(False, "", amplitude, 1 / period, (last[0], last[-1]))
+    if amplitude < MINIMUM_AMPLITUDE:
+        result.reason = f"amplitude {amplitude * 1e3:.1f} mV is below {MINIMUM_AMPLITUDE * 1e3:.0f} mV"
+    elif abs(amplitude - earlier) > SETTLE_TOLERANCE * amplitude:
+        result.reason = f"amplitude moved from {earlier:.4f} V to {amplitude:.4f} V"
+    elif abs(period - earlier_period) > SETTLE_TOLERANCE * period:
+        result.reason = f"period moved from {earlier_period * 1e12:.2f} ps to {period * 1e12:.2f} ps"
+    else:
+        result.ok = True
+    return result
+
+
+def startup_time(time, signal, final):
+    """End of the first cycle whose peak reaches both thresholds, or None."""
+    threshold = max(STARTUP_FRACTION * final, STARTUP_AMPLITUDE)
+    crossings = rising_crossings(time, signal)
+    for start, stop in zip(crossings[:-1], crossings[1:]):
+        if window_amplitude(time, signal, start, stop) >= threshold:
+            return stop
+    return None
+
+
+# ---------------------------------------------------------------- one run
+@dataclass
+class Run:
+    vwell: float
+    vbias_p: float
+    settled: Settled
+    tank_amplitude: float
+    current: float
+    supply: float
+    stress: float
+    well_forward: float
+    startup: float
+
+
+def analyse(waves):
+    time = waves["time"]
+    ntank = waves["v(ntank_p)"] - waves["v(ntank_n)"]
+    ptank = waves["v(ptank_p)"] - waves["v(ptank_n)"]
+    settled = settle(time, ntank)
+    start, stop = settled.window
+    inside = (time >= start) & (time <= stop) if settled.ok else np.ones_like(time, dtype=bool)
+    tank_amplitude = window_amplitude(time, ptank, start, stop) if settled.ok else 0.0
+    current = -float(np.mean(waves["i(vdd)"][inside]))
+    supply = float(np.mean(waves["v(vdd)"]))
+    begun = startup_time(time, ntank, settled.amplitude) if settled.ok else None
+    return Run(vwell=float(np.median(waves["v(vwell)"])),
+               vbias_p=float(np.median(waves["v(vbias_p)"])),
+               settled=settled, tank_amplitude=tank_amplitude, current=current,
+               supply=supply, stress=device_stress(waves), well_forward=well_forward(waves),
+               startup=begun if begun is not None else math.nan)
+
+
+def device_stress(waves):
+    """Largest |VGS| or |VGD| of any core device over the whole run."""
+    node = dict(waves)
+    node["vss"] = np.zeros_like(waves["time"])
+    devices = (
+        ("v(ntank_n)", "vss", "v(ntank_p)"),
+        ("v(ntank_p)", "vss", "v(ntank_n)"),
+        ("v(ptank_n)", "v(xdut.psrc)", "v(ptank_p)"),
+        ("v(ptank_p)", "v(xdut.psrc)", "v(ptank_n)"),
+        ("v(vbias_p)", "v(vdd)", "v(xdut.psrc)"),
+    )
+    peak = 0.0
+    for gate, source, drain in devices:
+        peak = max(peak, float(np.max(np.abs(node[gate] - node[source]))),
+                   float(np.max(np.abs(node[gate] - node[drain]))))
+    return peak
+
+
+def well_forward(waves):
+    """Largest forward bias of a source or drain of M3 and M4 over their well."""
+    well = waves["v(vwell)"]
+    return max(float(np.max(waves[name] - well)) for name in ("v(xdut.psrc)", "v(ptank_p)", "v(ptank_n)"))
+
+
+# ---------------------------------------------------------------- grid figures
+def tank_ratio_max(runs):
+    worst = 0.0
+    for run in runs:
+        if not run.settled.ok or run.tank_amplitude <= 0 or run.settled.amplitude <= 0:
+            return FAIL_HIGH
+        ratio = run.tank_amplitude / run.settled.amplitude
+        worst = max(worst, ratio, 1 / ratio)
+    return worst
+
+
+def power_change_db(runs):
+    by_well = {}
+    for run in runs:
+        if not run.settled.ok:
+            return FAIL_HIGH
+        by_well.setdefault(run.vwell, []).append(run.settled.amplitude)
+    worst = 0.0
+    for amplitudes in by_well.values():
+        worst = max(worst, 20 * math.log10(max(amplitudes) / min(amplitudes)))
+    return worst
+
+
+def tune_figures(runs):
+    if not runs:
+        raise WaveformError("no tune runs")
+    settled = all(run.settled.ok for run in runs)
+    frequencies = [run.settled.frequency for run in runs]
+    figures = {
+        "fmin_ghz":        min(frequencies) / 1e9 if settled else FAIL_HIGH,
+        "fmax_ghz":        max(frequencies) / 1e9 if settled else FAIL_LOW,
+        "range_mhz":       (max(frequencies) - min(frequencies)) / 1e6 if settled else FAIL_LOW,
+        "core_current_ma": max(run.current for run in runs) * 1e3,
+        "swing_min_v":     min(run.settled.amplitude for run in runs) if settled else FAIL_LOW,
+        "vgs_peak_v":      max(run.stress for run in runs),
+        "tank_ratio_max":  tank_ratio_max(runs),
+        "power_change_db": power_change_db(runs),
+        "well_forward_v":  max(run.well_forward for run in runs),
+    }
+    return figures
+
+
+def startup_figures(run):
+    ok = run.settled.ok and not math.isnan(run.startup)
+    return {
+        "supply_v":   run.supply,
+        "startup_ns": run.startup * 1e9 if ok else FAIL_HIGH,
+        "swing_v":    run.settled.amplitude if run.settled.ok else FAIL_LOW,
+    }
+
+
+# ---------------------------------------------------------------- command
+def report(figures, notes, stream=sys.stdout):
+    for note in notes:
+        print(f"* {note}", file=stream)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=stream)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in ("startup", "tune") or len(argv) != (1 if argv[0] == "startup" else 2):
+        print("usage: python -m dasil.measure startup | tune BLOCK", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    notes = []
+    try:
+        if argv[0] == "startup":
+            run = analyse(read(folder / "startup.txt"))
+            if not run.settled.ok:
+                notes.append(f"startup: {run.settled.reason}")
+            figures = startup_figures(run)
+        else:
+            block = family.block(os.environ.get("DASIL_FAMILY", ROOT / "design" / "family.toml"), argv[1])
+            paths = [folder / name for name in grid_files(block)]
+            runs = [analyse(read(path)) for path in paths]
+            for path, run in zip(paths, runs):
+                state = "settled" if run.settled.ok else run.settled.reason
+                notes.append(f"{path.name}: vwell {run.vwell:.3g} V, vbias_p {run.vbias_p:.3g} V, "
+                             f"fo {run.settled.frequency / 1e9:.4f} GHz, swing {run.settled.amplitude:.4f} V, "
+                             f"ptank {run.tank_amplitude:.4f} V, current {run.current * 1e3:.3f} mA, {state}")
+            figures = tune_figures(runs)
+    except (WaveformError, family.FamilyError) as error:
+        print(f"dasil.measure: {error}", file=sys.stderr)
+        return 1
+    report(figures, notes)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------
+# netlist.py
+# Core netlists and testbenches from Jinja2 templates
+# ------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from dasil import family
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+BENCHES = ("startup", "tune")
+
+# Both benches run 40 ns, twice the start-up row, at a 2 ps step.
+STEP = "2p"
+STOP = "40n"
+
+
+def um(value):
+    return f"{value * 1e6:.4g}u"
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def core(block):
+    template = environment().get_template(f"{block.topology}_vco.spice.j2")
+    return template.render(block=block, m=block.transistors, c=block.capacitors, um=um)
+
+
+@dataclass(frozen=True)
+class Kick:
+    capacitance: float
+    current: float
+
+
+def kick(block, volts=1e-3, width=3e-12):
+    """Current pulse that leaves volts across the nominal tank capacitance."""
+    inductance = 1 / (2 / block.tank_inductor + 1 / block.choke_inductor)
+    omega = 2 * math.pi * block.centre
+    capacitance = 1 / (omega**2 * inductance * (1 + 1 / block.inductor_q**2))
+    return Kick(capacitance, volts * capacitance / width)
+
+
+def bench(block, name):
+    template = environment().get_template(f"bench_{name}.sp.j2")
+    return template.render(block=block, um=um, si=si, step=STEP, stop=STOP, kick=kick(block))
+
+
+def grid_files(block):
+    return [f"tune_{si(vwell)}_{si(vbias)}.txt" for vwell in block.grid["vwell"] for vbias in block.grid["vbias_p"]]
+
+
+def si(value):
+    return f"{value:.6g}"
+
+
+def write(block, build):
+    build = Path(build)
+    written = []
+    path = build / "netlist" / f"{block.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(core(block))
+    written.append(path)
+    for name in BENCHES:
+        path = build / "benches" / block.name / f"{name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(bench(block, name))
+        written.append(path)
+    return written
