@@ -13,7 +13,7 @@ def main(argv=None):
     parser.add_argument("--family", default="design/family.toml")
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("netlist",):
+    for name in ("netlist", "benches"):
         command = commands.add_parser(name)
         command.add_argument("blocks", nargs="*")
     arguments = parser.parse_args(argv)
@@ -24,10 +24,10 @@ def main(argv=None):
         for name in names:
             if name not in blocks:
                 raise family.FamilyError(f"{arguments.family}: {name}: missing block")
-        if arguments.command == "netlist":
-            for name in names:
-                for path in netlist.write(blocks[name], arguments.build):
-                    print(f"wrote {path}")
+        for name in names:
+            writer = netlist.write_core if arguments.command == "netlist" else netlist.write_benches
+            for path in writer(blocks[name], arguments.build):
+                print(f"wrote {path}")
     except family.FamilyError as error:
         print(f"dasil: {error}", file=sys.stderr)
         return 1

@@ -62,6 +62,25 @@ def read(path):
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
+OPERATING_POINT = ("v(ntank_p)", "v(ntank_n)", "i(l.xchoke_1.lmain)", "i(l.xchoke_2.lmain)")
+
+
+def read_operating_point(path):
+    """NMOS tank voltage and NMOS pair current of the DC operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such operating-point file")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) != 2 or tuple(lines[0][1:]) != OPERATING_POINT or len(lines[1]) != len(lines[0]):
+        raise WaveformError(f"{path}: expected one row of {', '.join(OPERATING_POINT)}")
+    try:
+        values = dict(zip(OPERATING_POINT, (float(field) for field in lines[1][1:])))
+    except ValueError as error:
+        raise WaveformError(f"{path}: {error}") from error
+    return {"dc_ntank_v": (values["v(ntank_p)"] + values["v(ntank_n)"]) / 2,
+            "dc_nmos_ma": (values["i(l.xchoke_1.lmain)"] + values["i(l.xchoke_2.lmain)"]) * 1e3}
+
+
 # ---------------------------------------------------------------- cycles
 def rising_crossings(time, signal):
     below = signal[:-1] < 0
@@ -248,6 +267,7 @@ def main(argv=None):
             if not run.settled.ok:
                 notes.append(f"startup: {run.settled.reason}")
             figures = startup_figures(run)
+            figures.update(read_operating_point(folder / "startup_op.txt"))
         else:
             block = family.block(os.environ.get("DASIL_FAMILY", ROOT / "design" / "family.toml"), argv[1])
             paths = [folder / name for name in grid_files(block)]

@@ -61,15 +61,17 @@ def si(value):
     return f"{value:.6g}"
 
 
-def write(block, build):
-    build = Path(build)
-    written = []
-    path = build / "netlist" / f"{block.name}.spice"
+def write_core(block, build):
+    path = Path(build) / "netlist" / f"{block.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(core(block))
-    written.append(path)
+    return [path]
+
+
+def write_benches(block, build):
+    written = []
     for name in BENCHES:
-        path = build / "benches" / block.name / f"{name}.sp"
+        path = Path(build) / "benches" / block.name / f"{name}.sp"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(bench(block, name))
         written.append(path)

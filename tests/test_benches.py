@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------
+# test_benches.py
+# Start-up bench on the schematic at tt
+# ------------------------------------------------------------------------
+from conftest import ROOT, figures_of, signoff_sim
+
+from dasil import family
+
+FAMILY = ROOT / "design" / "family.toml"
+WEAK = ROOT / "tests" / "cases" / "weak_core.toml"
+
+
+# ---------------------------------------------------------------- choke DC drop
+def test_nmos_tank_sits_one_choke_dc_drop_below_vdd(bench_project):
+    block = family.block(FAMILY, "coupled_vco_8g7")
+    project = bench_project(FAMILY)
+    figures = figures_of(signoff_sim(project, "startup", "--schematic", "--corner", "tt", "--samples", "0"),
+                         "startup", "tt")
+
+    # Each choke carries half the NMOS pair current through 0.5 ohm/nH x 3.5 nH.
+    nmos_current = figures["dc_nmos_ma"] * 1e-3
+    dc_resistance = block.dc_resistance * block.choke_inductor
+    expected = block.supply - nmos_current / 2 * dc_resistance
+    assert abs(figures["dc_ntank_v"] - expected) < 2e-3
+
+    # The loss resistor at fo, were it not bypassed, would drop far more than 2 mV.
+    loss_resistance = 2 * 3.141592653589793 * block.centre * block.choke_inductor / block.inductor_q
+    assert nmos_current / 2 * loss_resistance > 20e-3
+
+
+# ---------------------------------------------------------------- weak core
+def test_weak_core_prints_failing_startup(bench_project):
+    project = bench_project(WEAK)
+    figures = figures_of(signoff_sim(project, "startup", "--schematic", "--corner", "tt", "--samples", "0"),
+                         "startup", "tt")
+    assert figures["swing_v"] < 0.4
+    assert figures["startup_ns"] > 20

@@ -1,0 +1,59 @@
+# dasil
+
+dasil sizes, draws and signs off one family of LC oscillators on IHP SG13G2. One parameter file,
+design/family.toml, holds every block. The netlists and testbenches are written from Jinja2
+templates, the layouts are drawn with laygo2 on the project's own templates, and every block is
+judged by the `signoff` command.
+
+## 1. Blocks
+
+The blocks of the family are listed below with their state.
+
+| Block | Topology | Supply | State |
+|---|---|---|---|
+| coupled_vco_8g7 | capacitively coupled NMOS and PMOS tanks, 8.7 GHz | 1.0 V | first cut, sized by hand |
+| coupled_vco_10g | capacitively coupled NMOS and PMOS tanks, 10 GHz | 1.0 V | not built yet |
+| stacked_vco_8g7 | stacked complementary pair, 8.7 GHz | 1.2 V | not built yet |
+
+## 2. Set-up on a fresh machine
+
+The machine must have ngspice, KLayout, Magic, Netgen, the ihp-sg13g2 kit under `$PDK_ROOT` and the
+`signoff` command, which is the project's sign-off. Two commands are needed.
+
+```
+make        # installs the package in .venv and builds the netlist, benches and layout of coupled_vco_8g7
+make test   # installs the package and passes the tests
+```
+
+The package depends on jinja2, numpy and laygo2 from PyPI, with pytest as the test extra.
+
+## 3. Sign-off
+
+A block is signed off with
+
+```
+PDK=ihp-sg13g2 signoff run signoff/coupled_vco_8g7.toml
+```
+
+with the virtual environment on `PATH`, because the benches reduce their waveforms with
+`python3 -m dasil.measure`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in signoff/pending, the list of rows, cells and faults that are
+not met or not built yet. `bash .ci/run` builds everything from source, runs the tests and the
+whole sign-off of every built block, and prints that list.
+
+## 4. Layout of the tree
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| dasil/ | family reader, netlist writer, waveform measurements, layout generator |
+| design/ | family.toml |
+| templates/ | Jinja2 templates of the cores and testbenches |
+| models/ | lumped_inductor.sp, the stand-in for the spiral inductors |
+| signoff/ | sign-off configurations, the locked limits and pending |
+| doc/ | design review table and the first-cut hand calculation |
+| tests/ | pytest tests, with own inputs in tests/cases/ |
+
+The tank and choke inductors are lumped models with a series loss set by a stated Q, because no
+field solver is available. Every figure of a block rests on that assumption.
