@@ -49,12 +49,15 @@ def tool_environment():
     return environment
 
 
-def signoff_sim(project, *arguments):
+def signoff_sim(project, *arguments, family_file=None):
     """Output of signoff sim, which exits non-zero when a row is missed, so its summary line decides."""
     if shutil.which("signoff") is None:
         raise AssertionError("signoff is not on PATH")
+    environment = tool_environment()
+    if family_file is not None:
+        environment["DASIL_FAMILY"] = str(family_file)
     result = subprocess.run(["signoff", "sim", "signoff/coupled_vco_8g7.toml", *arguments],
-                            cwd=project, env=tool_environment(), capture_output=True, text=True)
+                            cwd=project, env=environment, capture_output=True, text=True)
     if result.returncode not in (0, 1):
         raise AssertionError(f"signoff sim failed:\n{result.stdout}\n{result.stderr}")
     return result.stdout

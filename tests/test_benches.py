@@ -35,3 +35,20 @@ def test_weak_core_prints_failing_startup(bench_project):
                          "startup", "tt")
     assert figures["swing_v"] < 0.4
     assert figures["startup_ns"] > 20
+
+
+# ---------------------------------------------------------------- well forward bias
+def test_low_well_prints_failing_forward_bias(bench_project):
+    case = ROOT / "tests" / "cases" / "low_well.toml"
+    project = bench_project(case)
+    output = signoff_sim(project, "tune", "--schematic", "--corner", "tt", "--samples", "0",
+                         family_file=case)
+    figures = figures_of(output, "tune", "tt")
+    assert figures["well_forward_v"] > 0.4
+
+
+def test_first_cut_well_forward_bias_is_below_the_row(bench_project):
+    project = bench_project(FAMILY)
+    figures = figures_of(signoff_sim(project, "tune", "--schematic", "--corner", "tt", "--samples", "0"),
+                         "tune", "tt")
+    assert 0 < figures["well_forward_v"] < 0.4

@@ -1,0 +1,121 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst
+.. Findings of the plan review and their cover
+.. ------------------------------------------------------------------------
+
+=====================
+Design review results
+=====================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before any design work by working concrete cases through it. Each finding
+below is kept with its failing case, its severity, the fix taken into the plan and the test or run
+that covers it. A cover that is not built yet is named as such, and its item stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - At Q = 4 the tank resonates at w^2 = 1/(LC) - (R/L)^2, so a band centred with 1/sqrt(LC)
+       on 0.778 nH lands at 8.424 GHz, 3.2% low.
+     - high
+     - The sizer uses the lossy form and the band is centred on a simulated fo by trimming C3.
+     - Not built yet. The unit test expecting 8.424 GHz comes with the tank equations
+       (dasil:equations). The kick of both testbenches already uses the lossy form.
+   * - R2
+     - A 47.8 ohm choke loss resistor also carries the bias, so the NMOS tank sits near 0.92 V and
+       the pair draws about 18% less than on silicon.
+     - high
+     - The loss resistor is bypassed at DC by 20 L, and 0.5 ohm per nH is put in series.
+     - tests/test_inductor.py (Q at fo within 1%) and
+       tests/test_benches.py::test_nmos_tank_sits_one_choke_dc_drop_below_vdd (within 2 mV of
+       VDD - (In/2) R_dc). The DC solve of the sizer is not built yet.
+   * - R3
+     - With 90% of the final amplitude as the end point, a pair of half width still starts in
+       about 3 ns at a smaller amplitude, and an unsettled run reports a start-up time.
+     - high
+     - Start-up ends at both 90% and 0.4 V, the run lasts 40 ns, and the last 20 cycles must agree
+       within 2% with the 20 before them.
+     - dasil/measure.py with tests/test_measure.py, and
+       tests/test_benches.py::test_weak_core_prints_failing_startup. The half_nmos_width fault
+       entry is not built yet.
+   * - R4
+     - With 0.1 pF coupling capacitors the tanks resonate apart, and the tuning range can narrow,
+       stay or widen.
+     - high
+     - The tune bench prints tune.tank_ratio_max, held by the row tank_balance at 1.25.
+     - The ratio is tested with unequal amplitudes in both orders in tests/test_measure.py. The two
+       coupling fault entries are not built yet.
+   * - R5
+     - For pairs sized to 9 mA a flipped series Cgs moves fo by 2 to 4.6%, inside the 5% aim.
+     - medium
+     - The fo check runs on fixed sizes and holds a case with no C3 whose pair capacitance is a
+       third of the tank.
+     - Not built yet (dasil:sizer_proof, dasil:fault:flipped_series_cgs).
+   * - R6
+     - A wildcard pending row hides a row that was met and is later missed.
+     - medium
+     - At the first run with a layout every wildcard row is replaced by named rows.
+     - signoff/pending after the first whole run with a layout of coupled_vco_8g7.
+   * - R7
+     - The tank loss is about 5.5 mS, the tail-less NMOS pair gives about 1 mS per mA, and its
+       current spreads by 1.58 from ss to ff, so start-up at ss_hot and 9 mA at ff_cold conflict.
+     - high
+     - The PMOS pair carries part of the loss, the vbias_p span is narrow and the choke is a free
+       parameter. Both budgets are checked by the sizer.
+     - The sizer budget check is not built yet. The corner rows show the conflict on the first
+       cut (doc/first_cut.rst).
+   * - R8
+     - If a fixed MIM carries 70% of the tank, the MIM corners move the band by -3.3% and +3.7%,
+       and it misses 8.7 GHz at both extremes.
+     - high
+     - C3 is kept small, the tank capacitance comes from the PMOS pair, and the tt range target
+       holds the corner spread.
+     - The tuning rows at the three corners. The sizer proof table is not built yet.
+   * - R9
+     - With M5 saturated the back gate moves only the drain junction, about 9 MHz.
+     - medium
+     - The share of each control is measured per corner and stated in the datasheet.
+     - Not built yet (dasil:datasheet).
+   * - R10
+     - The stacked block's back-gate row is inflated by current pushing through vbias_p.
+     - medium
+     - Each block's control grid is stated in the family file, and the stacked block sweeps vwell
+       only.
+     - Not built yet (dasil:block:stacked_vco_8g7). The grid of coupled_vco_8g7 is read from
+       design/family.toml.
+
+2. Cases of the second review
+=============================
+
+The second review read the plan and the specification without simulating. Each case that held for
+the plan is entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - A low vwell at the strongest vbias_p forward-biases the source-to-well junction of M3 and
+       M4, and the drains swing above the well too. The four-terminal PSP model has no substrate
+       node, so no run shows the PNP current, and the tuning row pushes towards the fault.
+     - high
+     - The tune bench prints tune.well_forward_v, the largest forward bias of the sources and
+       drains of M3 and M4 over their well across the control grid. The project's row
+       well_forward_bias holds it at 0.4 V.
+     - The row well_forward_bias in signoff/coupled_vco_8g7.toml, with the measurement tested in
+       tests/test_measure.py. The check at the crossings is not built yet (dasil:crossings).
