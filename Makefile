@@ -33,8 +33,10 @@ benches: install
 	$(PYTHON) -m dasil benches $(BLOCK)
 
 # ---------------------------------------------------------------- layout
-layout: install netlist
-	@echo "layout: generator not written yet" && false
+layout: install
+	$(KLAYOUT) -zz -r dasil/layout/templates.py -rd block=$(BLOCK) -rd family=design/family.toml -rd out=$(BUILD)/layout
+	$(PYTHON) -m dasil.layout.generator $(BLOCK)
+	$(KLAYOUT) -zz -r dasil/layout/finish.py -rd block=$(BLOCK) -rd build=$(BUILD)
 
 # ---------------------------------------------------------------- tests
 test: install netlist benches

@@ -16,6 +16,8 @@ def main(argv=None):
     for name in ("netlist", "benches"):
         command = commands.add_parser(name)
         command.add_argument("blocks", nargs="*")
+        command.add_argument("--family", default=argparse.SUPPRESS)
+        command.add_argument("--build", default=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)
 
     try:

@@ -182,9 +182,12 @@ def read_block(name, table, source):
     for control, span in controls.items():
         if len(span) != 2 or not 0.0 <= span[0] < span[1] <= values["supply"]:
             raise FamilyError(f"{where}.controls.{control}: expected [low, high] inside 0 V to the supply")
-        for point in grid[control] + [weakest[control]]:
+        points = [("grid", point) for point in grid[control]] + [("weakest", weakest[control])]
+        for table_name, point in points:
             if not span[0] - 1e-12 <= point <= span[1] + 1e-12:
-                raise FamilyError(f"{where}.grid.{control}: {point} V lies outside the control range")
+                raise FamilyError(f"{where}.{table_name}.{control}: {point} V lies outside the control range")
+        if len(set(grid[control])) != len(grid[control]):
+            raise FamilyError(f"{where}.grid.{control}: a grid point is repeated")
 
     transistors = {device: Transistor(device, **read_device(table[device], TRANSISTOR_KEYS, f"{where}.{device}"))
                    for device in TRANSISTORS}

@@ -18,6 +18,7 @@ SETTLE_TOLERANCE = 0.02
 MINIMUM_AMPLITUDE = 0.05
 STARTUP_FRACTION = 0.9
 STARTUP_AMPLITUDE = 0.4
+RUN_LENGTH = 40e-9
 
 # Printed in place of a figure that a run cannot give, each on the failing
 # side of its row (a maximum row gets a large number, a minimum row zero).
@@ -79,6 +80,15 @@ def read_operating_point(path):
         raise WaveformError(f"{path}: {error}") from error
     return {"dc_ntank_v": (values["v(ntank_p)"] + values["v(ntank_n)"]) / 2,
             "dc_nmos_ma": (values["i(l.xchoke_1.lmain)"] + values["i(l.xchoke_2.lmain)"]) * 1e3}
+
+
+def read_run(path):
+    """Waveforms of one bench run, which must last the whole run length."""
+    waves = read(path)
+    if waves["time"][-1] < RUN_LENGTH * (1 - 1e-6):
+        raise WaveformError(f"{path}: the run ends at {waves['time'][-1] * 1e9:.3f} ns, "
+                            f"before {RUN_LENGTH * 1e9:.0f} ns")
+    return waves
 
 
 # ---------------------------------------------------------------- cycles
@@ -211,7 +221,7 @@ def power_change_db(runs):
     for run in runs:
         if not run.settled.ok:
             return FAIL_HIGH
-        by_well.setdefault(run.vwell, []).append(run.settled.amplitude)
+        by_well.setdefault(round(run.vwell, 3), []).append(run.settled.amplitude)
     worst = 0.0
     for amplitudes in by_well.values():
         worst = max(worst, 20 * math.log10(max(amplitudes) / min(amplitudes)))
@@ -247,7 +257,8 @@ def startup_figures(run):
 
 
 # ---------------------------------------------------------------- command
-def report(figures, notes, stream=sys.stdout):
+def report(figures, notes, stream=None):
+    stream = stream or sys.stdout
     for note in notes:
         print(f"* {note}", file=stream)
     for name, value in figures.items():
@@ -263,7 +274,7 @@ def main(argv=None):
     notes = []
     try:
         if argv[0] == "startup":
-            run = analyse(read(folder / "startup.txt"))
+            run = analyse(read_run(folder / "startup.txt"))
             if not run.settled.ok:
                 notes.append(f"startup: {run.settled.reason}")
             figures = startup_figures(run)
@@ -271,7 +282,7 @@ def main(argv=None):
         else:
             block = family.block(os.environ.get("DASIL_FAMILY", ROOT / "design" / "family.toml"), argv[1])
             paths = [folder / name for name in grid_files(block)]
-            runs = [analyse(read(path)) for path in paths]
+            runs = [analyse(read_run(path)) for path in paths]
             for path, run in zip(paths, runs):
                 state = "settled" if run.settled.ok else run.settled.reason
                 notes.append(f"{path.name}: vwell {run.vwell:.3g} V, vbias_p {run.vbias_p:.3g} V, "

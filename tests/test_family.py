@@ -1,0 +1,285 @@
+# ------------------------------------------------------------------------
+# test_family.py
+# Tests of the family parameter reader
+# ------------------------------------------------------------------------
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dasil import family
+
+ROOT = Path(__file__).resolve().parent.parent
+FAMILY = ROOT / "design" / "family.toml"
+CASES = Path(__file__).resolve().parent / "cases"
+BLOCK = "coupled_vco_8g7"
+
+
+# ---------------------------------------------------------------- helpers
+def set_key(text, section, key, value):
+    """Copy of text with key in [section] set to value, or removed for None."""
+    lines = text.split("\n")
+    current = None
+    hits = 0
+    for index, line in enumerate(lines):
+        header = re.match(r"^\s*\[([^\]]+)\]\s*$", line)
+        if header:
+            current = header.group(1).strip()
+        elif current == section and re.match(rf"^\s*{re.escape(key)}\s*=", line):
+            lines[index] = "" if value is None else f"{key} = {value}"
+            hits += 1
+    assert hits == 1, f"{key} found {hits} times in [{section}] of {FAMILY}"
+    return "\n".join(lines)
+
+
+def add_key(text, section, line):
+    header = f"[{section}]\n"
+    assert text.count(header) == 1, f"[{section}] not found once in {FAMILY}"
+    return text.replace(header, header + line + "\n")
+
+
+def snapshot(folder):
+    return {path.relative_to(folder): (path.stat().st_mtime_ns,
+                                       path.read_bytes() if path.is_file() else None)
+            for path in sorted(folder.rglob("*"))}
+
+
+def rejects(tmp_path, text, *words):
+    """Load text as a family file, expect a FamilyError naming the file and words."""
+    path = tmp_path / "family.toml"
+    path.write_text(text)
+    before = snapshot(tmp_path)
+    with pytest.raises(family.FamilyError) as caught:
+        family.load(path)
+    with pytest.raises(family.FamilyError):
+        family.block(path, BLOCK)
+    assert snapshot(tmp_path) == before
+    message = str(caught.value)
+    assert str(path) in message
+    for word in words:
+        assert word in message
+    return message
+
+
+def volts(value):
+    return f'"{value * 1e3:.6g} mV"'
+
+
+def pair(low, high):
+    return f"[{volts(low)}, {volts(high)}]"
+
+
+@pytest.fixture
+def text():
+    return FAMILY.read_text()
+
+
+@pytest.fixture
+def real():
+    return family.block(FAMILY, BLOCK)
+
+
+# ---------------------------------------------------------------- good file
+def test_real_file_reads_with_units(real):
+    assert real.supply == pytest.approx(1.0)
+    assert real.centre == pytest.approx(8.7e9)
+    assert real.tank_inductor == pytest.approx(2e-9)
+    assert real.dc_resistance == pytest.approx(0.5e9)
+    assert real.coupling_capacitor == pytest.approx(2.5e-12)
+    assert real.transistors["M3"].w == pytest.approx(240e-6)
+    assert real.transistors["M3"].ng == 60
+
+
+def test_reading_writes_nothing(tmp_path, text):
+    path = tmp_path / "family.toml"
+    path.write_text(text)
+    before = snapshot(tmp_path)
+    family.load(path)
+    family.block(path, BLOCK)
+    assert snapshot(tmp_path) == before
+
+
+# ---------------------------------------------------------------- bad files
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(family.FamilyError, match=re.escape(str(path))):
+        family.load(path)
+    assert snapshot(tmp_path) == {}
+
+
+def test_unparsable_file():
+    path = CASES / "family_unparsable.toml"
+    with pytest.raises(family.FamilyError, match=re.escape(str(path))):
+        family.load(path)
+
+
+def test_file_without_block():
+    path = CASES / "family_no_block.toml"
+    with pytest.raises(family.FamilyError, match=re.escape(str(path))):
+        family.load(path)
+
+
+def test_missing_block(tmp_path, text):
+    path = tmp_path / "family.toml"
+    path.write_text(text)
+    with pytest.raises(family.FamilyError, match="nokit_vco"):
+        family.block(path, "nokit_vco")
+
+
+@pytest.mark.parametrize("section, key", [
+    (BLOCK, "tank_inductor"),
+    (BLOCK, "inductor_q"),
+    (f"{BLOCK}.M1", "ng"),
+    (f"{BLOCK}.grid", "vbias_p"),
+    (f"{BLOCK}.weakest", "vwell"),
+])
+def test_missing_key(tmp_path, text, section, key):
+    rejects(tmp_path, set_key(text, section, key, None), key, "missing")
+
+
+@pytest.mark.parametrize("section, line, key", [
+    (BLOCK, 'tank_inductance = "2 nH"', "tank_inductance"),
+    (f"{BLOCK}.M2", 'width = "8 um"', "width"),
+    (f"{BLOCK}.controls", 'vtune = ["0 V", "1 V"]', "vtune"),
+])
+def test_unknown_key(tmp_path, text, section, line, key):
+    rejects(tmp_path, add_key(text, section, line), key, "unknown")
+
+
+@pytest.mark.parametrize("value", ['"2 n H"', '"two nH"', '"2 nH 3"', '"2e nH"', '""'])
+def test_garbled_value(tmp_path, text, value):
+    rejects(tmp_path, set_key(text, BLOCK, "tank_inductor", value), "tank_inductor")
+
+
+@pytest.mark.parametrize("section, key, value", [
+    (BLOCK, "tank_inductor", '"2 pF"'),
+    (BLOCK, "tank_inductor", '"2 nh"'),
+    (BLOCK, "tank_inductor", '"2 n"'),
+    (BLOCK, "tank_inductor", "2e-9"),
+    (BLOCK, "centre", '"8.7 GV"'),
+    (BLOCK, "dc_resistance", '"0.5 ohm/nF"'),
+    (BLOCK, "dc_resistance", '"0.5 ohm"'),
+    (f"{BLOCK}.C1", "w", '"40.8 uF"'),
+    (f"{BLOCK}.M1", "ng", "4.0"),
+    (BLOCK, "inductor_q", '"4"'),
+])
+def test_wrong_unit(tmp_path, text, section, key, value):
+    rejects(tmp_path, set_key(text, section, key, value), key)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("tank_inductor", '"-2 nH"'),
+    ("inductor_q", "0"),
+    ("inductor_q", "nan"),
+])
+def test_value_not_positive_or_finite(tmp_path, text, key, value):
+    rejects(tmp_path, set_key(text, BLOCK, key, value), key)
+
+
+# ---------------------------------------------------------------- control limits
+# Every bad case moves one value 1 mV past an edge of its control range.
+MILLIVOLT = 1e-3
+CONTROLS  = ("vwell", "vbias_p")
+
+OUTSIDE = [
+    pytest.param("grid", "vwell", "low", id="grid-vwell-low"),
+    pytest.param("grid", "vwell", "high", id="grid-vwell-high"),
+    pytest.param("grid", "vbias_p", "low", id="grid-vbias-low"),
+    pytest.param("grid", "vbias_p", "high", id="grid-vbias-high"),
+    pytest.param("weakest", "vwell", "low", id="weakest-vwell-low"),
+    pytest.param("weakest", "vbias_p", "high", id="weakest-vbias-high"),
+]
+
+
+def grid_value(table, control, span, point):
+    if table == "weakest":
+        return volts(point)
+    inner = [value for value in span if value != span[0 if point < span[0] else 1]]
+    return pair(*sorted([point] + inner))
+
+
+@pytest.mark.parametrize("table, control, side", OUTSIDE)
+def test_point_past_control_range(tmp_path, text, real, table, control, side):
+    span = real.controls[control]
+    point = span[0] - MILLIVOLT if side == "low" else span[1] + MILLIVOLT
+    edited = set_key(text, f"{BLOCK}.{table}", control, grid_value(table, control, span, point))
+    rejects(tmp_path, edited, f"{table}.{control}", "outside")
+
+
+@pytest.mark.parametrize("control", CONTROLS)
+def test_grid_on_control_edges(tmp_path, text, real, control):
+    span = real.controls[control]
+    path = tmp_path / "family.toml"
+    path.write_text(set_key(text, f"{BLOCK}.grid", control, pair(*span)))
+    assert family.block(path, BLOCK).grid[control] == pytest.approx(span, abs=1e-12)
+
+
+@pytest.mark.parametrize("control", CONTROLS)
+@pytest.mark.parametrize("side", [0, 1])
+def test_weakest_on_control_edge(tmp_path, text, real, control, side):
+    point = real.controls[control][side]
+    path = tmp_path / "family.toml"
+    path.write_text(set_key(text, f"{BLOCK}.weakest", control, volts(point)))
+    assert family.block(path, BLOCK).weakest[control] == pytest.approx(point, abs=1e-12)
+
+
+@pytest.mark.parametrize("control", CONTROLS)
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_control_past_rails(tmp_path, text, real, control, side):
+    low, high = real.controls[control]
+    if side == "low":
+        low = -MILLIVOLT
+    else:
+        high = real.supply + MILLIVOLT
+    rejects(tmp_path, set_key(text, f"{BLOCK}.controls", control, pair(low, high)),
+            f"controls.{control}")
+
+
+def test_control_on_rails(tmp_path, text, real):
+    edited = set_key(text, f"{BLOCK}.controls", "vwell", pair(0.0, real.supply))
+    path = tmp_path / "family.toml"
+    path.write_text(edited)
+    assert family.block(path, BLOCK).controls["vwell"] == pytest.approx([0.0, real.supply])
+
+
+def test_control_span_reversed(tmp_path, text, real):
+    span = real.controls["vbias_p"]
+    rejects(tmp_path, set_key(text, f"{BLOCK}.controls", "vbias_p", pair(span[1], span[0])),
+            "controls.vbias_p")
+
+
+# ---------------------------------------------------------------- command line
+def run_cli(arguments):
+    return subprocess.run([sys.executable, "-m", "dasil", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.fixture
+def bad_family(tmp_path, text):
+    path = tmp_path / "bad.toml"
+    path.write_text(set_key(text, BLOCK, "tank_inductor", '"2 pF"'))
+    return path
+
+
+def check_cli_rejects(tmp_path, bad_family, arguments):
+    build = tmp_path / "build"
+    before = snapshot(tmp_path)
+    result = run_cli(arguments)
+    assert result.returncode != 0
+    assert str(bad_family) in result.stderr
+    assert "tank_inductor" in result.stderr
+    assert not build.exists()
+    assert snapshot(tmp_path) == before
+
+
+def test_cli_bad_family_build_after_command(tmp_path, bad_family):
+    check_cli_rejects(tmp_path, bad_family,
+                      ["--family", str(bad_family), "netlist", "--build", str(tmp_path / "build")])
+
+
+@pytest.mark.parametrize("command", ["netlist", "benches"])
+def test_cli_bad_family(tmp_path, bad_family, command):
+    check_cli_rejects(tmp_path, bad_family,
+                      ["--family", str(bad_family), "--build", str(tmp_path / "build"), command])

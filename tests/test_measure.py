@@ -1,0 +1,544 @@
+# ------------------------------------------------------------------------
+# test_measure.py
+# Tests of the bench waveform figures
+# ------------------------------------------------------------------------
+import contextlib
+import io
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dasil import family, measure
+from dasil.measure import COLUMNS, FAIL_HIGH, FAIL_LOW, Run, Settled, WaveformError
+from dasil.netlist import grid_files
+
+ROOT = Path(__file__).resolve().parent.parent
+FAMILY = ROOT / "design" / "family.toml"
+BLOCK = "coupled_vco_8g7"
+
+FREQUENCY = 8.7e9
+PERIOD = 1 / FREQUENCY
+STEP = 2e-12
+STOP = 40e-9
+SUPPLY = 1.0
+CURRENT = 5e-3
+
+
+# ---------------------------------------------------------------- waveforms
+def cycles(amplitudes, periods=None, samples=200):
+    """Sine built cycle by cycle, each starting on a rising zero crossing."""
+    periods = [PERIOD] * len(amplitudes) if periods is None else periods
+    times, values, start = [], [], 0.0
+    phase = 2 * np.pi * np.arange(samples) / samples
+    for amplitude, period in zip(amplitudes, periods):
+        times.append(start + period * np.arange(samples) / samples)
+        values.append(amplitude * np.sin(phase))
+        start += period
+    times.append([start])
+    values.append([0.0])
+    return np.concatenate(times), np.concatenate(values)
+
+
+def sine(envelope, frequency=FREQUENCY, stop=STOP):
+    """Sine on the bench time step under an envelope given as a function of time."""
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    return time, envelope(time) * np.sin(2 * np.pi * frequency * time)
+
+
+def bench(time, ntank, ptank=None, current=CURRENT, **nodes):
+    """Full set of bench nodes around a differential NMOS and PMOS tank signal."""
+    ptank = ntank if ptank is None else ptank
+    flat = np.ones_like(time)
+    waves = {
+        "time":         time,
+        "v(ntank_p)":   0.5 + ntank / 2,
+        "v(ntank_n)":   0.5 - ntank / 2,
+        "v(ptank_p)":   0.3 + ptank / 2,
+        "v(ptank_n)":   0.3 - ptank / 2,
+        "v(xdut.psrc)": 0.7 * flat,
+        "v(vwell)":     1.0 * flat,
+        "v(vbias_p)":   0.25 * flat,
+        "v(vdd)":       SUPPLY * flat,
+        "i(vdd)":       -current * flat,
+    }
+    for name, value in nodes.items():
+        waves[f"v({name})"] = value * flat
+    return waves
+
+
+def write(path, waves):
+    """Waveform file laid out as ngspice wrdata writes it with wr_singlescale and wr_vecnames."""
+    data = np.column_stack([waves[name] for name in COLUMNS])
+    lines = ["".join(f" {name:<15}" for name in COLUMNS)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_operating_point(path, ntank=(0.9, 0.9), chokes=(2.5e-3, 2.5e-3)):
+    names = ("v(ntank_p)", "v(ntank_n)", "i(l.xchoke_1.lmain)", "i(l.xchoke_2.lmain)")
+    header = "".join(f" {name:<15}" for name in ("v(vdd)",) + names)
+    row = "".join(f"{value: .8e} " for value in (SUPPLY, *ntank, *chokes))
+    path.write_text(header + "\n" + row + "\n")
+    return path
+
+
+def run(amplitude=0.5, frequency=FREQUENCY, tank=None, ok=True, vwell=0.3, vbias=0.1,
+        current=CURRENT, stress=1.0, well=-0.3):
+    settled = Settled(ok, "" if ok else "not settled", amplitude, frequency)
+    return Run(vwell=vwell, vbias_p=vbias, settled=settled,
+               tank_amplitude=amplitude if tank is None else tank, current=current,
+               supply=SUPPLY, stress=stress, well_forward=well, startup=5e-9)
+
+
+def run_measure(arguments, folder):
+    environment = {name: value for name, value in os.environ.items() if name != "DASIL_FAMILY"}
+    environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "dasil.measure", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("* "):
+            continue
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"line {line!r} is not name = number"
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# ---------------------------------------------------------------- hand calculation
+def test_hand_calculation(tmp_path):
+    time, ntank = sine(lambda t: 0.6 + 0 * t)
+    _, ptank = sine(lambda t: 0.45 + 0 * t)
+    waves = measure.read(write(tmp_path / "tune.txt", bench(time, ntank, ptank, current=5e-3)))
+    result = measure.analyse(waves)
+    assert result.settled.ok
+
+    figures = measure.tune_figures([result])
+    assert figures["fmin_ghz"] == pytest.approx(8.7, rel=1e-4)
+    assert figures["fmax_ghz"] == pytest.approx(8.7, rel=1e-4)
+    assert figures["range_mhz"] == pytest.approx(0.0, abs=1.0)
+    assert figures["swing_min_v"] == pytest.approx(0.6, rel=2e-3)
+    assert figures["core_current_ma"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["tank_ratio_max"] == pytest.approx(0.6 / 0.45, rel=4e-3)
+    assert figures["power_change_db"] == pytest.approx(0.0, abs=1e-9)
+
+    # NMOS gate peaks at 0.5 + 0.3 V in the bench set
+    assert figures["vgs_peak_v"] == pytest.approx(0.8, rel=2e-3)
+    assert figures["well_forward_v"] == pytest.approx(-0.3, abs=1e-9)
+
+
+def test_operating_point_hand_values(tmp_path):
+    path = write_operating_point(tmp_path / "op.txt", ntank=(0.92, 0.88), chokes=(2.0e-3, 3.0e-3))
+    values = measure.read_operating_point(path)
+    assert values["dc_ntank_v"] == pytest.approx(0.90)
+    assert values["dc_nmos_ma"] == pytest.approx(5.0)
+
+
+# ---------------------------------------------------------------- settle
+def test_settle_clean_sine():
+    time, signal = sine(lambda t: 0.37 + 0 * t, frequency=9.3e9)
+    result = measure.settle(time, signal)
+    assert result.ok, result.reason
+    assert result.amplitude == pytest.approx(0.37, rel=5e-3)
+    assert result.frequency == pytest.approx(9.3e9, rel=5e-3)
+
+
+@pytest.mark.parametrize("sign", [-1, 1], ids=["growing", "shrinking"])
+@pytest.mark.parametrize("change, ok", [(0.0205, False), (0.0195, True)])
+def test_settle_amplitude_limit(sign, change, ok):
+    last = 0.5
+    earlier = last * (1 - sign * change)
+    time, signal = cycles([0.1] * 10 + [earlier] * 20 + [last] * 20)
+    result = measure.settle(time, signal)
+    assert result.ok is ok, result.reason
+
+
+@pytest.mark.parametrize("sign", [-1, 1], ids=["slowing", "quickening"])
+@pytest.mark.parametrize("change, ok", [(0.0205, False), (0.0195, True)])
+def test_settle_period_limit(sign, change, ok):
+    earlier = PERIOD * (1 - sign * change)
+    periods = [earlier] * 30 + [PERIOD] * 20
+    time, signal = cycles([0.5] * 50, periods)
+    result = measure.settle(time, signal)
+    assert result.ok is ok, result.reason
+    assert result.frequency == pytest.approx(FREQUENCY, rel=1e-6)
+
+
+@pytest.mark.parametrize("amplitude, ok", [(0.049, False), (0.051, True)])
+def test_settle_minimum_amplitude(amplitude, ok):
+    time, signal = cycles([amplitude] * 50)
+    assert measure.settle(time, signal).ok is ok
+
+
+@pytest.mark.parametrize("count, ok", [(40, False), (41, True)])
+def test_settle_cycle_count(count, ok):
+    time, signal = cycles([0.5] * count)
+    assert measure.settle(time, signal).ok is ok
+
+
+# ---------------------------------------------------------------- start-up
+def crossing_after(time, signal, moment):
+    crossings = measure.rising_crossings(time, signal)
+    return crossings[crossings >= moment][0]
+
+
+@pytest.mark.parametrize("final, threshold", [(0.6, 0.54), (0.42, 0.4), (0.8, 0.72)])
+def test_startup_linear(final, threshold):
+    rise = 10e-9
+    time, signal = sine(lambda t: final * np.minimum(t / rise, 1.0))
+    reached = rise * threshold / final
+    begun = measure.startup_time(time, signal, final)
+    assert reached < begun < reached + 2 * PERIOD
+
+
+@pytest.mark.parametrize("final, threshold", [(0.6, 0.54), (0.42, 0.4)])
+def test_startup_exponential(final, threshold):
+    seed, growth = 1e-3, 1.2e-9
+    time, signal = sine(lambda t: np.minimum(seed * np.exp(t / growth), final))
+    reached = growth * math.log(threshold / seed)
+    begun = measure.startup_time(time, signal, final)
+    assert reached < begun < reached + 2 * PERIOD
+
+
+@pytest.mark.parametrize("final, first", [(0.44, 0.401), (0.45, 0.406)])
+def test_startup_threshold_near_044(final, first):
+    amplitudes = [0.01, 0.1, 0.2, 0.397, 0.399, 0.401, 0.404, 0.406] + [final] * 5
+    time, signal = cycles(amplitudes)
+    ends = measure.rising_crossings(time, signal)
+
+    # Time zero is no crossing, so cycle k ends on crossing k
+    expected = ends[amplitudes.index(first)]
+    assert measure.startup_time(time, signal, final) == pytest.approx(expected, rel=1e-9)
+
+
+def test_startup_never_reaches_0v4():
+    time, signal = sine(lambda t: 0.39 * np.minimum(t / 5e-9, 1.0))
+    assert measure.startup_time(time, signal, 0.39) is None
+
+
+def startup_folder(folder, final):
+    time, ntank = sine(lambda t: final * np.minimum(t / 10e-9, 1.0))
+    write(folder / "startup.txt", bench(time, ntank))
+    write_operating_point(folder / "startup_op.txt")
+
+
+def test_main_startup_prints_every_figure(tmp_path, monkeypatch):
+    startup_folder(tmp_path, 0.6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["startup"]) == 0
+
+    result = run_measure(["startup"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert set(figures) == {"supply_v", "startup_ns", "swing_v", "dc_ntank_v", "dc_nmos_ma"}
+    assert all(math.isfinite(value) for value in figures.values())
+    assert figures["supply_v"] == pytest.approx(SUPPLY)
+    assert 9.0 < figures["startup_ns"] < 9.0 + 2 * PERIOD * 1e9
+    assert figures["swing_v"] == pytest.approx(0.6, rel=2e-3)
+    assert figures["dc_nmos_ma"] == pytest.approx(5.0)
+
+
+def test_main_startup_below_0v4_prints_fail(tmp_path):
+    startup_folder(tmp_path, 0.39)
+    result = run_measure(["startup"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["startup_ns"] == FAIL_HIGH
+    assert figures["swing_v"] == pytest.approx(0.39, rel=2e-3)
+
+
+def test_main_prints_to_current_stdout(tmp_path, monkeypatch):
+    startup_folder(tmp_path, 0.6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        assert measure.main(["startup"]) == 0
+    assert "startup_ns = " in printed.getvalue()
+
+
+# ---------------------------------------------------------------- grid figures
+@pytest.mark.parametrize("ratios", [(1.3, 1 / 1.2), (1.2, 1 / 1.3), (1.3, 1 / 1.3)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tank_ratio_max(ratios, reverse):
+    runs = [run(amplitude=0.5, tank=0.5 * ratio) for ratio in ratios]
+    runs = runs[::-1] if reverse else runs
+    assert measure.tank_ratio_max(runs) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_tank_ratio_unsettled(position):
+    runs = [run(tank=0.5), run(tank=0.5)]
+    runs[position] = run(ok=False, tank=0.5)
+    assert measure.tank_ratio_max(runs) == FAIL_HIGH
+
+
+@pytest.mark.parametrize("spreads, worst", [
+    (((0.5, 0.55), (0.4, 0.6)), 20 * math.log10(1.5)),
+    (((0.4, 0.6), (0.5, 0.55)), 20 * math.log10(1.5)),
+    (((0.55, 0.5), (0.6, 0.4)), 20 * math.log10(1.5)),
+    (((0.3, 0.6), (0.5, 0.5)), 6.0206),
+])
+def test_power_change_db(spreads, worst):
+    runs = [run(amplitude=amplitude, vwell=vwell, vbias=0.1 + 0.15 * index)
+            for vwell, amplitudes in zip((0.3, 1.0), spreads)
+            for index, amplitude in enumerate(amplitudes)]
+    assert measure.power_change_db(runs) == pytest.approx(worst, abs=1e-4)
+    assert measure.power_change_db(runs[::-1]) == pytest.approx(worst, abs=1e-4)
+
+
+def test_power_change_within_each_well_setting():
+    runs = [run(amplitude=0.5, vwell=0.3), run(amplitude=0.5, vwell=0.3, vbias=0.25),
+            run(amplitude=0.8, vwell=1.0), run(amplitude=0.8, vwell=1.0, vbias=0.25)]
+    assert measure.power_change_db(runs) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_power_change_unsettled():
+    assert measure.power_change_db([run(), run(ok=False)]) == FAIL_HIGH
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tune_figures_pick_worst(reverse):
+    runs = [run(frequency=8.45e9, amplitude=0.62, current=6.1e-3, stress=1.21, well=-0.20),
+            run(frequency=8.95e9, amplitude=0.47, current=7.3e-3, stress=1.12, well=0.05),
+            run(frequency=8.70e9, amplitude=0.55, current=6.8e-3, stress=1.47, well=-0.40)]
+    runs = runs[::-1] if reverse else runs
+    figures = measure.tune_figures(runs)
+    assert figures["fmin_ghz"] == pytest.approx(8.45)
+    assert figures["fmax_ghz"] == pytest.approx(8.95)
+    assert figures["range_mhz"] == pytest.approx(500.0)
+    assert figures["swing_min_v"] == pytest.approx(0.47)
+    assert figures["core_current_ma"] == pytest.approx(7.3)
+    assert figures["vgs_peak_v"] == pytest.approx(1.47)
+    assert figures["well_forward_v"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_tune_figures_unsettled(position):
+    runs = [run(frequency=8.5e9), run(frequency=8.9e9), run(frequency=8.7e9)]
+    runs[position] = run(ok=False, frequency=8.7e9, amplitude=0.6)
+    figures = measure.tune_figures(runs)
+    assert figures["fmin_ghz"] == FAIL_HIGH
+    assert figures["fmax_ghz"] == FAIL_LOW
+    assert figures["range_mhz"] == FAIL_LOW
+    assert figures["swing_min_v"] == FAIL_LOW
+    assert figures["tank_ratio_max"] == FAIL_HIGH
+    assert figures["power_change_db"] == FAIL_HIGH
+
+
+def test_tune_figures_without_runs():
+    with pytest.raises(WaveformError):
+        measure.tune_figures([])
+
+
+# ---------------------------------------------------------------- device stress
+# At one sample the nodes take these values (others as in bench), so that one
+# device terminal pair holds the largest difference of the run.
+STRESS = [
+    pytest.param({"ntank_n": 1.7}, 1.7, id="M1-gate-source"),
+    pytest.param({"ntank_p": 1.8}, 1.8, id="M2-gate-source"),
+    pytest.param({"ntank_p": -0.7, "ntank_n": 0.9}, 1.6, id="M1-M2-gate-drain"),
+    pytest.param({"ptank_n": -1.2}, 1.9, id="M3-gate-source"),
+    pytest.param({"ptank_p": -1.3}, 2.0, id="M4-gate-source"),
+    pytest.param({"ptank_p": 1.2, "ptank_n": -0.4, "xdut.psrc": 0.4}, 1.6, id="M3-M4-gate-drain"),
+    pytest.param({"vbias_p": -0.6}, 1.6, id="M5-gate-source"),
+    pytest.param({"vbias_p": 1.0, "xdut.psrc": -0.7}, 1.7, id="M5-gate-drain"),
+]
+
+
+def stressed(spike):
+    time, signal = cycles([0.3] * 50)
+    waves = bench(time, signal)
+    middle = len(time) // 2
+    for name in ("ntank_p", "ntank_n"):
+        waves[f"v({name})"][middle] = 0.5
+    for name in ("ptank_p", "ptank_n"):
+        waves[f"v({name})"][middle] = 0.3
+    for name, value in spike.items():
+        waves[f"v({name})"][middle] = value
+    return waves
+
+
+def test_stress_baseline():
+    assert measure.device_stress(stressed({})) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("spike, peak", STRESS)
+def test_stress_device(spike, peak):
+    assert measure.device_stress(stressed(spike)) == pytest.approx(peak)
+
+
+@pytest.mark.parametrize("first, second", [(0, 3), (3, 0), (6, 7), (7, 6)])
+def test_stress_worst_run(first, second):
+    runs = [measure.analyse(stressed(STRESS[index].values[0])) for index in (first, second)]
+    peak = max(STRESS[first].values[1], STRESS[second].values[1])
+    assert measure.tune_figures(runs)["vgs_peak_v"] == pytest.approx(peak)
+
+
+@pytest.mark.parametrize("spike, forward", [
+    ({"xdut.psrc": 1.3, "ptank_p": 1.1}, 0.3),
+    ({"xdut.psrc": 1.2, "ptank_p": 1.4}, 0.4),
+    ({"xdut.psrc": 1.2, "ptank_n": 1.35}, 0.35),
+])
+def test_well_forward(spike, forward):
+    assert measure.well_forward(stressed(spike)) == pytest.approx(forward)
+
+
+def test_well_forward_worst_run():
+    source = measure.analyse(stressed({"xdut.psrc": 1.3}))
+    drain = measure.analyse(stressed({"ptank_n": 1.45}))
+    assert measure.tune_figures([source, drain])["well_forward_v"] == pytest.approx(0.45)
+    assert measure.tune_figures([drain, source])["well_forward_v"] == pytest.approx(0.45)
+
+
+# ---------------------------------------------------------------- reading
+@pytest.fixture
+def good_text(tmp_path):
+    time, signal = cycles([0.5] * 3, samples=8)
+    return write(tmp_path / "good.txt", bench(time, signal)).read_text()
+
+
+def damage(text, kind):
+    lines = text.split("\n")
+    if kind == "garbled number":
+        fields = lines[3].split()
+        fields[2] = "0.5e-0.1"
+        lines[3] = " ".join(fields)
+    elif kind == "nan":
+        fields = lines[3].split()
+        fields[4] = "nan"
+        lines[3] = " ".join(fields)
+    elif kind == "wrong header":
+        lines[0] = lines[0].replace("v(ntank_p)", "v(ntank_x)")
+    elif kind == "swapped header":
+        lines[0] = lines[0].replace("v(ntank_p)", "SWAP").replace("v(ntank_n)", "v(ntank_p)")
+        lines[0] = lines[0].replace("SWAP", "v(ntank_n)")
+    elif kind == "short row":
+        lines[4] = " ".join(lines[4].split()[:-1])
+    elif kind == "long row":
+        lines[4] += " 1.0"
+    elif kind == "empty":
+        lines = []
+    elif kind == "header only":
+        lines = lines[:1]
+    elif kind == "repeated time":
+        fields = lines[5].split()
+        fields[0] = lines[4].split()[0]
+        lines[5] = " ".join(fields)
+    elif kind == "falling time":
+        lines[4], lines[5] = lines[5], lines[4]
+    return "\n".join(lines)
+
+
+def test_read_good(tmp_path, good_text):
+    waves = measure.read(tmp_path / "good.txt")
+    assert set(waves) == set(COLUMNS)
+    assert waves["i(vdd)"][0] == pytest.approx(-CURRENT)
+
+
+def test_read_missing(tmp_path):
+    with pytest.raises(WaveformError):
+        measure.read(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("kind", ["garbled number", "nan", "wrong header", "swapped header",
+                                  "short row", "long row", "empty", "header only",
+                                  "repeated time", "falling time"])
+def test_read_bad(tmp_path, good_text, kind):
+    path = tmp_path / "bad.txt"
+    path.write_text(damage(good_text, kind))
+    with pytest.raises(WaveformError):
+        measure.read(path)
+
+
+def operating_point_damage(text, kind):
+    header, row = text.strip("\n").split("\n")
+    if kind == "garbled number":
+        row = row.replace("2.50000000e-03", "2.5e-3x", 1)
+    elif kind == "wrong header":
+        header = header.replace("i(l.xchoke_2.lmain)", "i(l.xchoke_3.lmain)")
+    elif kind == "short row":
+        row = " ".join(row.split()[:-1])
+    elif kind == "second row":
+        row = row + "\n" + row
+    elif kind == "empty":
+        return ""
+    return header + "\n" + row + "\n"
+
+
+def test_read_operating_point_missing(tmp_path):
+    with pytest.raises(WaveformError):
+        measure.read_operating_point(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("kind", ["garbled number", "wrong header", "short row", "second row", "empty"])
+def test_read_operating_point_bad(tmp_path, kind):
+    text = write_operating_point(tmp_path / "op.txt").read_text()
+    path = tmp_path / "bad_op.txt"
+    path.write_text(operating_point_damage(text, kind))
+    with pytest.raises(WaveformError):
+        measure.read_operating_point(path)
+
+
+# ---------------------------------------------------------------- command
+def tune_folder(folder):
+    time, signal = cycles([0.5] * 350, samples=40)
+    block = family.block(FAMILY, BLOCK)
+    names = grid_files(block)
+    settings = [(vwell, vbias) for vwell in block.grid["vwell"] for vbias in block.grid["vbias_p"]]
+    for name, (vwell, vbias) in zip(names, settings):
+        write(folder / name, bench(time, signal, vwell=vwell, vbias_p=vbias))
+    return names
+
+
+def test_main_tune_complete(tmp_path):
+    tune_folder(tmp_path)
+    result = run_measure(["tune", BLOCK], tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["fmin_ghz"] == pytest.approx(8.7, rel=1e-6)
+    assert figures["swing_min_v"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_main_tune_missing_grid_file(tmp_path, monkeypatch):
+    names = tune_folder(tmp_path)
+    missing = names[len(names) // 2]
+    (tmp_path / missing).unlink()
+    monkeypatch.delenv("DASIL_FAMILY", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tune", BLOCK]) != 0
+
+    result = run_measure(["tune", BLOCK], tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert missing in result.stderr
+
+
+def test_main_startup_missing_operating_point(tmp_path):
+    startup_folder(tmp_path, 0.6)
+    (tmp_path / "startup_op.txt").unlink()
+    result = run_measure(["startup"], tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "startup_op.txt" in result.stderr
+
+
+# ---------------------------------------------------------------- run length
+@pytest.mark.parametrize("stop, accepted", [(39.9e-9, False), (40e-9, True)])
+def test_run_length(tmp_path, stop, accepted):
+    time, ntank = sine(lambda t: 0.6 + 0 * t, stop=stop)
+    path = write(tmp_path / "startup.txt", bench(time, ntank))
+    if accepted:
+        assert measure.read_run(path)["time"][-1] >= 40e-9 * (1 - 1e-6)
+    else:
+        with pytest.raises(WaveformError, match="before 40 ns"):
+            measure.read_run(path)
