@@ -11,14 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from dasil import family
-from dasil.netlist import ROOT, grid_files
+from dasil.netlist import ROOT, RUN_LENGTH, grid_files
 
 CYCLES = 20
 SETTLE_TOLERANCE = 0.02
 MINIMUM_AMPLITUDE = 0.05
 STARTUP_FRACTION = 0.9
 STARTUP_AMPLITUDE = 0.4
-RUN_LENGTH = 40e-9
 
 # Printed in place of a figure that a run cannot give, each on the failing
 # side of its row (a maximum row gets a large number, a minimum row zero).
@@ -82,12 +81,13 @@ def read_operating_point(path):
             "dc_nmos_ma": (values["i(l.xchoke_1.lmain)"] + values["i(l.xchoke_2.lmain)"]) * 1e3}
 
 
-def read_run(path):
+def read_run(path, bench):
     """Waveforms of one bench run, which must last the whole run length."""
     waves = read(path)
-    if waves["time"][-1] < RUN_LENGTH * (1 - 1e-6):
+    length = RUN_LENGTH[bench]
+    if waves["time"][-1] < length * (1 - 1e-6):
         raise WaveformError(f"{path}: the run ends at {waves['time'][-1] * 1e9:.3f} ns, "
-                            f"before {RUN_LENGTH * 1e9:.0f} ns")
+                            f"before {length * 1e9:.0f} ns")
     return waves
 
 
@@ -274,7 +274,7 @@ def main(argv=None):
     notes = []
     try:
         if argv[0] == "startup":
-            run = analyse(read_run(folder / "startup.txt"))
+            run = analyse(read_run(folder / "startup.txt", "startup"))
             if not run.settled.ok:
                 notes.append(f"startup: {run.settled.reason}")
             figures = startup_figures(run)
@@ -282,7 +282,7 @@ def main(argv=None):
         else:
             block = family.block(os.environ.get("DASIL_FAMILY", ROOT / "design" / "family.toml"), argv[1])
             paths = [folder / name for name in grid_files(block)]
-            runs = [analyse(read_run(path)) for path in paths]
+            runs = [analyse(read_run(path, "tune")) for path in paths]
             for path, run in zip(paths, runs):
                 state = "settled" if run.settled.ok else run.settled.reason
                 notes.append(f"{path.name}: vwell {run.vwell:.3g} V, vbias_p {run.vbias_p:.3g} V, "

@@ -14,9 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 BENCHES = ("startup", "tune")
 
-# Both benches run 40 ns, twice the start-up row, at a 2 ps step.
-STEP = "2p"
-STOP = "40n"
+# The start-up run lasts twice the start-up row. A tune run only has to
+# settle and then hold 40 cycles, so it is cut to 30 ns to save time on
+# the extracted netlist, where every finger is a device.
+STEP = 2e-12
+RUN_LENGTH = {"startup": 40e-9, "tune": 30e-9}
 
 
 def um(value):
@@ -50,7 +52,7 @@ def kick(block, volts=1e-3, width=3e-12):
 
 def bench(block, name):
     template = environment().get_template(f"bench_{name}.sp.j2")
-    return template.render(block=block, um=um, si=si, step=STEP, stop=STOP, kick=kick(block))
+    return template.render(block=block, um=um, si=si, step=si(STEP), stop=si(RUN_LENGTH[name]), kick=kick(block))
 
 
 def grid_files(block):

@@ -283,3 +283,10 @@ def test_cli_bad_family_build_after_command(tmp_path, bad_family):
 def test_cli_bad_family(tmp_path, bad_family, command):
     check_cli_rejects(tmp_path, bad_family,
                       ["--family", str(bad_family), "--build", str(tmp_path / "build"), command])
+
+
+# ---------------------------------------------------------------- plausible sizes
+@pytest.mark.xfail(strict=True, reason="listed miss dasil:miss:family_size_bounds: a length without a "
+                                       "prefix is read in metres, and no bound from the kit rejects it")
+def test_transistor_length_in_metres_is_refused(tmp_path, text):
+    rejects(tmp_path, set_key(text, f"{BLOCK}.M1", "l", '"0.13 m"'), "M1", "l")

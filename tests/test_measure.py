@@ -533,12 +533,15 @@ def test_main_startup_missing_operating_point(tmp_path):
 
 
 # ---------------------------------------------------------------- run length
-@pytest.mark.parametrize("stop, accepted", [(39.9e-9, False), (40e-9, True)])
-def test_run_length(tmp_path, stop, accepted):
+@pytest.mark.parametrize("bench_name, stop, accepted", [
+    ("startup", 39.9e-9, False), ("startup", 40e-9, True),
+    ("tune", 29.9e-9, False), ("tune", 30e-9, True),
+])
+def test_run_length(tmp_path, bench_name, stop, accepted):
     time, ntank = sine(lambda t: 0.6 + 0 * t, stop=stop)
-    path = write(tmp_path / "startup.txt", bench(time, ntank))
+    path = write(tmp_path / "run.txt", bench(time, ntank))
     if accepted:
-        assert measure.read_run(path)["time"][-1] >= 40e-9 * (1 - 1e-6)
+        assert measure.read_run(path, bench_name)["time"][-1] >= stop * (1 - 1e-6)
     else:
-        with pytest.raises(WaveformError, match="before 40 ns"):
-            measure.read_run(path)
+        with pytest.raises(WaveformError, match=f"before {round(stop * 1e9)} ns"):
+            measure.read_run(path, bench_name)

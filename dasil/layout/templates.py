@@ -6,7 +6,7 @@ import json
 import math
 import os
 import re
-import tomllib
+import sys
 from pathlib import Path
 
 import pya
@@ -25,8 +25,6 @@ WIRES = {
     "tank": 2000,
     "top":  2500,
 }
-
-PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 # ---------------------------------------------------------------- kit data
@@ -50,29 +48,16 @@ def read_layers():
 
 
 # ---------------------------------------------------------------- sizes
-def metres(text):
-    match = re.match(r"^\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*([fpnumk]?)m?\s*$", str(text))
-    if not match:
-        raise ValueError(f"cannot read a length from {text!r}")
-    return float(match.group(1)) * PREFIXES[match.group(2)]
+# KLayout runs its own interpreter, so the project root is put on its path
+# to read the family file with the project's reader.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from dasil import family as family_reader  # noqa: E402
 
 
 def read_block(path, name):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    if name not in data:
-        raise KeyError(f"{name} is not in {path}")
-    entry = data[name]
-    devices = {}
-    for key in ("M1", "M2", "M3", "M4", "M5", "C1", "C2", "C3"):
-        if key not in entry:
-            if key == "C3":
-                continue
-            raise KeyError(f"{name}.{key} is missing in {path}")
-        table = entry[key]
-        devices[key] = {"w": metres(table["w"]), "l": metres(table["l"])}
-        if "ng" in table:
-            devices[key]["ng"] = int(table["ng"])
+    block = family_reader.block(path, name)
+    devices = {key: {"w": device.w, "l": device.l, "ng": device.ng} for key, device in block.transistors.items()}
+    devices.update({key: {"w": device.w, "l": device.l} for key, device in block.capacitors.items()})
     return devices
 
 
