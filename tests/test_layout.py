@@ -65,7 +65,7 @@ def assert_mirrored(generated):
         assert left_box[1][0] <= 0 <= right_box[0][0], f"{left} and {right} are not on either side of the axis"
         assert left_box[0][0] == -right_box[1][0] and left_box[1][0] == -right_box[0][0], (left, right)
         assert (left_box[:, 1] == right_box[:, 1]).all(), (left, right)
-        assert generated.devices[right].transform == "MY"
+        assert generated.devices[right].transform == generator.MIRRORED[generated.devices[left].transform]
 
 
 # ---------------------------------------------------------------- fixtures

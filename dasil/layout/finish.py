@@ -16,6 +16,16 @@ TRANSFORMS = {
     "MY":   pya.Trans.M90,
 }
 
+# ---------------------------------------------------------------- via stacks
+# metal order, and the cut above each metal with its size, space and enclosure rules
+METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+CUTS = {
+    "Metal2": ("Via2",    "Vn_a",  "Vn_b1", "Mn_c1", "Mn_c1"),
+    "Metal3": ("Via3",    "Vn_a",  "Vn_b1", "Mn_c1", "Mn_c1"),
+    "Metal4": ("Via4",    "Vn_a",  "Vn_b1", "Mn_c1", "Mn_c1"),
+    "Metal5": ("TopVia1", "TV1_a", "TV1_b", "TV1_c", "TV1_d"),
+}
+
 
 class Finisher:
     def __init__(self, templates, placement):
@@ -90,6 +100,27 @@ class Finisher:
         self.cut_ring("Cont", inner, width, recipe["Cont_size"], self.rules["Cnt_b"])
         self.cut_ring("Via1", inner, width, self.rules["V1_a"], self.rules["V1_b"])
 
+    # ------------------------------------------------------------ stacks
+    def stack(self, entry):
+        # A stack fills its box on each metal from low to high and, unless
+        # it only extends a bus, puts a full cut array between neighbours.
+        # Cut arrays always take the larger array space, so no array size
+        # needs a second rule.
+        box = self.box(entry["xy"])
+        metals = METALS[METALS.index(entry["low"]):METALS.index(entry["high"]) + 1]
+        for metal in metals:
+            self.insert(metal, box)
+        for metal in metals[:-1] if entry.get("cuts", True) else ():
+            cut, size, space, lower, upper = CUTS[metal]
+            size, space = self.rules[size], self.rules[space]
+            margin = max(self.rules[lower], self.rules[upper])
+            inner = box.enlarged(-margin, -margin)
+            if inner.width() < size or inner.height() < size:
+                raise RuntimeError(f"stack {entry['xy']} is too small for {cut}")
+            for x in self.row(inner.left, inner.right, size, space):
+                for y in self.row(inner.bottom, inner.top, size, space):
+                    self.insert(cut, pya.Box(x, y, x + size, y + size))
+
     # ------------------------------------------------------------ labels
     def label(self, entry):
         box = self.box(entry["xy"])
@@ -101,8 +132,15 @@ class Finisher:
         self.assemble()
         for entry in self.placement["rings"]:
             self.ring(entry)
+        for entry in self.placement.get("stacks", []):
+            self.stack(entry)
         for entry in self.placement["labels"]:
             self.label(entry)
+
+        # Template vias that no wire uses would stay behind as extra top cells
+        for cell in list(self.layout.top_cells()):
+            if cell.cell_index() != self.top.cell_index():
+                cell.prune_cell()
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(out)
         area = self.top.bbox().width() * self.top.bbox().height() * 1e-6

@@ -15,6 +15,7 @@ from dasil.layout import tech as technology
 
 PORTS = ("vdd", "vss", "ntank_p", "ntank_n", "ptank_p", "ptank_n", "vwell", "vbias_p")
 PAIRS = (("M1", "M2"), ("M3", "M4"), ("C1", "C2"))
+MIRRORED = {"R0": "MY", "MX": "R180", "MY": "R0", "R180": "MX"}
 FAMILY = "design/family.toml"
 
 
@@ -27,6 +28,7 @@ class Generator:
         self.devices = {}
         self.rings = []
         self.labels = []
+        self.stacks = []
 
     # ------------------------------------------------------------ geometry
     def box(self, obj):
@@ -54,9 +56,13 @@ class Generator:
         instance.xy = instance.xy + np.asarray(offset) * self.tech.pitch
 
     def mirror(self, left, right):
-        # Mirror origin of an MY instance: its box spans [xy - width, xy].
-        origin = self.box(self.devices[left])[0]
-        return self.place(right, [-origin[0], origin[1]], "MY")
+        # The right device takes the mirrored transform of the left one and
+        # is moved onto the mirror image of its box.
+        transform = MIRRORED[self.devices[left].transform]
+        self.place(right, [0, 0], transform)
+        left_box, right_box = self.box(self.devices[left]), self.box(self.devices[right])
+        self.move(right, [-left_box[1][0] - right_box[0][0], left_box[0][1] - right_box[0][1]])
+        return self.devices[right]
 
     def centre_on_axis(self, name, anchor=None):
         instance = self.devices[name]
@@ -67,9 +73,6 @@ class Generator:
     def route(self, grid, points, via_tag=None):
         return self.design.route(grid=self.tech.grids[grid], mn=[np.asarray(point) for point in points],
                                  via_tag=via_tag)
-
-    def via(self, grid, point):
-        return self.design.via(grid=self.tech.grids[grid], mn=np.asarray(point))
 
     def label(self, net, layer, point, size):
         half = size // 2
@@ -91,57 +94,99 @@ class Generator:
     def well_margin(self):
         return self.tech.steps(self.tech.data["taps"]["ntap"].get("NWell", 0))
 
+    # ------------------------------------------------------------ stacks
+    def stack(self, low, high, box, cuts=True):
+        xy = np.sort(np.asarray(box), axis=0)
+        if (xy[1] <= xy[0]).any():
+            raise RuntimeError(f"empty {low}-{high} stack at {xy.tolist()}")
+        self.stacks.append({"low": low, "high": high, "cuts": cuts,
+                            "xy": (xy * self.tech.pitch).astype(int).tolist()})
+
+    def shrink(self, box, toward, amount):
+        # Pull back the edge of a bus that faces the other bus of its
+        # device, keeping wide Metal5 on different nets far enough apart.
+        box = np.array(box)
+        if toward > 0:
+            box[1][1] -= amount
+        else:
+            box[0][1] += amount
+        return box
+
     # ------------------------------------------------------------ pairs
-    def cross(self, left, right, levels, gate_x):
-        # Each drain drops to its own level below the pair and runs across to
-        # the other gate, so the two crossings use two Metal4 levels.
-        corners = []
-        for drain_side, gate_side, level, gate_at in ((left, right, levels[0], gate_x),
-                                                     (right, left, levels[1], -gate_x)):
-            drain = self.centre(self.pin(drain_side, "D"))
-            gate = self.centre(self.pin(gate_side, "G"))
-            corner = [drain[0], level]
-            self.via("tank23", drain)
-            self.route("tank34", [drain, corner, [gate_at, level], [gate_at, gate[1]]],
-                       via_tag=[False, True, True, False])
-            self.via("tank23", [gate_at, gate[1]])
-            self.route("thin23", [gate, [gate_at, gate[1]]])
-            corners.append(corner)
-        return corners
+    def cross(self, left, right, track, track_x, space):
+        # Each drain joins a crossing track in the gap of the pair and reaches
+        # the far gate along the gate row. One net runs the row on Metal4 and
+        # the other on Metal2, so the two links have the same length and shape
+        # and cross only where the layers differ. Below the row each track is
+        # a full Metal2 to Metal4 stack that stops one space short of the
+        # other net's link layer.
+        for drain_side, gate_side, sign, link in ((left, right, -1, "Metal4"), (right, left, 1, "Metal2")):
+            drain = self.box(self.pin(drain_side, "D"))
+            gate = self.box(self.pin(gate_side, "G"))
+            low, high = sign * track_x - track // 2, sign * track_x + track // 2
+            if sign < 0:
+                self.stack("Metal2", "Metal4", [[drain[1][0], drain[0][1]], [high, drain[1][1]]], cuts=False)
+                row = [[low, gate[0][1]], [gate[1][0], gate[1][1]]]
+            else:
+                self.stack("Metal2", "Metal4", [[low, drain[0][1]], [drain[0][0], drain[1][1]]], cuts=False)
+                row = [[gate[0][0], gate[0][1]], [high, gate[1][1]]]
+            upward = gate[0][1] > drain[0][1]
+            far = drain[0][1] if upward else drain[1][1]
+            near = gate[0][1] if upward else gate[1][1]
+            stop = near - space if upward else near + space
+            turn = ("Metal3", "Metal4") if link == "Metal4" else ("Metal2", "Metal3")
+            self.stack("Metal2", "Metal4", [[low, far], [high, stop]])
+            self.stack(*turn, [[low, stop], [high, near]], cuts=False)
+            self.stack(*turn, [[low, gate[0][1]], [high, gate[1][1]]])
+            self.stack(link, link, row)
+            self.stack("Metal2", "Metal4", gate)
+
+    def bus(self, name, pin):
+        box = self.box(self.pin(name, pin))
+        self.stack("Metal2", "Metal4", box)
+        return box
+
+    def lift(self, name, pin, amount):
+        box = self.box(self.pin(name, pin))
+        other = self.box(self.pin(name, "S" if pin == "D" else "D"))
+        toward = 1 if other[0][1] > box[0][1] else -1
+        self.stack("Metal4", "Metal5", self.shrink(box, toward, amount))
+        return box
 
     def source_to_ring(self, name, ring_centre, sides=(0, 1)):
         source = self.box(self.pin(name, "S"))
-        height = (source[0][1] + source[1][1]) // 2
         for side in sides:
-            self.route("thin23", [[source[side][0], height], [ring_centre[side][0], height]])
+            ends = sorted([source[side][0], ring_centre[side][0]])
+            self.stack("Metal2", "Metal2", [[ends[0], source[0][1]], [ends[1], source[1][1]]])
 
     # ------------------------------------------------------------ build
     def build(self):
         tech = self.tech
         tank = tech.steps(tech.wire("tank"))
         top = tech.steps(tech.wire("top"))
-        gate_x = (tech.tank_pitch + 1) // 2
-        drain_x = gate_x + tech.tank_pitch
+        space = tech.steps(tech.rule("Mn_f"))
+        track = tech.steps(tech.wire("gate"))
+        track_x = (track + space + 1) // 2
+        edge = track_x + track // 2 + space
+        shrink = tech.steps(tech.rule("Mn_f") // 2)
 
-        # NMOS pair
+        # NMOS pair, drains facing the capacitors
         self.place("M1", [0, 0])
-        self.move("M1", [-drain_x - self.centre(self.pin("M1", "D"))[0], 0])
+        self.move("M1", [-edge - self.box(self.devices["M1"])[1][0], 0])
         self.mirror("M1", "M2")
         nmos_outer, nmos_centre = self.ring("ptap", "vss", ("M1", "M2"))
-        gate_low = self.box(self.pin("M1", "G"))[0][1]
-        nmos_levels = (gate_low - tech.tank_pitch, gate_low - 2 * tech.tank_pitch)
 
         # capacitors
         cap_bottom = nmos_outer[1][1] + tech.ring_clearance
         has_c3 = self.has("tpl_C3")
+        nmos_drain = self.box(self.pin("M1", "D"))
+        land_x = -nmos_drain[0][0] + (top + 1) // 2
         if has_c3:
             self.place("C3", [0, cap_bottom])
             self.centre_on_axis("C3", "MIM")
             c3_plus = self.box(self.pin("C3", "PLUS"))
             c3_minus = self.box(self.pin("C3", "MINUS"))
-            land_x = c3_plus[1][0] + tech.steps(tech.rule("TM1_b")) + (top + 1) // 2
-        else:
-            land_x = drain_x + tank
+            land_x = max(land_x, c3_plus[1][0] + tech.steps(tech.rule("TM1_b")) + (top + 1) // 2)
         self.place("C2", [0, cap_bottom], "MY")
         inset = self.box(self.devices["C2"])[1][0] - self.box(self.pin("C2", "PLUS"))[1][0]
         c2_left = land_x + (top + 1) // 2 + max(tech.steps(tech.rule("Mn_f")),
@@ -152,18 +197,16 @@ class Generator:
         c1_plus, c2_plus = self.box(self.pin("C1", "PLUS")), self.box(self.pin("C2", "PLUS"))
         strap_y = (c3_plus[0][1] + c3_plus[1][1]) // 2 if has_c3 else c1_plus[0][1] + top
 
-        # PMOS pair above the capacitors
+        # PMOS pair above the capacitors, drains facing down
         cap_top = max(self.box(self.devices[name])[1][1] for name in ("C1", "C2"))
-        pmos_bottom = cap_top + 3 * tech.tank_pitch + tech.ring_width + tech.ring_clearance + self.well_margin()
-        self.place("M3", [0, pmos_bottom])
-        pmos_gap = gate_x + tech.tank_pitch
-        self.move("M3", [-pmos_gap - self.box(self.devices["M3"])[1][0], 0])
+        pmos_bottom = cap_top + tech.tank_pitch + tech.ring_width + tech.ring_clearance + self.well_margin()
+        self.place("M3", [0, 0], "MX")
+        box = self.box(self.devices["M3"])
+        self.move("M3", [-edge - box[1][0], pmos_bottom - box[0][1]])
         self.mirror("M3", "M4")
         pmos_outer, _ = self.ring("ntap", "vwell", ("M3", "M4"), well=True)
-        gate_low = self.box(self.pin("M3", "G"))[0][1]
-        pmos_levels = (gate_low - tech.tank_pitch, gate_low - 2 * tech.tank_pitch)
 
-        # tail on the axis in its own well
+        # tail on the axis in its own well, drain facing down
         tail_bottom = (pmos_outer[1][1] + 2 * self.well_margin() + tech.well_space
                        + tech.ring_width + tech.ring_clearance)
         self.place("M5", [0, 0], "MX")
@@ -171,12 +214,23 @@ class Generator:
         self.centre_on_axis("M5")
         _, tail_centre = self.ring("ntap", "vdd", ("M5",), well=True)
 
-        # NMOS cross-coupling and tank lines to TopMetal1
-        for corner, land, net in zip(self.cross("M1", "M2", nmos_levels, gate_x), (-land_x, land_x),
-                                     ("ntank_p", "ntank_n")):
-            self.via("tank45", corner)
-            self.route("top", [corner, [land, corner[1]], [land, strap_y]], via_tag=[False, True, False])
-            self.label(net, "TopMetal1", [land, strap_y], top // 2)
+        # cross-coupling of both pairs
+        for left, right in (("M1", "M2"), ("M3", "M4")):
+            self.bus(left, "D")
+            self.bus(right, "D")
+            self.cross(left, right, track, track_x, space)
+
+        # NMOS drains up to TopMetal1 beside the pair
+        half = (top + 1) // 2
+        for name, sign, net in (("M1", -1, "ntank_p"), ("M2", 1, "ntank_n")):
+            drain = self.box(self.pin(name, "D"))
+            middle = (drain[0][1] + drain[1][1]) // 2
+            pad = [[sign * land_x - half, middle - half], [sign * land_x + half, middle + half]]
+            near = drain[0][0] if sign < 0 else drain[1][0]
+            self.stack("Metal3", "Metal4", [[sign * land_x, drain[0][1]], [near, drain[1][1]]], cuts=False)
+            self.stack("Metal3", "TopMetal1", pad)
+            self.stack("TopMetal1", "TopMetal1", [[sign * land_x - half, middle], [sign * land_x + half, strap_y]])
+            self.label(net, "TopMetal1", [sign * land_x, strap_y], top // 2)
         self.source_to_ring("M1", nmos_centre, (0,))
         self.source_to_ring("M2", nmos_centre, (1,))
 
@@ -188,36 +242,28 @@ class Generator:
             minus_x = (c3_minus[0][0] + c3_minus[1][0]) // 2
             self.route("top", [[minus_x, strap_y], [land_x, strap_y]], via_tag=[False, True])
 
-        # PMOS cross-coupling and tank lines to the bottom plates
-        for corner, cap, net in zip(self.cross("M3", "M4", pmos_levels, gate_x), ("C1", "C2"),
-                                    ("ptank_p", "ptank_n")):
+        # PMOS drains straight down to the bottom plates
+        for name, cap, net in (("M3", "C1", "ptank_p"), ("M4", "C2", "ptank_n")):
+            drain = self.lift(name, "D", shrink)
             plate = self.box(self.pin(cap, "MINUS"))
-            target = int(np.clip(corner[0], plate[0][0] + tank, plate[1][0] - tank))
-            self.via("tank45", corner)
-            end = [target, plate[1][1] - tank]
-            self.route("tank45", [corner, [target, corner[1]], end] if target != corner[0] else [corner, end])
-            self.label(net, "Metal5", [corner[0], (corner[1] + plate[1][1]) // 2], tank // 2)
+            low_x, high_x = max(drain[0][0], plate[0][0]), min(drain[1][0], plate[1][0])
+            self.stack("Metal5", "Metal5", [[low_x, plate[1][1] - tank], [high_x, drain[1][1] - shrink]])
+            self.label(net, "Metal5", [(low_x + high_x) // 2, (plate[1][1] + drain[0][1]) // 2], tank // 2)
 
-        # tail source line
-        thin = tech.steps(tech.wire("thin"))
-        drain = self.centre(self.pin("M5", "D"))
-        psrc_y = (self.box(self.devices["M3"])[1][1] + self.box(self.devices["M5"])[0][1]) // 2
-        taps = []
-        for name, side in (("M3", 0), ("M4", 1)):
-            source = self.box(self.pin(name, "S"))
-            x = source[side][0] + (thin if side == 0 else -thin)
-            point = [x, (source[0][1] + source[1][1]) // 2]
-            self.via("thin23", point)
-            self.route("thin34", [point, [x, psrc_y]], via_tag=[False, True])
-            taps.append([x, psrc_y])
-        self.route("thin34", [taps[0], taps[1]])
-        self.via("thin23", drain)
-        self.route("thin34", [drain, [drain[0], psrc_y]], via_tag=[False, True])
+        # tail source plate on Metal5 over both PMOS sources and the tail drain
+        sources = []
+        for name in ("M3", "M4"):
+            self.bus(name, "S")
+            sources.append(self.lift(name, "S", shrink))
+        self.bus("M5", "D")
+        tail_drain = self.lift("M5", "D", shrink)
+        self.stack("Metal5", "Metal5", [[sources[0][0][0], sources[0][0][1] + shrink],
+                                        [sources[1][1][0], tail_drain[1][1] - shrink]])
 
         # tail supply, bias and well labels
         self.source_to_ring("M5", tail_centre)
         gate = self.centre(self.pin("M5", "G"))
-        self.label("vbias_p", "Metal2", gate, thin // 2)
+        self.label("vbias_p", "Metal2", gate, tech.steps(tech.wire("thin")) // 2)
         for entry, net in zip(self.rings, ("vss", "vwell", "vdd")):
             inner = np.asarray(entry["inner"]) // tech.pitch
             point = [inner[0][0] - tech.ring_width // 2, (inner[0][1] + inner[1][1]) // 2]
@@ -245,6 +291,7 @@ class Generator:
             "rects":     rects,
             "rings":     self.rings,
             "labels":    self.labels,
+            "stacks":    self.stacks,
             "pairs":     [list(pair) for pair in PAIRS],
             "axis":      0,
         }

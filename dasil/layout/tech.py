@@ -25,11 +25,6 @@ WELL_SPACE     = "NW_b1"
 # ---------------------------------------------------------------- routing grids
 # name: vertical layer, horizontal layer, vertical wire, horizontal wire, via
 ROUTING = {
-    "thin23": ("Metal3",    "Metal2",    "thin", "thin", "Metal2_Metal3_thin"),
-    "thin34": ("Metal3",    "Metal4",    "thin", "thin", "Metal3_Metal4_thin"),
-    "tank23": ("Metal3",    "Metal2",    "tank", "thin", "Metal2_Metal3_tank"),
-    "tank34": ("Metal3",    "Metal4",    "tank", "tank", "Metal3_Metal4_tank"),
-    "tank45": ("Metal5",    "Metal4",    "tank", "tank", "Metal4_Metal5_tank"),
     "top":    ("TopMetal1", "Metal5",    "top",  "tank", "Metal5_TopMetal1_tank"),
     "strap":  ("TopMetal1", "TopMetal1", "top",  "top",  "Metal5_TopMetal1_tank"),
 }

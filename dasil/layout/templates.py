@@ -22,9 +22,14 @@ LIBNAME = "dasil_templates"
 # Wire classes, in nm. Tank lines run on Metal3 and up, DC lines stay thin.
 WIRES = {
     "thin": 300,
+    "gate": 3000,
     "tank": 2000,
     "top":  2500,
 }
+
+# Two contact rows on every poly gate bar, because the gate link of the
+# large PMOS pair is limited by the contacts and Via1 cuts of its bar.
+GATE_ROWS = 2
 
 
 # ---------------------------------------------------------------- kit data
@@ -147,14 +152,15 @@ class Builder:
         if poly_right - poly_left < least:
             middle = (poly_left + poly_right) // 2
             poly_left, poly_right = self.snap_down(middle - least // 2), self.snap_up(middle + least // 2)
-        poly_bar = pya.Box(poly_left, cont - r("Cnt_d"), poly_right, cont + r("Cnt_a") + r("Cnt_d"))
+        rows = [cont - index * (r("Cnt_a") + r("Cnt_b")) for index in range(GATE_ROWS)]
+        poly_bar = pya.Box(poly_left, rows[-1] - r("Cnt_d"), poly_right, cont + r("Cnt_a") + r("Cnt_d"))
         cell.shapes(self.layer("GatPoly")).insert(poly_bar)
         for gate in gates:
             cell.shapes(self.layer("GatPoly")).insert(pya.Box(gate.left, poly_bar.bottom, gate.right, gate.bottom))
-        cont_row = pya.Box(poly_bar.left + r("Cnt_d"), cont, poly_bar.right - r("Cnt_d"), cont + r("Cnt_a"))
-        xs = self.cut_positions(cont_row.left, cont_row.right, r("Cnt_a"), r("Cnt_b"))
-        for x in xs:
-            cell.shapes(self.layer("Cont")).insert(pya.Box(x, cont, x + r("Cnt_a"), cont + r("Cnt_a")))
+        xs = self.cut_positions(poly_bar.left + r("Cnt_d"), poly_bar.right - r("Cnt_d"), r("Cnt_a"), r("Cnt_b"))
+        for y in rows:
+            for x in xs:
+                cell.shapes(self.layer("Cont")).insert(pya.Box(x, y, x + r("Cnt_a"), y + r("Cnt_a")))
 
         centre = cont + r("Cnt_a") // 2
         bar_left = xs[0] - r("M1_c1")
@@ -163,12 +169,19 @@ class Builder:
         if bar_right - bar_left < least:
             middle = (bar_left + bar_right) // 2
             bar_left, bar_right = self.snap_down(middle - least // 2), self.snap_up(middle + least // 2)
-        metal1_bar = pya.Box(bar_left, cont - r("M1_c1"), bar_right, cont + r("Cnt_a") + r("M1_c1"))
+        bar_top = cont + r("Cnt_a") + r("M1_c1")
+        vias_height = GATE_ROWS * r("V1_a") + (GATE_ROWS - 1) * r("V1_b") + 2 * r("V1_c1")
+        bar_bottom = self.snap_down(min(rows[-1] - r("M1_c1"), bar_top - vias_height))
+        metal1_bar = pya.Box(bar_left, bar_bottom, bar_right, bar_top)
         cell.shapes(self.layer("Metal1")).insert(metal1_bar)
-        via_row = pya.Box(bar_left + r("V1_c1"), centre - r("V1_a") // 2, bar_right - r("V1_c1"), centre + r("V1_a") // 2)
-        for x in self.cut_positions(via_row.left, via_row.right, r("V1_a"), r("V1_b")):
-            cell.shapes(self.layer("Via1")).insert(pya.Box(x, via_row.bottom, x + r("V1_a"), via_row.top))
-        gate_bar = pya.Box(bar_left, centre - WIRES["thin"] // 2, bar_right, centre + WIRES["thin"] // 2)
+        inner = metal1_bar.enlarged(-r("V1_c1"), -r("V1_c1"))
+        for x in self.cut_positions(inner.left, inner.right, r("V1_a"), r("V1_b")):
+            for y in self.cut_positions(inner.bottom, inner.top, r("V1_a"), r("V1_b")):
+                cell.shapes(self.layer("Via1")).insert(pya.Box(x, y, x + r("V1_a"), y + r("V1_a")))
+        # The Metal2 gate bar grows away from the channel to the gate wire
+        # width, so the buses above it keep their height.
+        gate_top = centre + WIRES["thin"] // 2
+        gate_bar = pya.Box(bar_left, gate_top - WIRES["gate"], bar_right, gate_top)
         cell.shapes(self.layer("Metal2")).insert(gate_bar)
 
         # source and drain buses on Metal2
@@ -229,17 +242,7 @@ class Builder:
 
     def standard_vias(self):
         r = self.r
-        pad = r("Vn_a") + 2 * r("Mn_c1")
         names = {}
-        for wire in ("thin", "tank"):
-            names[f"Metal2_Metal3_{wire}"] = self.via("Metal2", "Via2", "Metal3", WIRES[wire], pad,
-                                                      r("Vn_a"), r("Vn_b"), r("Mn_c1"), r("Mn_c1"))
-        names["Metal3_Metal4_thin"] = self.via("Metal3", "Via3", "Metal4", WIRES["thin"], WIRES["thin"],
-                                               r("Vn_a"), r("Vn_b"), r("Mn_c1"), r("Mn_c1"))
-        for lower, cut, upper in (("Metal3", "Via3", "Metal4"), ("Metal4", "Via4", "Metal5")):
-            names[f"{lower}_{upper}_tank"] = self.via(lower, cut, upper, WIRES["tank"], WIRES["tank"],
-                                                      r("Vn_a"), r("Vn_b"), r("Mn_c1"), r("Mn_c1"),
-                                                      r("Vn_b1"), int(self.rules["Vn_b1_nr"]))
         names["Metal5_TopMetal1_tank"] = self.via("Metal5", "TopVia1", "TopMetal1", WIRES["top"], WIRES["top"],
                                                   r("TV1_a"), r("TV1_b"), r("TV1_c"), r("TV1_d"))
         return names

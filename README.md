@@ -25,7 +25,10 @@ make        # installs the package in .venv and builds the netlist, benches and 
 make test   # installs the package and passes the tests
 ```
 
-The package depends on jinja2, numpy and laygo2 from PyPI, with pytest as the test extra.
+The package depends on jinja2, numpy and laygo2 from PyPI, with pytest as the test extra. laygo2
+imports PyYAML and matplotlib without declaring them, so both are listed too. Every named package
+is served. laygo2's own GDS writer needs gdspy and drops instance transforms, so the generator
+writes its placement and routing as JSON and a KLayout script assembles the GDS from it.
 
 ## 3. Sign-off
 
