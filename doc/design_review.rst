@@ -118,4 +118,6 @@ the plan is entered below.
        drains of M3 and M4 over their well across the control grid. The project's row
        well_forward_bias holds it at 0.4 V.
      - The row well_forward_bias in signoff/coupled_vco_8g7.toml, with the measurement tested in
-       tests/test_measure.py. The check at the crossings is not built yet (dasil:crossings).
+       tests/test_measure.py. tests/test_benches.py::test_low_well_prints_failing_forward_bias runs
+       the tune bench at tt with vwell at 0 V and the strongest vbias_p and expects a figure above
+       0.4 V. The check at the crossings is not built yet (dasil:crossings).

@@ -34,18 +34,52 @@ Q = 4 at 8.7 GHz, so the whole tank has Q = 4 there. The numbers of the tank are
    * - 2C / C_tank
      - 12.3
 
-2. Pairs
+2. Sizes
 ========
 
 The NMOS pair has no tail, so its gates and drains sit at VDD and its current is set by its width.
-Its gm/ID is near 3.3 /V, which makes it a poor source of negative conductance per milliampere. The
-PMOS pair is drawn wide (240 um) so that it runs near threshold at a gm/ID near 15 /V, carries most
-of the loss and gives most of the tank capacitance. M5 sets the PMOS current from vbias_p.
+Its gm/ID is near 3.2 /V, which makes it a poor source of negative conductance per milliampere. The
+PMOS pair is drawn wide so that it runs near threshold at a gm/ID near 12 /V, carries most of the
+loss and gives most of the tank capacitance. M5 sets the PMOS current from vbias_p. The sizes of
+the first cut are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W
+     - L
+     - Fingers
+   * - M1, M2
+     - 5 um
+     - 0.13 um
+     - 2
+   * - M3, M4
+     - 240 um
+     - 0.13 um
+     - 60
+   * - M5
+     - 40 um
+     - 0.13 um
+     - 20
+   * - C1, C2
+     - 40.8 um x 40.8 um (2.5 pF)
+     -
+     -
+   * - C3
+     - 7.3 um x 7.3 um (81 fF)
+     -
+     -
+
+The controls span vwell from 0.3 V to 1.0 V and vbias_p from 0 V to 0.1 V. The weakest setting is
+vwell 0.3 V and vbias_p 0.1 V.
+
+3. Loop gain
+============
 
 The negative conductance of each pair is (gm - gds)/2 at the DC operating point of the weakest
-setting (vwell 0.3 V, vbias_p 0.25 V). The values below come from the PSP operating-point values of
-an ngspice op run of the first-cut netlist with the bench's inductors, at each corner's MOS, MIM and
-temperature.
+setting. The values below come from the PSP operating-point values of an ngspice op run of the
+first-cut netlist with the bench's inductors, at each corner's MOS, MIM and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -57,61 +91,62 @@ temperature.
      - Loop gain against 5.53 mS
      - Supply current at DC
    * - tt
-     - 2.98 mS
-     - 5.35 mS
-     - 8.33 mS
-     - 1.51
-     - 5.33 mA
+     - 1.89 mS
+     - 8.31 mS
+     - 10.20 mS
+     - 1.84
+     - 5.35 mA
    * - ss_hot
-     - 2.23 mS
-     - 3.87 mS
-     - 6.10 mS
-     - 1.10
-     - 4.01 mA
+     - 1.41 mS
+     - 6.31 mS
+     - 7.73 mS
+     - 1.40
+     - 4.05 mA
    * - ff_cold
-     - 3.82 mS
-     - 7.50 mS
-     - 11.32 mS
-     - 2.05
-     - 6.50 mA
+     - 2.43 mS
+     - 11.29 mS
+     - 13.72 mS
+     - 2.48
+     - 7.03 mA
 
-In the current-limited regime the differential amplitude is near (2/pi) I R_p, which gives 0.61 V
-at tt for 5.33 mA. The startup bench at tt settles at 0.573 V. At ss_hot the loop gain of 1.10
-limits the amplitude instead, and the bench settles at 0.226 V.
+In the current-limited regime the differential amplitude is near (2/pi) I R_p. This gives 0.62 V at
+tt and 0.47 V at ss_hot, where the schematic startup bench, run at the weakest setting, settles at
+0.660 V and 0.425 V. The least swing over the tune grid at ss_hot is 0.422 V.
 
-3. Frequency
+4. Frequency
 ============
 
-The small-signal capacitance at the operating point is about 10 fF from the NMOS pair, 238 fF from
-the PMOS pair (in series with the 1.25 pF of the two coupling capacitors, 200 fF) and 81 fF from
-C3, 291 fF in all. With the lossy form this gives 10.36 GHz, while the tune bench at the same
-setting gives 9.08 GHz. The estimate at the DC point misses about 120 fF of large-signal
-capacitance, mostly the PMOS gate capacitance near the peaks of the swing, so C3 was set by
-simulation and not by this estimate. The miss stands in signoff/pending as
-dasil:miss:first_cut_fo_estimate until the tank equations replace this hand estimate.
+The small-signal capacitance at the operating point is about 7 fF from the NMOS pair, 243 fF from
+the PMOS pair (203 fF in series with the 1.25 pF of the two coupling capacitors) and 81 fF from C3,
+291 fF in all. With the lossy form this gives 10.35 GHz, while the schematic tune bench at tt gives
+8.94 GHz to 9.21 GHz. The estimate at the DC point misses about 120 fF of large-signal capacitance,
+mostly the PMOS gate capacitance near the peaks of the swing, so C3 was set by simulation and not by
+this estimate. The miss stands in signoff/pending as dasil:miss:first_cut_fo_estimate until the
+tank equations replace this hand estimate.
 
-4. Recorded attempts
+5. Recorded attempts
 ====================
 
-The first cut shows the conflict between start-up at ss_hot and 9 mA at ff_cold. The attempts
-below were run with `signoff sim signoff/coupled_vco_8g7.toml startup tune --schematic --samples 0`
-on copies of the family file that differ from the first cut only in the listed values.
+The attempts below were run with `signoff sim signoff/coupled_vco_8g7.toml startup tune --schematic
+--samples 0` on copies of the family file. Attempt b0 is the starting point (M1 and M2 8 um with 4
+fingers, vbias_p 0.1 V to 0.25 V), and every other attempt differs from it only in the listed
+values. The first cut is attempt a8.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - Change from the first cut
+     - Change from b0
      - tt range
-     - ss_hot swing
+     - ss_hot swing, least over the tune grid
      - ff_cold current
-   * - first cut
+   * - b0
      - none
      - 320 MHz
      - 0.226 V
      - 9.41 mA
    * - a1
-     - M1, M2 4 um (ng 2)
+     - M1, M2 4 um (2 fingers)
      - 171 MHz
      - no oscillation
      - 6.70 mA
@@ -135,7 +170,96 @@ on copies of the family file that differ from the first cut only in the listed v
      - 178 MHz
      - no oscillation
      - 8.79 mA
+   * - a6
+     - M1, M2 4 um, vbias_p 0 V to 0.1 V
+     - 248 MHz
+     - 0.366 V
+     - 8.23 mA
+   * - a7
+     - M1, M2 6 um (3 fingers), vbias_p 0 V to 0.1 V
+     - 290 MHz
+     - 0.473 V
+     - 9.56 mA
+   * - a8
+     - M1, M2 5 um (2 fingers), vbias_p 0 V to 0.1 V
+     - 277 MHz
+     - 0.422 V
+     - 8.96 mA
+   * - a9
+     - M1, M2 6 um, vbias_p 0.04 V to 0.12 V
+     - 258 MHz
+     - 0.431 V
+     - 8.96 mA
 
-No attempt meets both the ss_hot swing and the ff_cold current. A larger C3 centres the band lower
-but lowers the tank's parallel resistance, because the loss resistor of every inductor is fixed at
-its value for 8.7 GHz. The first cut keeps the first sizes, and the sizer takes the budgets up.
+Attempt a8 meets the start-up, swing and current rows on the schematic at all three corners, with
+0.4% margin on the current at ff_cold and 5% on the swing at ss_hot. No attempt reaches 400 MHz of
+tuning at ss_hot, because the narrow vbias_p span that holds the current budget also holds the
+current tuning. A larger C3 centres the band lower but lowers the tank's parallel resistance,
+because the loss resistor of every inductor is fixed at its value for 8.7 GHz.
+
+6. After extraction
+===================
+
+The figures below come from one whole `signoff run signoff/coupled_vco_8g7.toml` on the reworked
+layout of attempt a8, built by `make all`, with RC extraction (312.2 fF of wiring capacitance, 1735
+resistors). DRC is clean, LVS matches 8 devices and 8 ports, and the cell is 7931.3 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Row
+   * - tuning range
+     - 114.8 MHz
+     - 115.6 MHz
+     - 223.9 MHz
+     - fails
+   * - lowest frequency
+     - 8.672 GHz
+     - 8.576 GHz
+     - 8.577 GHz
+     - met
+   * - highest frequency
+     - 8.787 GHz
+     - 8.691 GHz
+     - 8.801 GHz
+     - fails at ss_hot
+   * - start-up
+     - 1.998 ns
+     - no figure, the swing settles below 0.4 V
+     - 1.183 ns
+     - fails at ss_hot
+   * - swing
+     - 0.559 V
+     - 0.287 V
+     - 0.779 V
+     - fails at ss_hot
+   * - core current
+     - 6.57 mA
+     - 4.94 mA
+     - 8.62 mA
+     - met
+
+The mismatch rows (start-up at most 1.999 ns, swing at least 0.556 V), the tank balance (1.116 at
+most), the gate stress (1.480 V at most) and the well forward bias (0.234 V at most) are met. The
+power flatness stretch row is missed at ss_hot with 4.27 dB (2.39 dB at tt, 1.46 dB at ff_cold). The
+run reports a missed stretch row as a note, so it has no row in signoff/pending.
+
+The cause is in the wiring. In Magic's plain extraction of this layout (flat.ext of the run) the
+tail source psrc couples 73.9 fF and 71.9 fF to the two PMOS tank nodes: the source and drain buses
+of M3 and M4 run side by side over the fingers, stacked from Metal2 to Metal5, and the Metal5 plate
+of psrc lies beside the Metal5 of the drain buses. Each PMOS tank node also has 20.2 fF to the
+substrate and 18.8 fF to vwell, and the two are coupled by 10.6 fF. For the differential mode psrc
+is a common-mode node, so about 78 fF of differential capacitance is added to a tank of about
+430 fF. This lowers fo by about 5% and the tank impedance the pairs see. At ss_hot the weakest
+setting, whose loop gain on the schematic is 1.40, settles at 0.287 V and never reaches the 0.4 V
+that ends start-up. The miss stands in signoff/pending as dasil:miss:drain_bus_wiring.
+
+The RC netlist that the run simulates holds more than the plain extraction. Magic's extresist step
+moves each coupling capacitance of a node to the substrate and ext2spice keeps some of the original
+coupling capacitors as well, so each PMOS tank node carries about 161 fF in the RC netlist against
+127.6 fF in flat.ext. This was read from the two files of the run, not simulated apart, so how much
+of the miss at ss_hot it explains is not known.

@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- coupled_vco_8g7
-# vwell at 0 V with the strongest vbias_p forward-biases the source of
-# M3 and M4 by about 0.47 V. One grid point keeps the run short.
+# vwell at 0 V with the strongest vbias_p forward-biases the sources of
+# M3 and M4 by about 0.48 V at tt. One grid point keeps the run short.
 [coupled_vco_8g7]
 topology           = "coupled"
 supply             = "1.0 V"
@@ -18,25 +18,25 @@ coupling_capacitor = "2.5 pF"
 
 [coupled_vco_8g7.controls]
 vwell   = ["0.0 V", "1.0 V"]
-vbias_p = ["0.1 V", "0.25 V"]
+vbias_p = ["0.0 V", "0.1 V"]
 
 [coupled_vco_8g7.grid]
 vwell   = ["0.0 V"]
-vbias_p = ["0.1 V"]
+vbias_p = ["0.0 V"]
 
 [coupled_vco_8g7.weakest]
 vwell   = "0.3 V"
-vbias_p = "0.25 V"
+vbias_p = "0.1 V"
 
 [coupled_vco_8g7.M1]
-w  = "8 um"
+w  = "5 um"
 l  = "0.13 um"
-ng = 4
+ng = 2
 
 [coupled_vco_8g7.M2]
-w  = "8 um"
+w  = "5 um"
 l  = "0.13 um"
-ng = 4
+ng = 2
 
 [coupled_vco_8g7.M3]
 w  = "240 um"
