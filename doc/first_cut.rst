@@ -200,9 +200,10 @@ because the loss resistor of every inductor is fixed at its value for 8.7 GHz.
 6. After extraction
 ===================
 
-The figures below come from one whole `signoff run signoff/coupled_vco_8g7.toml` on the reworked
-layout of attempt a8, built by `make all`, with RC extraction (312.2 fF of wiring capacitance, 1735
-resistors). DRC is clean, LVS matches 8 devices and 8 ports, and the cell is 7931.3 um2.
+The figures below come from a whole `signoff run signoff/coupled_vco_8g7.toml` on the layout of this
+release, built by `make all`, with RC extraction (262.1 fF of wiring capacitance). The run was made
+twice and gave the same figures. DRC is clean, LVS matches 8 devices and 8 ports, and the cell is
+7931.3 um2.
 
 .. list-table::
    :header-rows: 1
@@ -213,53 +214,106 @@ resistors). DRC is clean, LVS matches 8 devices and 8 ports, and the cell is 793
      - ff_cold
      - Row
    * - tuning range
-     - 114.8 MHz
-     - 115.6 MHz
-     - 223.9 MHz
+     - 124.7 MHz
+     - 118.2 MHz
+     - 233.7 MHz
      - fails
    * - lowest frequency
-     - 8.672 GHz
-     - 8.576 GHz
-     - 8.577 GHz
-     - met
+     - 8.770 GHz
+     - 8.682 GHz
+     - 8.668 GHz
+     - fails at tt
    * - highest frequency
-     - 8.787 GHz
-     - 8.691 GHz
-     - 8.801 GHz
-     - fails at ss_hot
+     - 8.895 GHz
+     - 8.800 GHz
+     - 8.902 GHz
+     - met
    * - start-up
-     - 1.998 ns
+     - 1.974 ns
      - no figure, the swing settles below 0.4 V
-     - 1.183 ns
+     - 1.169 ns
      - fails at ss_hot
    * - swing
-     - 0.559 V
-     - 0.287 V
+     - 0.561 V
+     - 0.291 V
      - 0.779 V
      - fails at ss_hot
    * - core current
-     - 6.57 mA
+     - 6.56 mA
      - 4.94 mA
-     - 8.62 mA
+     - 8.61 mA
      - met
 
-The mismatch rows (start-up at most 1.999 ns, swing at least 0.556 V), the tank balance (1.116 at
-most), the gate stress (1.480 V at most) and the well forward bias (0.234 V at most) are met. The
-power flatness stretch row is missed at ss_hot with 4.27 dB (2.39 dB at tt, 1.46 dB at ff_cold). The
+The mismatch rows (start-up at most 1.975 ns, swing at least 0.558 V), the tank balance (1.111 at
+most), the gate stress (1.478 V at most) and the well forward bias (0.234 V at most) are met. The
+power flatness stretch row is missed at ss_hot with 4.20 dB (2.35 dB at tt, 1.47 dB at ff_cold). The
 run reports a missed stretch row as a note, so it has no row in signoff/pending.
 
-The cause is in the wiring. In Magic's plain extraction of this layout (flat.ext of the run) the
-tail source psrc couples 73.9 fF and 71.9 fF to the two PMOS tank nodes: the source and drain buses
-of M3 and M4 run side by side over the fingers, stacked from Metal2 to Metal5, and the Metal5 plate
-of psrc lies beside the Metal5 of the drain buses. Each PMOS tank node also has 20.2 fF to the
-substrate and 18.8 fF to vwell, and the two are coupled by 10.6 fF. For the differential mode psrc
-is a common-mode node, so about 78 fF of differential capacitance is added to a tank of about
-430 fF. This lowers fo by about 5% and the tank impedance the pairs see. At ss_hot the weakest
-setting, whose loop gain on the schematic is 1.40, settles at 0.287 V and never reaches the 0.4 V
-that ends start-up. The miss stands in signoff/pending as dasil:miss:drain_bus_wiring.
+The layout before this one (commit cb96599, attempt a8 on the reworked layout) stacked the
+source buses of M3 and M4 from Metal2 to Metal5, stacked the whole gate bars from Metal2 to Metal4,
+and laid a Metal5 plate of psrc over the whole PMOS pair. Its whole run gave a lowest frequency of
+8.672 GHz at tt, a highest frequency of 8.691 GHz at ss_hot (failing) and a swing of 0.287 V at
+ss_hot, with 312.2 fF of wiring capacitance. In this layout the source buses stay on Metal2 and rise
+to Metal5 only at their inner ends, the gate bars are stacked only over a joint two tracks long, and
+the psrc plate spans only the inner ends and the tail drain.
 
-The RC netlist that the run simulates holds more than the plain extraction. Magic's extresist step
-moves each coupling capacitance of a node to the substrate and ext2spice keeps some of the original
-coupling capacitors as well, so each PMOS tank node carries about 161 fF in the RC netlist against
-127.6 fF in flat.ext. This was read from the two files of the run, not simulated apart, so how much
-of the miss at ss_hot it explains is not known.
+Capacitance. In Magic's plain extraction of the run (flat.ext) each PMOS tank node has the
+capacitances below, in fF, against those of the layout before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - To
+     - ptank_p, this layout
+     - ptank_n, this layout
+     - ptank_p, layout before
+   * - psrc
+     - 52.3
+     - 50.2
+     - 73.9
+   * - substrate
+     - 19.6
+     - 19.6
+     - 20.2
+   * - vwell
+     - 18.3
+     - 19.1
+     - 18.8
+   * - the other PMOS tank node
+     - 11.6
+     - 11.6
+     - 10.6
+   * - the NMOS tank node on the same side
+     - 4.0
+     - 4.2
+     - 4.0
+
+For the differential mode psrc, the substrate and vwell are grounds, so the wiring adds about
+(52.3 + 19.6 + 18.3)/2 + 11.6 = 56.7 fF across the PMOS tank, against 67.0 fF before. The lowest
+frequency at tt rose by 1.1%, which fits 10.3 fF less on a tank of about 460 fF. Of the psrc
+coupling, about 44 fF per node remains when the stacked metal is taken away in copies of the layout
+before, so it comes from the Metal2 source bus and the Metal1 fingers of M3 and M4 and grows with
+their width.
+
+The netlist that the run simulates holds the same capacitance as flat.ext: summing its 82 wiring
+capacitors gives 106.0 fF at ptank_p, as flat.ext does. Magic's own RC output (rc/flat.spice of
+the run) holds 140.1 fF there, because its extresist step adds each coupling to the substrate
+while keeping the coupling too. The netlist that the run simulates does not carry that excess.
+
+Resistance. A C-only extraction (a copy with parasitics = "c", `signoff sim
+signoff/coupled_vco_8g7.toml startup --corner ss_hot --samples 0`) gives a swing of 0.374 V at
+ss_hot (0.355 V on the layout before), against 0.291 V with RC. In copies of the run's start-up deck
+at ss_hot, run with ngspice, the resistors of chosen nets were scaled by 1/1000 and the swing was
+taken as half the peak-to-peak differential NMOS tank voltage over the last 10 ns, a cruder measure
+than the bench's. The deck as run gives 0.303 V, psrc alone 0.315 V, vdd and vss 0.314 V, the PMOS
+tank nets 0.347 V and all nets 0.373 V. The resistance of the PMOS tank nets costs the most, but
+with no wiring at all the swing at ss_hot stays under 0.4 V, so the fix lies in the sizing (finding
+R7 of the design review), and the layout alone can't meet the row. The wiring stays in
+signoff/pending as dasil:miss:tank_wiring.
+
+Centring. With about 120 MHz of range, the band meets 8.7 GHz at all three corners only in a narrow
+window. A copy with C3 at 7.7 um x 7.7 um (attempt c1, a whole run) moved the band to 8.661 to
+8.776 GHz at tt, 8.548 to 8.664 GHz at ss_hot and 8.575 to 8.801 GHz at ff_cold. The lowest
+frequency was met, the highest failed at ss_hot, and the swing at ss_hot fell to 0.267 V. Linear
+interpolation between the two runs meets both at C3 sides from 7.557 um to 7.594 um, with at most
+about 6 MHz of margin, so C3 stays at 7.3 um and the centring waits for a wider range.

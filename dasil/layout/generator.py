@@ -119,17 +119,24 @@ class Generator:
         # the other on Metal2, so the two links have the same length and shape
         # and cross only where the layers differ. Below the row each track is
         # a full Metal2 to Metal4 stack that stops one space short of the
-        # other net's link layer.
+        # other net's link layer. A link ends on a joint at the inner end of
+        # its gate bar, no longer than two tracks, and the rest of the bar
+        # stays on Metal2, so a wide gate bar adds little tank capacitance.
         for drain_side, gate_side, sign, link in ((left, right, -1, "Metal4"), (right, left, 1, "Metal2")):
             drain = self.box(self.pin(drain_side, "D"))
             gate = self.box(self.pin(gate_side, "G"))
             low, high = sign * track_x - track // 2, sign * track_x + track // 2
+            joint = min(gate[1][0] - gate[0][0], 2 * track)
             if sign < 0:
                 self.stack("Metal2", "Metal4", [[drain[1][0], drain[0][1]], [high, drain[1][1]]], cuts=False)
-                row = [[low, gate[0][1]], [gate[1][0], gate[1][1]]]
+                end = gate[0][0] + joint
+                row = [[low, gate[0][1]], [end, gate[1][1]]]
+                joint_box = [[gate[0][0], gate[0][1]], [end, gate[1][1]]]
             else:
                 self.stack("Metal2", "Metal4", [[low, drain[0][1]], [drain[0][0], drain[1][1]]], cuts=False)
-                row = [[gate[0][0], gate[0][1]], [high, gate[1][1]]]
+                end = gate[1][0] - joint
+                row = [[end, gate[0][1]], [high, gate[1][1]]]
+                joint_box = [[end, gate[0][1]], [gate[1][0], gate[1][1]]]
             upward = gate[0][1] > drain[0][1]
             far = drain[0][1] if upward else drain[1][1]
             near = gate[0][1] if upward else gate[1][1]
@@ -139,7 +146,7 @@ class Generator:
             self.stack(*turn, [[low, stop], [high, near]], cuts=False)
             self.stack(*turn, [[low, gate[0][1]], [high, gate[1][1]]])
             self.stack(link, link, row)
-            self.stack("Metal2", "Metal4", gate)
+            self.stack("Metal2", "Metal4", joint_box)
 
     def bus(self, name, pin):
         box = self.box(self.pin(name, pin))
@@ -250,15 +257,27 @@ class Generator:
             self.stack("Metal5", "Metal5", [[low_x, plate[1][1] - tank], [high_x, drain[1][1] - shrink]])
             self.label(net, "Metal5", [(low_x + high_x) // 2, (plate[1][1] + drain[0][1]) // 2], tank // 2)
 
-        # tail source plate on Metal5 over both PMOS sources and the tail drain
-        sources = []
+        # Tail source: the source buses of M3 and M4 stay on Metal2 along the
+        # pair and rise to Metal5 only at their inner ends, where a Metal5
+        # plate joins them to the tail drain. A plate over the whole pair
+        # lay over the gate bars, and the stacked source buses beside the
+        # drain buses, and each added tank capacitance to psrc.
+        inner = []
         for name in ("M3", "M4"):
-            self.bus(name, "S")
-            sources.append(self.lift(name, "S", shrink))
+            source = self.box(self.pin(name, "S"))
+            if source[0][0] < 0:
+                end = [[source[1][0] - 2 * track, source[0][1]], [source[1][0], source[1][1]]]
+            else:
+                end = [[source[0][0], source[0][1]], [source[0][0] + 2 * track, source[1][1]]]
+            drain = self.box(self.pin(name, "D"))
+            toward = 1 if drain[0][1] > source[0][1] else -1
+            self.stack("Metal2", "Metal4", end)
+            self.stack("Metal4", "Metal5", self.shrink(end, toward, shrink))
+            inner.append(end)
         self.bus("M5", "D")
         tail_drain = self.lift("M5", "D", shrink)
-        self.stack("Metal5", "Metal5", [[sources[0][0][0], sources[0][0][1] + shrink],
-                                        [sources[1][1][0], tail_drain[1][1] - shrink]])
+        self.stack("Metal5", "Metal5", [[inner[0][0][0], inner[0][0][1] + shrink],
+                                        [inner[1][1][0], tail_drain[1][1] - shrink]])
 
         # tail supply, bias and well labels
         self.source_to_ring("M5", tail_centre)
