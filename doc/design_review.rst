@@ -10,10 +10,10 @@ Design review results
 1. Findings of the first review
 ===============================
 
-The plan was reviewed before any design work by working concrete cases through it. Each finding
-below is kept with its failing case, its severity, the fix taken into the plan and the test or run
-that covers it. A cover that is not built yet is named as such, and its item stands in
-signoff/pending.
+The findings below come from the design review of the plan, which worked concrete cases through
+it before any design work. Each finding is kept with its failing case, its severity, the fix taken
+into the plan and the test or run that covers it. A cover that is not built yet is named as such,
+and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -113,7 +113,7 @@ def test_rings_enclose_their_devices(nominal):
             assert (box[0] > inner[0]).all() and (box[1] < inner[1]).all(), (ring["net"], name)
 
 
-def test_variant_without_coupling_capacitor(variant):
+def test_variant_without_tank_capacitor(variant):
     _, generated = variant
     assert "C3" not in generated.devices
     assert_mirrored(generated)

@@ -260,8 +260,8 @@ class Generator:
         # Tail source: the source buses of M3 and M4 stay on Metal2 along the
         # pair and rise to Metal5 only at their inner ends, where a Metal5
         # plate joins them to the tail drain. A plate over the whole pair
-        # lay over the gate bars, and the stacked source buses beside the
-        # drain buses, and each added tank capacitance to psrc.
+        # would lie over the gate bars, and stacked source buses would run
+        # beside the drain buses, and both add tank capacitance to psrc.
         inner = []
         for name in ("M3", "M4"):
             source = self.box(self.pin(name, "S"))
