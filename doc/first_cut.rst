@@ -110,19 +110,20 @@ first-cut netlist with the bench's inductors, at each corner's MOS, MIM and temp
      - 7.03 mA
 
 In the current-limited regime the differential amplitude is near (2/pi) I R_p. This gives 0.62 V at
-tt and 0.47 V at ss_hot, where the schematic startup bench, run at the weakest setting, settles at
-0.660 V and 0.425 V. The least swing over the tune grid at ss_hot is 0.422 V.
+tt and 0.47 V at ss_hot. In `signoff sim signoff/coupled_vco_8g7.toml startup tune --schematic` on
+attempt a8, the startup bench, run at the weakest setting, settles at 0.660 V and 0.425 V, and the
+least swing over the tune grid at ss_hot is 0.422 V.
 
 4. Frequency
 ============
 
 The small-signal capacitance at the operating point is about 7 fF from the NMOS pair, 243 fF from
 the PMOS pair (203 fF in series with the 1.25 pF of the two coupling capacitors) and 81 fF from C3,
-291 fF in all. With the lossy form this gives 10.35 GHz, while the schematic tune bench at tt gives
-8.94 GHz to 9.21 GHz. The estimate at the DC point misses about 120 fF of large-signal capacitance,
-mostly the PMOS gate capacitance near the peaks of the swing, so C3 was set by simulation and not by
-this estimate. The miss stands in signoff/pending as dasil:miss:first_cut_fo_estimate until the
-tank equations replace this hand estimate.
+291 fF in all. With the lossy form this gives 10.35 GHz, while the tune bench of the same schematic
+run at tt gives 8.94 GHz to 9.21 GHz. The estimate at the DC point misses about 120 fF of
+large-signal capacitance, mostly the PMOS gate capacitance near the peaks of the swing, so C3 was
+set by simulation and not by this estimate. The miss stands in signoff/pending as
+dasil:miss:first_cut_fo_estimate until the tank equations replace this hand estimate.
 
 5. Recorded attempts
 ====================
@@ -247,7 +248,9 @@ twice and gave the same figures. DRC is clean, LVS matches 8 devices and 8 ports
 The mismatch rows (start-up at most 1.975 ns, swing at least 0.558 V), the tank balance (1.111 at
 most), the gate stress (1.478 V at most) and the well forward bias (0.234 V at most) are met. The
 power flatness stretch row is missed at ss_hot with 4.20 dB (2.35 dB at tt, 1.47 dB at ff_cold). The
-run reports a missed stretch row as a note, so it has no row in signoff/pending.
+run reports a missed stretch row as a note, and its help asks that a pending row under which
+nothing fails be removed, so the miss stands in signoff/pending as the project's own row
+dasil:stretch:power_flatness.
 
 The layout before this one (commit cb96599, attempt a8 on the reworked layout) stacked the
 source buses of M3 and M4 from Metal2 to Metal5, stacked the whole gate bars from Metal2 to Metal4,
