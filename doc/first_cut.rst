@@ -250,7 +250,7 @@ most), the gate stress (1.478 V at most) and the well forward bias (0.234 V at m
 power flatness stretch row is missed at ss_hot with 4.20 dB (2.35 dB at tt, 1.47 dB at ff_cold). The
 run reports a missed stretch row as a note, and its help asks that a pending row under which
 nothing fails be removed, so the miss stands in signoff/pending as the project's own row
-dasil:stretch:power_flatness.
+dasil:miss:power_flatness (the locked pending list takes project misses only as dasil:miss rows).
 
 The layout before this one (commit cb96599, attempt a8 on the reworked layout) stacked the
 source buses of M3 and M4 from Metal2 to Metal5, stacked the whole gate bars from Metal2 to Metal4,
