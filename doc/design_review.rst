@@ -46,8 +46,10 @@ and its item stands in signoff/pending.
      - Start-up ends at both 90% and 0.4 V, the run lasts 40 ns, and the last 20 cycles must agree
        within 2% with the 20 before them.
      - dasil/measure.py with tests/test_measure.py, and
-       tests/test_benches.py::test_weak_core_prints_failing_startup. The half_nmos_width fault
-       entry is not built yet.
+       tests/test_benches.py::test_weak_core_prints_failing_startup. On the first cut the PMOS
+       pair carries most of the loss, and with the NMOS pair cut alone to 2 um the schematic start-up
+       run at tt still settled at 0.489 V, so that case also halves the tail M5. The
+       half_nmos_width fault entry is not built yet.
    * - R4
      - With 0.1 pF coupling capacitors the tanks resonate apart, and the tuning range can narrow,
        stay or widen.

@@ -201,9 +201,10 @@ because the loss resistor of every inductor is fixed at its value for 8.7 GHz.
 6. After extraction
 ===================
 
-The figures below come from a whole `signoff run signoff/coupled_vco_8g7.toml` on the layout of this
-release, built by `make all`, with RC extraction (262.1 fF of wiring capacitance). The run was made
-twice and gave the same figures. DRC is clean, LVS matches 8 devices and 8 ports, and the cell is
+The figures below come from a whole `signoff run signoff/coupled_vco_8g7.toml` on the layout of
+commit d24790e, built by `make all`, with RC extraction (262.1 fF of wiring capacitance). The run was
+made twice and gave the same figures. The CI run of commit 1a9d0e5 on a clean clone gave the same
+figures for the four failing rows, the power flatness row and the area. DRC is clean, LVS matches 8 devices and 8 ports, and the cell is
 7931.3 um2.
 
 .. list-table::

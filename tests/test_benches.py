@@ -2,6 +2,8 @@
 # test_benches.py
 # Start-up bench on the schematic at tt
 # ------------------------------------------------------------------------
+import math
+
 from conftest import ROOT, figures_of, signoff_sim
 
 from dasil import family
@@ -24,7 +26,7 @@ def test_nmos_tank_sits_one_choke_dc_drop_below_vdd(bench_project):
     assert abs(figures["dc_ntank_v"] - expected) < 2e-3
 
     # The loss resistor at fo, were it not bypassed, would drop far more than 2 mV.
-    loss_resistance = 2 * 3.141592653589793 * block.centre * block.choke_inductor / block.inductor_q
+    loss_resistance = 2 * math.pi * block.centre * block.choke_inductor / block.inductor_q
     assert nmos_current / 2 * loss_resistance > 20e-3
 
 

@@ -16,7 +16,6 @@ from dasil.layout import generator
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = "coupled_vco_8g7"
 FAMILY = ROOT / "design" / "family.toml"
-KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
 # ---------------------------------------------------------------- helpers
@@ -128,10 +127,10 @@ def test_stale_templates_refused(variant):
 
 # ---------------------------------------------------------------- written layout
 GDS_CHECK = r"""
-import json, sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
+import json
+import pya
+layout = pya.Layout()
+layout.read(gds)
 top = layout.top_cell()
 found = {}
 for instance in top.each_inst():
@@ -143,17 +142,21 @@ for index in layout.layer_indexes():
     for shape in top.shapes(index).each():
         if shape.is_text():
             labels.append([shape.text.string, info.layer, info.datatype])
-print(json.dumps({"top": top.name, "cells": found, "labels": labels}))
+print("GDS " + json.dumps({"top": top.name, "cells": found, "labels": labels}))
 """
 
 
 def test_written_gds_keeps_mirror_and_labels(nominal, tmp_path):
     gds = Path(nominal.tech.data["gds"]).parent.parent / "gds" / f"{BLOCK}.gds"
     assert gds.is_file()
-    assert Path(KLAYOUT_PYTHON).is_file(), f"{KLAYOUT_PYTHON} is missing"
-    result = subprocess.run([KLAYOUT_PYTHON, "-c", GDS_CHECK, str(gds)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    data = json.loads(result.stdout)
+    script = tmp_path / "gds_check.py"
+    script.write_text(GDS_CHECK)
+    result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}"],
+                            env=klayout_environment(), capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line[len("GDS "):] for line in result.stdout.splitlines() if line.startswith("GDS ")]
+    assert len(lines) == 1, result.stdout + result.stderr
+    data = json.loads(lines[0])
     assert data["top"] == BLOCK
     for left, right in generator.PAIRS:
         (left_box,), (right_box,) = data["cells"][f"tpl_{left}"], data["cells"][f"tpl_{right}"]

@@ -3,9 +3,14 @@
 # Assembly, tap rings and port labels of the VCO core
 # ------------------------------------------------------------------------
 import json
+import sys
 from pathlib import Path
 
 import pya
+
+# KLayout runs its own interpreter, so the project root is put on its path.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from dasil.layout import cuts  # noqa: E402
 
 TRANSFORMS = {
     "R0":   pya.Trans.R0,
@@ -62,10 +67,7 @@ class Finisher:
 
     # ------------------------------------------------------------ rings
     def row(self, start, stop, size, space):
-        count = max(1, (stop - start + space) // (size + space))
-        offset = (stop - start - (count * size + (count - 1) * space)) // 2
-        offset -= offset % self.templates["grid"]
-        return [start + offset + index * (size + space) for index in range(count)]
+        return cuts.positions(start, stop, size, space, self.templates["grid"])
 
     def cut_ring(self, layer, inner, width, size, space):
         # Rows run the full length on top and bottom; the side columns stop

@@ -311,8 +311,6 @@ class Generator:
             "rings":     self.rings,
             "labels":    self.labels,
             "stacks":    self.stacks,
-            "pairs":     [list(pair) for pair in PAIRS],
-            "axis":      0,
         }
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(json.dumps(data, indent=1) + "\n")

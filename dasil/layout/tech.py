@@ -19,7 +19,6 @@ TEMPLATES = Path("build/layout/templates.json")
 RING_WIDTH     = 1000
 RING_CLEARANCE = 1000
 TANK_SPACE     = "Mn_f"
-TOP_SPACE      = "TM1_b"
 WELL_SPACE     = "NW_b1"
 
 # ---------------------------------------------------------------- routing grids
@@ -52,10 +51,6 @@ class Technology:
     @property
     def tank_pitch(self):
         return self.steps(self.wire("tank") + self.rule(TANK_SPACE))
-
-    @property
-    def top_pitch(self):
-        return self.steps(self.wire("top") + self.rule(TOP_SPACE))
 
     @property
     def ring_width(self):

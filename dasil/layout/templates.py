@@ -57,6 +57,7 @@ def read_layers():
 # to read the family file with the project's reader.
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from dasil import family as family_reader  # noqa: E402
+from dasil.layout import cuts  # noqa: E402
 
 
 def read_block(path, name):
@@ -110,17 +111,11 @@ class Builder:
 
     # cut arrays
     def cut_positions(self, low, high, size, space):
-        count = max(1, (high - low + space) // (size + space))
-        used = count * size + (count - 1) * space
-        start = self.snap_down(low + (high - low - used) // 2)
-        return [start + index * (size + space) for index in range(count)]
+        return cuts.positions(low, high, size, space, self.grid)
 
-    def cuts(self, cell, layer, box, size, space, space_array=None, array_count=None):
+    def cuts(self, cell, layer, box, size, space):
         xs = self.cut_positions(box.left, box.right, size, space)
         ys = self.cut_positions(box.bottom, box.top, size, space)
-        if space_array and array_count and len(xs) >= array_count and len(ys) >= array_count:
-            xs = self.cut_positions(box.left, box.right, size, space_array)
-            ys = self.cut_positions(box.bottom, box.top, size, space_array)
         for x in xs:
             for y in ys:
                 cell.shapes(self.layer(layer)).insert(pya.Box(x, y, x + size, y + size))
@@ -226,8 +221,7 @@ class Builder:
         self.record(cell, pins, {"kind": "cmim", "w_nm": int(round(size["w"] * 1e9)), "l_nm": int(round(size["l"] * 1e9))})
 
     # ------------------------------------------------------------ vias
-    def via(self, lower, cut, upper, width, height, size, space, lower_enclosure, upper_enclosure,
-            space_array=None, array_count=None):
+    def via(self, lower, cut, upper, width, height, size, space, lower_enclosure, upper_enclosure):
         name = f"via_{lower}_{upper}_{width}x{height}"
         if name in self.vias:
             return name
@@ -236,7 +230,7 @@ class Builder:
         cell.shapes(self.layer(lower)).insert(outline)
         cell.shapes(self.layer(upper)).insert(outline)
         margin = max(lower_enclosure, upper_enclosure)
-        count = self.cuts(cell, cut, outline.enlarged(-margin, -margin), size, space, space_array, array_count)
+        count = self.cuts(cell, cut, outline.enlarged(-margin, -margin), size, space)
         self.vias[name] = {"bbox": self.box_list(outline), "lower": lower, "upper": upper, "cuts": count}
         return name
 

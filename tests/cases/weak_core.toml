@@ -1,10 +1,15 @@
 # ------------------------------------------------------------------------
 # weak_core.toml
-# Family file with an NMOS pair too weak to start
+# Family file with a core too weak to start
 # ------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- coupled_vco_8g7
-# The NMOS pair is cut to 2 um, so the core settles below 0.4 V at tt.
+# The controls are those of the first cut in design/family.toml. The NMOS
+# pair is halved to 2.5 um and the tail M5 to 20 um, so at tt the core
+# settles at 0.185 V, below 0.4 V (signoff sim startup --schematic
+# --corner tt --samples 0 on this file). With the NMOS pair cut alone
+# (2, 1 and 0.5 um, tail at 40 um) the same run settled at 0.489, 0.432
+# and 0.406 V, because the PMOS pair carries most of the loss.
 [coupled_vco_8g7]
 topology           = "coupled"
 supply             = "1.0 V"
@@ -17,23 +22,23 @@ coupling_capacitor = "2.5 pF"
 
 [coupled_vco_8g7.controls]
 vwell   = ["0.3 V", "1.0 V"]
-vbias_p = ["0.1 V", "0.25 V"]
+vbias_p = ["0.0 V", "0.1 V"]
 
 [coupled_vco_8g7.grid]
 vwell   = ["0.3 V", "1.0 V"]
-vbias_p = ["0.1 V", "0.175 V", "0.25 V"]
+vbias_p = ["0.0 V", "0.05 V", "0.1 V"]
 
 [coupled_vco_8g7.weakest]
 vwell   = "0.3 V"
-vbias_p = "0.25 V"
+vbias_p = "0.1 V"
 
 [coupled_vco_8g7.M1]
-w  = "2 um"
+w  = "2.5 um"
 l  = "0.13 um"
 ng = 1
 
 [coupled_vco_8g7.M2]
-w  = "2 um"
+w  = "2.5 um"
 l  = "0.13 um"
 ng = 1
 
@@ -48,9 +53,9 @@ l  = "0.13 um"
 ng = 60
 
 [coupled_vco_8g7.M5]
-w  = "40 um"
+w  = "20 um"
 l  = "0.13 um"
-ng = 20
+ng = 10
 
 [coupled_vco_8g7.C1]
 w = "40.8 um"
