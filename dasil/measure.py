@@ -237,7 +237,7 @@ def tune_figures(runs):
         "fmin_ghz":        min(frequencies) / 1e9 if settled else FAIL_HIGH,
         "fmax_ghz":        max(frequencies) / 1e9 if settled else FAIL_LOW,
         "range_mhz":       (max(frequencies) - min(frequencies)) / 1e6 if settled else FAIL_LOW,
-        "core_current_ma": max(run.current for run in runs) * 1e3,
+        "core_current_ma": max(run.current for run in runs) * 1e3 if settled else FAIL_HIGH,
         "swing_min_v":     min(run.settled.amplitude for run in runs) if settled else FAIL_LOW,
         "vgs_peak_v":      max(run.stress for run in runs),
         "tank_ratio_max":  tank_ratio_max(runs),

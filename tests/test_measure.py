@@ -331,6 +331,7 @@ def test_tune_figures_unsettled(position):
     assert figures["fmax_ghz"] == FAIL_LOW
     assert figures["range_mhz"] == FAIL_LOW
     assert figures["swing_min_v"] == FAIL_LOW
+    assert figures["core_current_ma"] == FAIL_HIGH
     assert figures["tank_ratio_max"] == FAIL_HIGH
     assert figures["power_change_db"] == FAIL_HIGH
 
