@@ -1,0 +1,353 @@
+# ------------------------------------------------------------------------
+# tables.py
+# gm/ID and capacitance tables of the kit's devices
+# ------------------------------------------------------------------------
+import json
+import re
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import scipy.io
+from pygmid import Lookup
+from scipy.interpolate import interpn
+
+from dasil import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+LIMITS = ROOT / "signoff" / "coupled_vco_8g7.limits.toml"
+
+# ---------------------------------------------------------------- grid
+# One reference device per type: 2 fingers of 2 um. Every table is divided
+# by its width, so it holds per metre of gate width.
+REFERENCE_FINGER_WIDTH = 2e-6
+REFERENCE_FINGERS      = 2
+
+LENGTHS      = (0.13e-6, 0.15e-6, 0.18e-6, 0.25e-6, 0.35e-6, 0.45e-6, 0.7e-6, 1.0e-6)
+VGS_STEP     = 0.025
+VDS_STEP     = 0.05
+# The tank swing takes the pairs past the 1.0 V supply, so VGS and VDS run
+# to 1.5 V, the largest drain-source voltage that the kit's model states.
+VOLTAGE_STOP = 1.5
+VSB_POINTS   = {
+    "sg13_lv_nmos": (0.0, 0.2, 0.4),
+    "sg13_lv_pmos": tuple(round(-0.4 + 0.1 * step, 3) for step in range(11)),
+}
+SIGN = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
+
+CORNERS      = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+TEMPERATURES = (-40, 27, 85)
+
+# ---------------------------------------------------------------- quantities
+# Table name: PSP operating-point values summed into it. The intrinsic
+# values of PSP leave out the overlap and junction capacitances, which an
+# .ac run of the device sees, so they are added here.
+QUANTITIES = {
+    "ID":  ("ids",),
+    "GM":  ("gm",),
+    "GMB": ("gmb",),
+    "GDS": ("gds",),
+    "VT":  ("vth",),
+    "CGG": ("cgg", "cgsol", "cgdol"),
+    "CGS": ("cgs", "cgsol"),
+    "CGD": ("cgd", "cgdol"),
+    "CDD": ("cdd", "cgdol", "cjd"),
+    "CDB": ("cdb", "cjd"),
+    "CSB": ("csb", "cjs"),
+    "CJD": ("cjd",),
+    "CJS": ("cjs",),
+    "STH": ("sid",),
+    "SFL": ("sfl",),
+}
+# Magnitudes, so a PMOS table reads like an NMOS one.
+MAGNITUDES = ("ID", "VT")
+SAVED = sorted({name for parts in QUANTITIES.values() for name in parts})
+AXES = ("L", "VGS", "VDS", "VSB")
+KELVIN = 273.15
+
+
+class TableError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- grid helpers
+def steps(stop, step):
+    count = int(round(stop / step))
+    return np.round(np.arange(count + 1) * step, 9)
+
+
+def vgs_points():
+    return steps(VOLTAGE_STOP, VGS_STEP)
+
+
+def vds_points():
+    return steps(VOLTAGE_STOP, VDS_STEP)
+
+
+def reference_width():
+    return REFERENCE_FINGER_WIDTH * REFERENCE_FINGERS
+
+
+def check_device(device):
+    if device not in VSB_POINTS:
+        raise TableError(f"{device}: no table is built for this device (known: {', '.join(VSB_POINTS)})")
+
+
+def check_corner(corner, temperature):
+    if corner not in CORNERS:
+        raise TableError(f"{corner}: the kit's cornerMOSlv.lib has no such corner "
+                         f"(known: {', '.join(CORNERS)})")
+    if temperature not in TEMPERATURES:
+        raise TableError(f"{temperature} C: no table is built at this temperature "
+                         f"(built: {', '.join(str(value) for value in TEMPERATURES)} C)")
+
+
+def temperature_name(temperature):
+    return f"{temperature}C"
+
+
+def table_path(folder, device, corner, temperature):
+    return Path(folder) / device / f"{corner}_{temperature_name(temperature)}.mat"
+
+
+def run_folder(folder, device, corner, temperature, length):
+    return Path(folder) / "runs" / device / f"{corner}_{temperature_name(temperature)}_l{length * 1e9:.0f}n"
+
+
+# ---------------------------------------------------------------- decks
+def si(value):
+    return f"{value:.6g}"
+
+
+def um(value):
+    return f"{value * 1e6:.6g}u"
+
+
+def deck(device, corner, temperature, length):
+    check_device(device)
+    check_corner(corner, temperature)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = environment.get_template("tables_sweep.sp.j2")
+    return template.render(device=device, corner=corner, temperature=temperature, length=length,
+                           width=reference_width(), fingers=REFERENCE_FINGERS, sign=SIGN[device],
+                           saved=SAVED, vsb_points=VSB_POINTS[device], vgs_stop=VOLTAGE_STOP,
+                           vgs_step=VGS_STEP, vds_stop=VOLTAGE_STOP, vds_step=VDS_STEP, si=si, um=um)
+
+
+def jobs(folder, devices=None, corners=CORNERS, temperatures=TEMPERATURES, lengths=LENGTHS):
+    for device in devices or tuple(VSB_POINTS):
+        for corner in corners:
+            for temperature in temperatures:
+                for length in lengths:
+                    yield spice.Job(run_folder(folder, device, corner, temperature, length),
+                                    deck(device, corner, temperature, length), ("sweep.raw",))
+
+
+# ---------------------------------------------------------------- parsing
+def operating_name(variable):
+    match = re.search(r"\[(\w+)\]", variable)
+    return match.group(1) if match else variable
+
+
+def read_sweep(path, device):
+    """Arrays [VSB, VGS, VDS] of every saved PSP value from one length's raw file."""
+    check_device(device)
+    plots = spice.read_raw(path)
+    vsb = VSB_POINTS[device]
+    if len(plots) != len(vsb):
+        raise TableError(f"{path}: holds {len(plots)} sweeps where the grid has {len(vsb)} VSB points")
+    vgs, vds = vgs_points(), vds_points()
+    sign = SIGN[device]
+    expected_g = np.repeat(vgs, len(vds)) * sign
+    expected_d = np.tile(vds, len(vgs)) * sign
+    values = {name: np.empty((len(vsb), len(vgs), len(vds))) for name in SAVED}
+    for index, plot in enumerate(plots):
+        named = {operating_name(key): array for key, array in plot.items()}
+        for name in ("v(g)", "v(d)", "v(b)") + tuple(SAVED):
+            if name not in named:
+                raise TableError(f"{path}: sweep {index + 1} lacks the column {name}")
+        points = len(named["v(g)"])
+        if points != len(expected_g):
+            raise TableError(f"{path}: sweep {index + 1} holds {points} points where the grid has "
+                             f"{len(expected_g)} (cut short)")
+        if (np.max(np.abs(named["v(g)"] - expected_g)) > 1e-6
+                or np.max(np.abs(named["v(d)"] - expected_d)) > 1e-6
+                or np.max(np.abs(named["v(b)"] + sign * vsb[index])) > 1e-6):
+            raise TableError(f"{path}: sweep {index + 1} does not run over the stated grid")
+        for name in SAVED:
+            array = named[name]
+            if not np.all(np.isfinite(array)):
+                raise TableError(f"{path}: sweep {index + 1} has a value of {name} that is not finite")
+            values[name][index] = array.reshape(len(vgs), len(vds))
+    return values
+
+
+def assemble(device, corner, temperature, paths):
+    """One pygmid table from the raw files of every length, in LENGTHS order."""
+    if len(paths) != len(LENGTHS):
+        raise TableError(f"{device} {corner} {temperature} C: {len(paths)} raw files for {len(LENGTHS)} lengths")
+    width = reference_width()
+    shape = (len(LENGTHS), len(vgs_points()), len(vds_points()), len(VSB_POINTS[device]))
+    table = {name: np.empty(shape) for name in QUANTITIES}
+    for index, path in enumerate(paths):
+        values = read_sweep(path, device)
+        for name, parts in QUANTITIES.items():
+            total = sum(values[part] for part in parts)
+            if name in MAGNITUDES:
+                total = np.abs(total)
+            # [VSB, VGS, VDS] to pygmid's [L, VGS, VDS, VSB]
+            table[name][index] = np.moveaxis(total, 0, -1)
+    for name in QUANTITIES:
+        if name != "VT":
+            table[name] /= width
+        # Single precision keeps seven digits and halves the 200 MB of tables.
+        table[name] = table[name].astype(np.float32)
+    table.update({
+        "L": np.array(LENGTHS), "VGS": vgs_points(), "VDS": vds_points(),
+        "VSB": np.array(VSB_POINTS[device]), "W": 1.0, "NFING": REFERENCE_FINGERS,
+        "WFING": REFERENCE_FINGER_WIDTH, "TEMP": temperature + KELVIN, "CORNER": corner,
+        "INFO": (f"{device} {corner} {temperature} C, PSP operating point per metre of width, "
+                 f"reference {REFERENCE_FINGERS} fingers of {REFERENCE_FINGER_WIDTH * 1e6:g} um"),
+    })
+    return table
+
+
+def write_table(path, table):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    scipy.io.savemat(path, {"table": table}, do_compression=False)
+
+
+# ---------------------------------------------------------------- build
+def build(folder="build/tables", processes=None, devices=None, corners=CORNERS, temperatures=TEMPERATURES):
+    """Sweep, assemble and write every table, and return the written paths."""
+    folder = Path(folder)
+    start = time.monotonic()
+    job_list = list(jobs(folder, devices, corners, temperatures))
+    results = spice.run_all(job_list, processes)
+    by_folder = {job.folder: paths[0] for job, paths in zip(job_list, results)}
+    written = []
+    for device in devices or tuple(VSB_POINTS):
+        for corner in corners:
+            for temperature in temperatures:
+                paths = [by_folder[run_folder(folder, device, corner, temperature, length)] for length in LENGTHS]
+                path = table_path(folder, device, corner, temperature)
+                write_table(path, assemble(device, corner, temperature, paths))
+                for raw in paths:
+                    raw.unlink()
+                written.append(path)
+    manifest = {"seconds": round(time.monotonic() - start, 1), "processes": processes or spice.workers(),
+                "runs": len(job_list), "tables": [str(path.relative_to(folder)) for path in written]}
+    (folder / "manifest.json").write_text(json.dumps(manifest, indent=2) + "\n")
+    return written
+
+
+# ---------------------------------------------------------------- lookup
+class Table:
+    """A pygmid lookup of one device, corner and temperature that refuses to extrapolate."""
+
+    def __init__(self, path, device, corner, temperature):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path}: no such table file (run make tables)")
+        try:
+            self.lookup = Lookup(str(path))
+        except Exception as error:
+            raise TableError(f"{path}: cannot read the table ({error})") from error
+        self.path, self.device, self.corner, self.temperature = path, device, corner, temperature
+        for name in AXES + tuple(QUANTITIES):
+            if name not in self.lookup:
+                raise TableError(f"{path}: the table lacks {name}")
+        self.axes = {name: np.atleast_1d(self.lookup[name]).astype(float) for name in AXES}
+        shape = tuple(len(self.axes[name]) for name in AXES)
+        for name in QUANTITIES:
+            if self.lookup[name].shape != shape:
+                raise TableError(f"{path}: {name} has the shape {self.lookup[name].shape}, not {shape}")
+
+    def __repr__(self):
+        return f"Table({self.device}, {self.corner}, {self.temperature} C)"
+
+    def check(self, quantity, **axes):
+        for name, value in axes.items():
+            if name not in self.axes:
+                raise TableError(f"{self}: {name} is not an axis of the table")
+            grid = self.axes[name]
+            values = np.atleast_1d(np.asarray(value, dtype=float))
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{self}: {quantity} asked at {name} = {value}, which is not finite")
+            low, high = values.min(), values.max()
+            tolerance = 1e-9 * max(1.0, abs(grid[-1]))
+            if low < grid[0] - tolerance:
+                raise TableError(f"{self}: {quantity} asked at {name} = {low:.6g}, below the table's "
+                                 f"lower bound {grid[0]:.6g}")
+            if high > grid[-1] + tolerance:
+                raise TableError(f"{self}: {quantity} asked at {name} = {high:.6g}, above the table's "
+                                 f"upper bound {grid[-1]:.6g}")
+
+    def values(self, quantity):
+        names = quantity.upper().split("_")
+        for name in names:
+            if name not in QUANTITIES and name != "W":
+                raise TableError(f"{self}: no quantity {name} in the table")
+        if len(names) == 1:
+            return self.lookup[names[0]]
+        if len(names) != 2:
+            raise TableError(f"{self}: {quantity} is neither a quantity nor a ratio of two")
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return self.lookup[names[0]] / self.lookup[names[1]]
+
+    def grid(self, quantity, L, VGS, VDS=None, VSB=0.0):
+        """pygmid's look_up over the outer product of the given axes."""
+        VDS = self.axes["VDS"][len(self.axes["VDS"]) // 2] if VDS is None else VDS
+        self.values(quantity)
+        self.check(quantity, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
+        return self.lookup.look_up(quantity.upper(), L=L, VGS=VGS, VDS=VDS, VSB=VSB)
+
+    def at(self, quantity, L, VGS, VDS, VSB=0.0):
+        """Point by point lookup along arrays of equal length, such as one cycle of a swing."""
+        self.check(quantity, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
+        data = self.values(quantity)
+        points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VGS, VDS, VSB)))
+        shape = points[0].shape
+        stacked = np.stack([point.ravel() for point in points], axis=-1)
+        result = interpn(tuple(self.axes[name] for name in AXES), data, stacked,
+                         method="linear", bounds_error=True)
+        return result.reshape(shape) if shape else float(result[0])
+
+
+def load(device, corner, temperature, folder="build/tables"):
+    check_device(device)
+    check_corner(corner, temperature)
+    return Table(table_path(folder, device, corner, temperature), device, corner, temperature)
+
+
+# ---------------------------------------------------------------- corners of the specification
+def corner_conditions(limits=LIMITS):
+    """MOS corner and temperature of each corner that the specification names."""
+    path = Path(limits)
+    if not path.is_file():
+        raise TableError(f"{path}: no such limits file")
+    data = tomllib.loads(path.read_text())
+    conditions = {}
+    for corner in data.get("corner", []):
+        try:
+            conditions[corner["name"]] = (f"mos_{corner['process']}", int(corner["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise TableError(f"{path}: a corner lacks its name, process or temperature") from error
+    if not conditions:
+        raise TableError(f"{path}: names no corner")
+    for name, (corner, temperature) in conditions.items():
+        check_corner(corner, temperature)
+    return conditions
+
+
+def for_corner(device, name, folder="build/tables", limits=LIMITS):
+    conditions = corner_conditions(limits)
+    if name not in conditions:
+        raise TableError(f"{name}: the specification has no such corner (known: {', '.join(conditions)})")
+    corner, temperature = conditions[name]
+    return load(device, corner, temperature, folder)
