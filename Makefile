@@ -12,10 +12,13 @@ export PDK          := ihp-sg13g2
 export PDK_ROOT     ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install netlist benches layout test clean
+TABLE_SOURCES := dasil/tables.py dasil/spice.py dasil/mim.py dasil/charts.py \
+                 templates/tables_sweep.sp.j2 templates/tables_cmim.sp.j2
+
+.PHONY: all install tables check-tables netlist benches layout test clean
 
 # ---------------------------------------------------------------- default block
-all: netlist benches layout
+all: tables netlist benches layout
 
 # ---------------------------------------------------------------- package
 install: $(VENV)/installed
@@ -24,6 +27,17 @@ $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
+
+# ---------------------------------------------------------------- gm/ID and capacitance tables
+# The manifest is written last, so a build that stops part-way is run again.
+tables: $(BUILD)/tables/manifest.json
+
+$(BUILD)/tables/manifest.json: $(VENV)/installed $(TABLE_SOURCES)
+	$(PYTHON) -m dasil --build $(BUILD) tables --plot
+
+check-tables: tables
+	$(PYTHON) -m dasil.crosscheck --tables $(BUILD)/tables --work $(BUILD)/crosscheck \
+		--report $(BUILD)/tables/crosscheck.json
 
 # ---------------------------------------------------------------- netlists and benches
 netlist: install
@@ -39,7 +53,7 @@ layout: install
 	$(KLAYOUT) -zz -r dasil/layout/finish.py -rd block=$(BLOCK) -rd build=$(BUILD)
 
 # ---------------------------------------------------------------- tests
-test: install netlist benches
+test: install tables netlist benches
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from dasil import family, netlist, spice, tables
+from dasil import family, mim, netlist, spice, tables
 
 
 def block_command(arguments):
@@ -53,7 +53,7 @@ def main(argv=None):
             tables_command(arguments)
         else:
             block_command(arguments)
-    except (family.FamilyError, tables.TableError, spice.SpiceError) as error:
+    except (family.FamilyError, tables.TableError, mim.MimError, spice.SpiceError) as error:
         print(f"dasil: {error}", file=sys.stderr)
         return 1
     return 0

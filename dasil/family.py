@@ -2,7 +2,9 @@
 # family.py
 # Reader of the family parameter file
 # ------------------------------------------------------------------------
+import json
 import math
+import os
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -32,6 +34,28 @@ CAPACITORS = ("C1", "C2")
 OPTIONAL_CAPACITORS = ("C3",)
 TOPOLOGIES = ("coupled",)
 NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(\S*)\s*$")
+
+# ---------------------------------------------------------------- kit limits
+KIT          = "ihp-sg13g2"
+TECH_FILE    = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
+KIT_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+KIT_LENGTH   = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
+KIT_COUNT    = re.compile(r"^\d+$")
+MARGIN       = 1e-9
+
+# The PCells divide w by ng before they apply the minimum width, and the
+# models take max(w/ng, wmin), so the width limits bound the width per finger.
+# The LV PMOS PCell reads the pmos_ entries, although the json names its model pmos.
+KIT_ENTRIES = {
+    "nmos": {"w": ("nmos_minW", "nmos_maxW"), "l": ("nmos_minL", "nmos_maxL"), "ng": (None, "nmos_maxNG")},
+    "pmos": {"w": ("pmos_minW", "pmos_maxW"), "l": ("pmos_minL", "pmos_maxL"), "ng": (None, "pmos_maxNG")},
+    "cmim": {"w": ("cmim_minLW", "cmim_maxLW"), "l": ("cmim_minLW", "cmim_maxLW")},
+}
+DEVICE_KINDS = {
+    "M1": "nmos", "M2": "nmos",
+    "M3": "pmos", "M4": "pmos", "M5": "pmos",
+    "C1": "cmim", "C2": "cmim", "C3": "cmim",
+}
 
 
 class FamilyError(ValueError):
@@ -73,6 +97,13 @@ class Block:
     weakest: dict
     transistors: dict = field(default_factory=dict)
     capacitors: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Limit:
+    least: float
+    greatest: float
+    entries: str
 
 
 # ---------------------------------------------------------------- values
@@ -117,6 +148,75 @@ def unit_scale(spelled, unit, where):
     return PREFIXES[prefix]
 
 
+# ---------------------------------------------------------------- kit
+def tech_file():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / TECH_FILE
+
+
+def kit_value(entries, name, path, count):
+    if name not in entries:
+        raise FamilyError(f"{path}: techParams.{name}: missing entry")
+    text = entries[name]
+    if count:
+        if not isinstance(text, str) or not KIT_COUNT.match(text):
+            raise FamilyError(f"{path}: techParams.{name}: cannot read {text!r} as a whole number")
+        return int(text)
+    match = KIT_LENGTH.match(text) if isinstance(text, str) else None
+    if not match:
+        raise FamilyError(f"{path}: techParams.{name}: cannot read {text!r} as a length such as 0.13u")
+    return float(match.group(1)) * KIT_PREFIXES[match.group(2)]
+
+
+def kit_limits():
+    """Least and greatest W, L and ng of each device kind, as the kit's PCells declare them."""
+    path = tech_file()
+    if not path.is_file():
+        raise FamilyError(f"{path}: the kit's technology file is missing (set PDK_ROOT)")
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise FamilyError(f"{path}: cannot parse JSON ({error})") from error
+    entries = data.get("techParams") if isinstance(data, dict) else None
+    if not isinstance(entries, dict):
+        raise FamilyError(f"{path}: techParams: missing section")
+
+    limits = {}
+    for kind, keys in KIT_ENTRIES.items():
+        limits[kind] = {}
+        for key, (least_name, greatest_name) in keys.items():
+            count = key == "ng"
+
+            # The kit states no least ng, and one finger is the least a transistor has
+            least = 1 if least_name is None else kit_value(entries, least_name, path, count)
+            greatest = kit_value(entries, greatest_name, path, count)
+            names = ", ".join(name for name in (least_name, greatest_name) if name)
+            if not 0 < least <= greatest:
+                raise FamilyError(f"{path}: techParams.{names}: {least!r} to {greatest!r} is not a range")
+            limits[kind][key] = Limit(least, greatest, names)
+    return limits
+
+
+def shown(value, key):
+    return f"{value}" if key == "ng" else f"{value * 1e6:.9g} um"
+
+
+def check_limits(values, limits, where):
+    for key in ("ng", "l", "w"):
+        if key not in values:
+            continue
+        limit = limits[key]
+        value = values[key]
+        label = shown(value, key)
+        if key == "w" and "ng" in values:
+            value = values["w"] / values["ng"]
+            label = f"width per finger (w/ng) {shown(value, key)}"
+
+        # A value written exactly on a limit can differ from it in the last bit
+        if not limit.least * (1 - MARGIN) <= value <= limit.greatest * (1 + MARGIN):
+            raise FamilyError(f"{where}.{key}: {label} lies outside the kit's range "
+                              f"{shown(limit.least, key)} to {shown(limit.greatest, key)} ({limit.entries})")
+
+
 # ---------------------------------------------------------------- tables
 def read_device(table, keys, where):
     if not isinstance(table, dict):
@@ -154,7 +254,7 @@ def read_controls(table, where, listed):
     return values
 
 
-def read_block(name, table, source):
+def read_block(name, table, source, limits):
     where = f"{source}: {name}"
     if not isinstance(table, dict):
         raise FamilyError(f"{where}: expected a table")
@@ -189,10 +289,16 @@ def read_block(name, table, source):
         if len(set(grid[control])) != len(grid[control]):
             raise FamilyError(f"{where}.grid.{control}: a grid point is repeated")
 
-    transistors = {device: Transistor(device, **read_device(table[device], TRANSISTOR_KEYS, f"{where}.{device}"))
-                   for device in TRANSISTORS}
-    capacitors = {device: Capacitor(device, **read_device(table[device], CAPACITOR_KEYS, f"{where}.{device}"))
-                  for device in CAPACITORS + OPTIONAL_CAPACITORS if device in table}
+    devices = {}
+    for device in TRANSISTORS + CAPACITORS + OPTIONAL_CAPACITORS:
+        if device not in table:
+            continue
+        keys = TRANSISTOR_KEYS if device in TRANSISTORS else CAPACITOR_KEYS
+        devices[device] = read_device(table[device], keys, f"{where}.{device}")
+        check_limits(devices[device], limits[DEVICE_KINDS[device]], f"{where}.{device}")
+    transistors = {device: Transistor(device, **devices[device]) for device in TRANSISTORS}
+    capacitors = {device: Capacitor(device, **devices[device])
+                  for device in CAPACITORS + OPTIONAL_CAPACITORS if device in devices}
 
     return Block(name=name, controls=controls, grid=grid, weakest=weakest,
                  transistors=transistors, capacitors=capacitors, **values)
@@ -209,7 +315,8 @@ def load(path):
         raise FamilyError(f"{path}: cannot parse TOML ({error})") from error
     if not data:
         raise FamilyError(f"{path}: holds no block")
-    return {name: read_block(name, table, path) for name, table in data.items()}
+    limits = kit_limits()
+    return {name: read_block(name, table, path, limits) for name, table in data.items()}
 
 
 def block(path, name):

@@ -15,7 +15,7 @@ import scipy.io
 from pygmid import Lookup
 from scipy.interpolate import interpn
 
-from dasil import spice
+from dasil import mim, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
@@ -58,14 +58,32 @@ QUANTITIES = {
     "CDD": ("cdd", "cgdol", "cjd"),
     "CDB": ("cdb", "cjd"),
     "CSB": ("csb", "cjs"),
+    "OVS": ("cgsol",),
+    "OVD": ("cgdol",),
     "CJD": ("cjd",),
     "CJS": ("cjs",),
     "STH": ("sid",),
     "SFL": ("sfl",),
 }
+# The same parts of the companion device of twice the fingers
+COMPANION = {"OVS4": "cgsol", "OVD4": "cgdol", "CJD4": "cjd", "CJS4": "cjs"}
+# Finger-dependent parts of each capacitance: (reference part, companion part)
+FINGER_PARTS = {
+    "CGG": (("OVS", "OVS4"), ("OVD", "OVD4")),
+    "CGS": (("OVS", "OVS4"),),
+    "CGD": (("OVD", "OVD4"),),
+    "CDD": (("OVD", "OVD4"), ("CJD", "CJD4")),
+    "CDB": (("CJD", "CJD4"),),
+    "CSB": (("CJS", "CJS4"),),
+    "OVS": (("OVS", "OVS4"),),
+    "OVD": (("OVD", "OVD4"),),
+    "CJD": (("CJD", "CJD4"),),
+    "CJS": (("CJS", "CJS4"),),
+}
 # Magnitudes, so a PMOS table reads like an NMOS one.
 MAGNITUDES = ("ID", "VT")
 SAVED = sorted({name for parts in QUANTITIES.values() for name in parts})
+STORED = tuple(QUANTITIES) + tuple(COMPANION)
 AXES = ("L", "VGS", "VDS", "VSB")
 KELVIN = 273.15
 
@@ -135,7 +153,7 @@ def deck(device, corner, temperature, length):
     template = environment.get_template("tables_sweep.sp.j2")
     return template.render(device=device, corner=corner, temperature=temperature, length=length,
                            width=reference_width(), fingers=REFERENCE_FINGERS, sign=SIGN[device],
-                           saved=SAVED, vsb_points=VSB_POINTS[device], vgs_stop=VOLTAGE_STOP,
+                           saved=SAVED, companion=sorted(set(COMPANION.values())), vsb_points=VSB_POINTS[device], vgs_stop=VOLTAGE_STOP,
                            vgs_step=VGS_STEP, vds_stop=VOLTAGE_STOP, vds_step=VDS_STEP, si=si, um=um)
 
 
@@ -150,8 +168,9 @@ def jobs(folder, devices=None, corners=CORNERS, temperatures=TEMPERATURES, lengt
 
 # ---------------------------------------------------------------- parsing
 def operating_name(variable):
-    match = re.search(r"\[(\w+)\]", variable)
-    return match.group(1) if match else variable
+    """('xm1', 'gm') for '@n.xm1.nsg13_lv_nmos[gm]', however ngspice wraps it."""
+    match = re.search(r"@n\.(xm\d)\.\w+\[(\w+)\]", variable)
+    return (match.group(1), match.group(2)) if match else variable
 
 
 def read_sweep(path, device):
@@ -165,12 +184,14 @@ def read_sweep(path, device):
     sign = SIGN[device]
     expected_g = np.repeat(vgs, len(vds)) * sign
     expected_d = np.tile(vds, len(vgs)) * sign
-    values = {name: np.empty((len(vsb), len(vgs), len(vds))) for name in SAVED}
+    columns = [("xm1", name) for name in SAVED] + [("xm2", name) for name in sorted(set(COMPANION.values()))]
+    values = {column: np.empty((len(vsb), len(vgs), len(vds))) for column in columns}
     for index, plot in enumerate(plots):
         named = {operating_name(key): array for key, array in plot.items()}
-        for name in ("v(g)", "v(d)", "v(b)") + tuple(SAVED):
-            if name not in named:
-                raise TableError(f"{path}: sweep {index + 1} lacks the column {name}")
+        for column in ("v(g)", "v(d)", "v(b)", *columns):
+            if column not in named:
+                label = column if isinstance(column, str) else f"{column[1]} of {column[0]}"
+                raise TableError(f"{path}: sweep {index + 1} lacks the column {label}")
         points = len(named["v(g)"])
         if points != len(expected_g):
             raise TableError(f"{path}: sweep {index + 1} holds {points} points where the grid has "
@@ -179,11 +200,12 @@ def read_sweep(path, device):
                 or np.max(np.abs(named["v(d)"] - expected_d)) > 1e-6
                 or np.max(np.abs(named["v(b)"] + sign * vsb[index])) > 1e-6):
             raise TableError(f"{path}: sweep {index + 1} does not run over the stated grid")
-        for name in SAVED:
-            array = named[name]
+        for column in columns:
+            array = named[column]
             if not np.all(np.isfinite(array)):
-                raise TableError(f"{path}: sweep {index + 1} has a value of {name} that is not finite")
-            values[name][index] = array.reshape(len(vgs), len(vds))
+                raise TableError(f"{path}: sweep {index + 1} has a value of {column[1]} of {column[0]} "
+                                 f"that is not finite")
+            values[column][index] = array.reshape(len(vgs), len(vds))
     return values
 
 
@@ -193,26 +215,27 @@ def assemble(device, corner, temperature, paths):
         raise TableError(f"{device} {corner} {temperature} C: {len(paths)} raw files for {len(LENGTHS)} lengths")
     width = reference_width()
     shape = (len(LENGTHS), len(vgs_points()), len(vds_points()), len(VSB_POINTS[device]))
-    table = {name: np.empty(shape) for name in QUANTITIES}
+    table = {name: np.empty(shape) for name in STORED}
     for index, path in enumerate(paths):
         values = read_sweep(path, device)
-        for name, parts in QUANTITIES.items():
-            total = sum(values[part] for part in parts)
-            if name in MAGNITUDES:
-                total = np.abs(total)
+        totals = {name: sum(values[("xm1", part)] for part in parts) / width for name, parts in QUANTITIES.items()}
+        totals.update({name: values[("xm2", part)] / (2 * width) for name, part in COMPANION.items()})
+        totals["VT"] = totals["VT"] * width
+        for name in MAGNITUDES:
+            totals[name] = np.abs(totals[name])
+        for name, total in totals.items():
             # [VSB, VGS, VDS] to pygmid's [L, VGS, VDS, VSB]
             table[name][index] = np.moveaxis(total, 0, -1)
-    for name in QUANTITIES:
-        if name != "VT":
-            table[name] /= width
-        # Single precision keeps seven digits and halves the 200 MB of tables.
+    for name in STORED:
+        # Single precision keeps seven digits and halves the size of the tables.
         table[name] = table[name].astype(np.float32)
     table.update({
         "L": np.array(LENGTHS), "VGS": vgs_points(), "VDS": vds_points(),
         "VSB": np.array(VSB_POINTS[device]), "W": 1.0, "NFING": REFERENCE_FINGERS,
         "WFING": REFERENCE_FINGER_WIDTH, "TEMP": temperature + KELVIN, "CORNER": corner,
         "INFO": (f"{device} {corner} {temperature} C, PSP operating point per metre of width, "
-                 f"reference {REFERENCE_FINGERS} fingers of {REFERENCE_FINGER_WIDTH * 1e6:g} um"),
+                 f"reference {REFERENCE_FINGERS} fingers of {REFERENCE_FINGER_WIDTH * 1e6:g} um, "
+                 f"companion parts at {2 * REFERENCE_FINGERS} fingers"),
     })
     return table
 
@@ -224,8 +247,10 @@ def write_table(path, table):
 
 # ---------------------------------------------------------------- build
 def build(folder="build/tables", processes=None, devices=None, corners=CORNERS, temperatures=TEMPERATURES):
-    """Sweep, assemble and write every table, and return the written paths."""
+    """Sweep, assemble and write every table and the cap_cmim fit, and return the written paths."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "manifest.json").unlink(missing_ok=True)
     start = time.monotonic()
     job_list = list(jobs(folder, devices, corners, temperatures))
     results = spice.run_all(job_list, processes)
@@ -240,10 +265,28 @@ def build(folder="build/tables", processes=None, devices=None, corners=CORNERS, 
                 for raw in paths:
                     raw.unlink()
                 written.append(path)
+    written.append(mim.build(folder, processes))
     manifest = {"seconds": round(time.monotonic() - start, 1), "processes": processes or spice.workers(),
                 "runs": len(job_list), "tables": [str(path.relative_to(folder)) for path in written]}
     (folder / "manifest.json").write_text(json.dumps(manifest, indent=2) + "\n")
+    print(f"tables: {len(job_list)} sweeps in {manifest['seconds']} s on {manifest['processes']} processes")
     return written
+
+
+# ---------------------------------------------------------------- fingers
+def finger_share(fingers):
+    """Weight w of the companion in X(ng) = X(2) + w (X(4) - X(2)).
+
+    The overlap and junction parts per width follow a + b/ng at a fixed
+    finger width, because the kit's subcircuit gives the outer source and a
+    fringe of one finger to the device as a whole, so two finger counts fix them.
+    """
+    if isinstance(fingers, bool) or not isinstance(fingers, (int, np.integer)):
+        raise TableError(f"fingers = {fingers!r}: expected a whole number")
+    if fingers < REFERENCE_FINGERS or fingers % 2:
+        raise TableError(f"fingers = {fingers}: the tables hold even finger counts of "
+                         f"{REFERENCE_FINGERS} or more, whose drains share one layout rule")
+    return 2 * (1 - REFERENCE_FINGERS / fingers)
 
 
 # ---------------------------------------------------------------- lookup
@@ -259,14 +302,17 @@ class Table:
         except Exception as error:
             raise TableError(f"{path}: cannot read the table ({error})") from error
         self.path, self.device, self.corner, self.temperature = path, device, corner, temperature
-        for name in AXES + tuple(QUANTITIES):
+        for name in AXES + STORED:
             if name not in self.lookup:
                 raise TableError(f"{path}: the table lacks {name}")
         self.axes = {name: np.atleast_1d(self.lookup[name]).astype(float) for name in AXES}
         shape = tuple(len(self.axes[name]) for name in AXES)
-        for name in QUANTITIES:
-            if self.lookup[name].shape != shape:
-                raise TableError(f"{path}: {name} has the shape {self.lookup[name].shape}, not {shape}")
+        for name in STORED:
+            data = self.lookup[name]
+            if data.shape != shape:
+                raise TableError(f"{path}: {name} has the shape {data.shape}, not {shape}")
+            if not np.all(np.isfinite(data)):
+                raise TableError(f"{path}: {name} holds a value that is not finite")
 
     def __repr__(self):
         return f"Table({self.device}, {self.corner}, {self.temperature} C)"
@@ -280,7 +326,7 @@ class Table:
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{self}: {quantity} asked at {name} = {value}, which is not finite")
             low, high = values.min(), values.max()
-            tolerance = 1e-9 * max(1.0, abs(grid[-1]))
+            tolerance = 1e-9 * np.max(np.abs(grid))
             if low < grid[0] - tolerance:
                 raise TableError(f"{self}: {quantity} asked at {name} = {low:.6g}, below the table's "
                                  f"lower bound {grid[0]:.6g}")
@@ -288,32 +334,51 @@ class Table:
                 raise TableError(f"{self}: {quantity} asked at {name} = {high:.6g}, above the table's "
                                  f"upper bound {grid[-1]:.6g}")
 
-    def values(self, quantity):
+    def names(self, quantity):
         names = quantity.upper().split("_")
-        for name in names:
-            if name not in QUANTITIES and name != "W":
-                raise TableError(f"{self}: no quantity {name} in the table")
-        if len(names) == 1:
-            return self.lookup[names[0]]
-        if len(names) != 2:
+        if len(names) > 2:
             raise TableError(f"{self}: {quantity} is neither a quantity nor a ratio of two")
+        for name in names:
+            if name not in STORED and not (len(names) == 2 and name == "W"):
+                raise TableError(f"{self}: no quantity {name} in the table")
+        return names
+
+    def values(self, quantity, fingers=REFERENCE_FINGERS):
+        """Array [L, VGS, VDS, VSB] of a quantity or a ratio, per metre of a device of these fingers."""
+        share = finger_share(fingers)
+        arrays = []
+        for name in self.names(quantity):
+            if name == "W":
+                arrays.append(1.0)
+                continue
+            data = self.lookup[name].astype(float)
+            if share:
+                for reference, companion in FINGER_PARTS.get(name, ()):
+                    data = data + share * (self.lookup[companion] - self.lookup[reference])
+            arrays.append(data)
+        if len(arrays) == 1:
+            return arrays[0]
         with np.errstate(divide="ignore", invalid="ignore"):
-            return self.lookup[names[0]] / self.lookup[names[1]]
+            return arrays[0] / arrays[1]
 
     def grid(self, quantity, L, VGS, VDS=None, VSB=0.0):
-        """pygmid's look_up over the outer product of the given axes."""
+        """pygmid's look_up over the outer product of the given axes, for the reference fingers."""
         VDS = self.axes["VDS"][len(self.axes["VDS"]) // 2] if VDS is None else VDS
-        self.values(quantity)
+        self.names(quantity)
         self.check(quantity, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
         return self.lookup.look_up(quantity.upper(), L=L, VGS=VGS, VDS=VDS, VSB=VSB)
 
-    def at(self, quantity, L, VGS, VDS, VSB=0.0):
+    def at(self, quantity, L, VGS, VDS, VSB=0.0, fingers=REFERENCE_FINGERS):
         """Point by point lookup along arrays of equal length, such as one cycle of a swing."""
         self.check(quantity, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
-        data = self.values(quantity)
+        data = self.values(quantity, fingers)
         points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VGS, VDS, VSB)))
         shape = points[0].shape
         stacked = np.stack([point.ravel() for point in points], axis=-1)
+
+        # A point on an edge within the check's rounding is moved onto it
+        for column, name in enumerate(AXES):
+            stacked[:, column] = np.clip(stacked[:, column], self.axes[name][0], self.axes[name][-1])
         result = interpn(tuple(self.axes[name] for name in AXES), data, stacked,
                          method="linear", bounds_error=True)
         return result.reshape(shape) if shape else float(result[0])

@@ -2,6 +2,8 @@
 # test_family.py
 # Tests of the family parameter reader
 # ------------------------------------------------------------------------
+import json
+import os
 import re
 import subprocess
 import sys
@@ -285,8 +287,210 @@ def test_cli_bad_family(tmp_path, bad_family, command):
                       ["--family", str(bad_family), "--build", str(tmp_path / "build"), command])
 
 
-# ---------------------------------------------------------------- plausible sizes
-@pytest.mark.xfail(strict=True, reason="listed miss dasil:miss:family_size_bounds: a length without a "
-                                       "prefix is read in metres, and no bound from the kit rejects it")
+# ---------------------------------------------------------------- kit limits
+# Every bad case moves one value 1 nm (or one finger) past a limit read from the kit.
+NANOMETRE    = 1e-9
+MICRON       = 1e-6
+MODEL_HEADER = Path("libs.tech/ngspice/models/cornerMOSlv.lib")
+VALID_RANGE  = re.compile(r"\b([LW]) = \(([\d.]+) - ([\d.]+)\)um")
+
+EDGES_PAST = ["under", "over"]
+EDGES_ON   = ["least", "greatest"]
+
+
+@pytest.fixture
+def limits():
+    return family.kit_limits()
+
+
+def microns(value):
+    return f'"{value / MICRON:.9g} um"'
+
+
+def edge_value(limit, edge, step):
+    return {"under": limit.least - step, "over": limit.greatest + step,
+            "least": limit.least, "greatest": limit.greatest}[edge]
+
+
+def transistor_text(text, device, finger, length, fingers):
+    section = f"{BLOCK}.{device}"
+    text = set_key(text, section, "w", microns(finger * max(fingers, 1)))
+    text = set_key(text, section, "l", microns(length))
+    return set_key(text, section, "ng", fingers)
+
+
+def transistor_sizes(limits, key, edge):
+    """Width per finger, length and fingers with one of them on or past its kit limit."""
+    sizes = {"w": MICRON, "l": MICRON, "ng": 2}
+    step = 1 if key == "ng" else NANOMETRE
+    sizes[key] = edge_value(limits[key], edge, step)
+    return sizes["w"], sizes["l"], sizes["ng"]
+
+
 def test_transistor_length_in_metres_is_refused(tmp_path, text):
     rejects(tmp_path, set_key(text, f"{BLOCK}.M1", "l", '"0.13 m"'), "M1", "l")
+
+
+@pytest.mark.parametrize("device", ["M1", "M4"])
+@pytest.mark.parametrize("key", ["w", "l", "ng"])
+@pytest.mark.parametrize("edge", EDGES_PAST)
+def test_transistor_past_kit_limit(tmp_path, text, limits, device, key, edge):
+    sizes = transistor_sizes(limits[family.DEVICE_KINDS[device]], key, edge)
+    rejects(tmp_path, transistor_text(text, device, *sizes), f"{device}.{key}")
+
+
+@pytest.mark.parametrize("device", ["M1", "M4"])
+@pytest.mark.parametrize("key", ["w", "l", "ng"])
+@pytest.mark.parametrize("edge", EDGES_ON)
+def test_transistor_on_kit_limit(tmp_path, text, limits, device, key, edge):
+    finger, length, fingers = transistor_sizes(limits[family.DEVICE_KINDS[device]], key, edge)
+    path = tmp_path / "family.toml"
+    path.write_text(transistor_text(text, device, finger, length, fingers))
+    transistor = family.block(path, BLOCK).transistors[device]
+    assert transistor.w / transistor.ng == pytest.approx(finger)
+    assert transistor.l == pytest.approx(length)
+    assert transistor.ng == fingers
+
+
+def test_width_limit_is_per_finger(tmp_path, text, limits):
+    width = limits["nmos"]["w"]
+    path = tmp_path / "family.toml"
+    path.write_text(transistor_text(text, "M1", width.greatest, MICRON, 3))
+    assert family.block(path, BLOCK).transistors["M1"].w == pytest.approx(3 * width.greatest)
+    message = rejects(tmp_path, transistor_text(text, "M1", 0.75 * width.least, MICRON, 2), "M1.w")
+    assert "per finger" in message
+
+
+def test_least_width_with_every_finger_count(tmp_path, text, limits):
+    width, fingers = limits["nmos"]["w"], limits["nmos"]["ng"]
+    path = tmp_path / "family.toml"
+    for count in range(fingers.least, fingers.greatest + 1):
+        path.write_text(transistor_text(text, "M1", width.least, MICRON, count))
+        assert family.block(path, BLOCK).transistors["M1"].ng == count
+
+
+@pytest.mark.parametrize("device", ["C1", "C3"])
+@pytest.mark.parametrize("key", ["w", "l"])
+@pytest.mark.parametrize("edge", EDGES_PAST)
+def test_capacitor_past_kit_limit(tmp_path, text, limits, device, key, edge):
+    value = edge_value(limits["cmim"][key], edge, NANOMETRE)
+    message = rejects(tmp_path, set_key(text, f"{BLOCK}.{device}", key, microns(value)),
+                      f"{device}.{key}", "outside")
+    assert "cmim_minLW, cmim_maxLW" in message
+
+
+@pytest.mark.parametrize("device", ["C1", "C3"])
+@pytest.mark.parametrize("key", ["w", "l"])
+@pytest.mark.parametrize("edge", EDGES_ON)
+def test_capacitor_on_kit_limit(tmp_path, text, limits, device, key, edge):
+    value = edge_value(limits["cmim"][key], edge, NANOMETRE)
+    path = tmp_path / "family.toml"
+    path.write_text(set_key(text, f"{BLOCK}.{device}", key, microns(value)))
+    capacitor = family.block(path, BLOCK).capacitors[device]
+    assert getattr(capacitor, key) == pytest.approx(value)
+
+
+# ---------------------------------------------------------------- kit file
+@pytest.fixture
+def kit_copy(tmp_path, monkeypatch):
+    """Write a copy of the kit's technology file under a new PDK_ROOT, with entries changed."""
+    source = json.loads(family.tech_file().read_text())
+    root = tmp_path / "pdk"
+    path = root / family.KIT / family.TECH_FILE
+    path.parent.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(root))
+
+    def write(changes=None, raw=None):
+        if raw is not None:
+            path.write_text(raw)
+            return path
+        data = json.loads(json.dumps(source))
+        for name, value in (changes or {}).items():
+            if value is None:
+                del data["techParams"][name]
+            else:
+                data["techParams"][name] = value
+        path.write_text(json.dumps(data))
+        return path
+
+    return write
+
+
+def kit_rejects(*words):
+    with pytest.raises(family.FamilyError) as caught:
+        family.load(FAMILY)
+    message = str(caught.value)
+    for word in words:
+        assert word in message
+    return message
+
+
+def test_default_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert family.tech_file() == Path("/opt/pdk") / family.KIT / family.TECH_FILE
+
+
+def test_kit_missing(tmp_path, monkeypatch):
+    root = tmp_path / "nokit"
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    kit_rejects(str(root / family.KIT / family.TECH_FILE), "missing", "PDK_ROOT")
+
+
+def test_kit_copy_reads(limits, kit_copy):
+    kit_copy()
+    assert family.kit_limits() == limits
+    assert family.block(FAMILY, BLOCK).transistors["M1"].ng == 2
+
+
+@pytest.mark.parametrize("name, value", [
+    ("nmos_minL", "0.13 um"),
+    ("nmos_minL", "0.13uu"),
+    ("nmos_maxL", "1M"),
+    ("pmos_maxW", "ten"),
+    ("pmos_minW", "-0.15u"),
+    ("cmim_minLW", ""),
+    ("cmim_maxLW", 0.001),
+    ("nmos_maxNG", "100.0"),
+    ("pmos_maxNG", "-5"),
+])
+def test_kit_garbled_entry(kit_copy, name, value):
+    path = kit_copy({name: value})
+    kit_rejects(str(path), name)
+
+
+def test_kit_entry_missing(kit_copy):
+    path = kit_copy({"pmos_minL": None})
+    kit_rejects(str(path), "pmos_minL", "missing")
+
+
+def test_kit_range_reversed(limits, kit_copy):
+    length = limits["nmos"]["l"]
+    path = kit_copy({"nmos_minL": f"{length.greatest / MICRON:g}u", "nmos_maxL": f"{length.least / MICRON:g}u"})
+    kit_rejects(str(path), "nmos_minL, nmos_maxL", "not a range")
+
+
+@pytest.mark.parametrize("raw, word", [
+    ("{", "cannot parse JSON"),
+    ('{"Layers": {}}', "techParams"),
+    ("[]", "techParams"),
+])
+def test_kit_file_garbled(kit_copy, raw, word):
+    path = kit_copy(raw=raw)
+    kit_rejects(str(path), word)
+
+
+# ---------------------------------------------------------------- kit cross-checks
+def test_transistor_limits_match_model_header(limits):
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / family.KIT / MODEL_HEADER
+    ranges = {match.group(1): (float(match.group(2)) * MICRON, float(match.group(3)) * MICRON)
+              for match in VALID_RANGE.finditer(path.read_text())}
+    assert set(ranges) == {"L", "W"}, f"no valid range for L and W in {path}"
+    for kind in ("nmos", "pmos"):
+        for key, name in (("l", "L"), ("w", "W")):
+            limit = limits[kind][key]
+            assert (limit.least, limit.greatest) == pytest.approx(ranges[name]), (kind, key)
+
+
+def test_capacitor_least_side_matches_design_rule(limits):
+    rule = json.loads(family.tech_file().read_text())["techParams"]["Mim_a"]
+    assert limits["cmim"]["w"].least == pytest.approx(rule * MICRON)

@@ -21,14 +21,24 @@ The machine must have ngspice, KLayout, Magic, Netgen, the ihp-sg13g2 kit under 
 `signoff` command, which is the project's sign-off. Two commands are needed.
 
 ```
-make        # installs the package in .venv and builds the netlist, benches and layout of coupled_vco_8g7
-make test   # installs the package and passes the tests
+make        # installs the package in .venv and builds the tables, netlist, benches and layout of coupled_vco_8g7
+make test   # installs the package, builds the tables and passes the tests
 ```
 
-The package depends on jinja2, numpy and laygo2 from PyPI, with pytest as the test extra. laygo2
-imports PyYAML and matplotlib without declaring them, so both are listed too. Every named package
-is served. laygo2's own GDS writer needs gdspy and drops instance transforms, so the generator
-writes its placement and routing as JSON and a KLayout script assembles the GDS from it.
+`make tables` builds the gm/ID and capacitance tables into build/tables (doc/tables.rst), in about
+a minute and a half on two cores, and `make check-tables` holds them against a second simulation.
+Both run before anything reads the tables.
+
+The package depends on jinja2, numpy, scipy, pygmid and laygo2 from PyPI, with pytest as the test
+extra. laygo2 imports PyYAML and matplotlib without declaring them, so both are listed too. Every
+named package is served. laygo2's own GDS writer needs gdspy and drops instance transforms, so the
+generator writes its placement and routing as JSON and a KLayout script assembles the GDS from it.
+
+The tables are written in pygmid's layout and read with its `Lookup`. Its `look_up` serves lookups
+over the outer product of the axes, as the charts use them. It does not serve lookups point by
+point along a swing, nor the finger terms of the overlap and junction capacitances, and it
+extrapolates past the grid without an error, so those lookups use scipy's `interpn` behind a
+bounds check of our own.
 
 ## 3. Sign-off
 
@@ -50,12 +60,12 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| dasil/ | family reader, netlist writer, waveform measurements, layout generator |
+| dasil/ | family reader, gm/ID tables, netlist writer, waveform measurements, layout generator |
 | design/ | family.toml |
 | templates/ | Jinja2 templates of the cores and testbenches |
 | models/ | lumped_inductor.sp, the stand-in for the spiral inductors |
 | signoff/ | sign-off configurations, the locked limits and pending |
-| doc/ | design review table and the first-cut hand calculation |
+| doc/ | design review table, the first-cut hand calculation and the tables |
 | tests/ | pytest tests, with own inputs in tests/cases/ |
 
 The tank and choke inductors are lumped models with a series loss set by a stated Q, because no
