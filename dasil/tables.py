@@ -13,7 +13,7 @@ import jinja2
 import numpy as np
 import scipy.io
 from pygmid import Lookup
-from scipy.interpolate import interpn
+from scipy.interpolate import RegularGridInterpolator
 
 from dasil import mim, spice
 
@@ -27,14 +27,19 @@ LIMITS = ROOT / "signoff" / "coupled_vco_8g7.limits.toml"
 REFERENCE_FINGER_WIDTH = 2e-6
 REFERENCE_FINGERS      = 2
 
-LENGTHS      = (0.13e-6, 0.15e-6, 0.18e-6, 0.25e-6, 0.35e-6, 0.45e-6, 0.7e-6, 1.0e-6)
+LENGTHS      = (0.13e-6, 0.18e-6, 0.25e-6, 0.35e-6, 0.45e-6, 0.7e-6, 1.0e-6)
 VGS_STEP     = 0.025
 VDS_STEP     = 0.05
 # The tank swing takes the pairs past the 1.0 V supply, so VGS and VDS run
-# to 1.5 V, the largest drain-source voltage that the kit's model states.
-VOLTAGE_STOP = 1.5
+# to 1.65 V, the gate-stress limit of the specification. A pair near
+# cut-off swings its gate past its source, so VGS starts below zero. PSP
+# reports a reversed device (drain below source) in its own swapped frame,
+# so VDS starts at zero and a reversed point is never read from a table.
+VOLTAGE_STOP = 1.65
+VGS_START    = -0.25
+VDS_START    = 0.0
 VSB_POINTS   = {
-    "sg13_lv_nmos": (0.0, 0.2, 0.4),
+    "sg13_lv_nmos": (0.0, 0.2),
     "sg13_lv_pmos": tuple(round(-0.4 + 0.1 * step, 3) for step in range(11)),
 }
 SIGN = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
@@ -55,6 +60,7 @@ QUANTITIES = {
     "CGG": ("cgg", "cgsol", "cgdol"),
     "CGS": ("cgs", "cgsol"),
     "CGD": ("cgd", "cgdol"),
+    "CDG": ("cdg", "cgdol"),
     "CDD": ("cdd", "cgdol", "cjd"),
     "CDB": ("cdb", "cjd"),
     "CSB": ("csb", "cjs"),
@@ -72,6 +78,7 @@ FINGER_PARTS = {
     "CGG": (("OVS", "OVS4"), ("OVD", "OVD4")),
     "CGS": (("OVS", "OVS4"),),
     "CGD": (("OVD", "OVD4"),),
+    "CDG": (("OVD", "OVD4"),),
     "CDD": (("OVD", "OVD4"), ("CJD", "CJD4")),
     "CDB": (("CJD", "CJD4"),),
     "CSB": (("CJS", "CJS4"),),
@@ -80,8 +87,9 @@ FINGER_PARTS = {
     "CJD": (("CJD", "CJD4"),),
     "CJS": (("CJS", "CJS4"),),
 }
-# Magnitudes, so a PMOS table reads like an NMOS one.
-MAGNITUDES = ("ID", "VT")
+# PSP reports ids and vth of both types in the sense of normal operation,
+# so a PMOS table reads like an NMOS one, and ID turns negative where the
+# drain passes the source.
 SAVED = sorted({name for parts in QUANTITIES.values() for name in parts})
 STORED = tuple(QUANTITIES) + tuple(COMPANION)
 AXES = ("L", "VGS", "VDS", "VSB")
@@ -93,17 +101,17 @@ class TableError(ValueError):
 
 
 # ---------------------------------------------------------------- grid helpers
-def steps(stop, step):
-    count = int(round(stop / step))
-    return np.round(np.arange(count + 1) * step, 9)
+def steps(start, stop, step):
+    count = int(round((stop - start) / step))
+    return np.round(start + np.arange(count + 1) * step, 9)
 
 
 def vgs_points():
-    return steps(VOLTAGE_STOP, VGS_STEP)
+    return steps(VGS_START, VOLTAGE_STOP, VGS_STEP)
 
 
 def vds_points():
-    return steps(VOLTAGE_STOP, VDS_STEP)
+    return steps(VDS_START, VOLTAGE_STOP, VDS_STEP)
 
 
 def reference_width():
@@ -153,8 +161,9 @@ def deck(device, corner, temperature, length):
     template = environment.get_template("tables_sweep.sp.j2")
     return template.render(device=device, corner=corner, temperature=temperature, length=length,
                            width=reference_width(), fingers=REFERENCE_FINGERS, sign=SIGN[device],
-                           saved=SAVED, companion=sorted(set(COMPANION.values())), vsb_points=VSB_POINTS[device], vgs_stop=VOLTAGE_STOP,
-                           vgs_step=VGS_STEP, vds_stop=VOLTAGE_STOP, vds_step=VDS_STEP, si=si, um=um)
+                           saved=SAVED, companion=sorted(set(COMPANION.values())), vsb_points=VSB_POINTS[device],
+                           vgs_start=VGS_START, vgs_stop=VOLTAGE_STOP, vgs_step=VGS_STEP,
+                           vds_start=VDS_START, vds_stop=VOLTAGE_STOP, vds_step=VDS_STEP, si=si, um=um)
 
 
 def jobs(folder, devices=None, corners=CORNERS, temperatures=TEMPERATURES, lengths=LENGTHS):
@@ -221,8 +230,6 @@ def assemble(device, corner, temperature, paths):
         totals = {name: sum(values[("xm1", part)] for part in parts) / width for name, parts in QUANTITIES.items()}
         totals.update({name: values[("xm2", part)] / (2 * width) for name, part in COMPANION.items()})
         totals["VT"] = totals["VT"] * width
-        for name in MAGNITUDES:
-            totals[name] = np.abs(totals[name])
         for name, total in totals.items():
             # [VSB, VGS, VDS] to pygmid's [L, VGS, VDS, VSB]
             table[name][index] = np.moveaxis(total, 0, -1)
@@ -306,6 +313,7 @@ class Table:
             if name not in self.lookup:
                 raise TableError(f"{path}: the table lacks {name}")
         self.axes = {name: np.atleast_1d(self.lookup[name]).astype(float) for name in AXES}
+        self.interpolators = {}
         shape = tuple(len(self.axes[name]) for name in AXES)
         for name in STORED:
             data = self.lookup[name]
@@ -371,7 +379,7 @@ class Table:
     def at(self, quantity, L, VGS, VDS, VSB=0.0, fingers=REFERENCE_FINGERS):
         """Point by point lookup along arrays of equal length, such as one cycle of a swing."""
         self.check(quantity, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
-        data = self.values(quantity, fingers)
+        finger_share(fingers)
         points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VGS, VDS, VSB)))
         shape = points[0].shape
         stacked = np.stack([point.ravel() for point in points], axis=-1)
@@ -379,9 +387,34 @@ class Table:
         # A point on an edge within the check's rounding is moved onto it
         for column, name in enumerate(AXES):
             stacked[:, column] = np.clip(stacked[:, column], self.axes[name][0], self.axes[name][-1])
-        result = interpn(tuple(self.axes[name] for name in AXES), data, stacked,
-                         method="linear", bounds_error=True)
+        result = self.interpolator(quantity, fingers)(stacked)
         return result.reshape(shape) if shape else float(result[0])
+
+    def many(self, quantities, L, VGS, VDS, VSB=0.0, fingers=REFERENCE_FINGERS):
+        """Several quantities point by point in one interpolation, as a name -> array mapping."""
+        key = (tuple(name.upper() for name in quantities), fingers)
+        for name in quantities:
+            self.check(name, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
+        finger_share(fingers)
+        if key not in self.interpolators:
+            stacked = np.stack([self.values(name, fingers) for name in key[0]], axis=-1)
+            self.interpolators[key] = RegularGridInterpolator(
+                tuple(self.axes[name] for name in AXES), stacked, method="linear", bounds_error=True)
+        points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VGS, VDS, VSB)))
+        shape = points[0].shape
+        stacked = np.stack([point.ravel() for point in points], axis=-1)
+        for column, name in enumerate(AXES):
+            stacked[:, column] = np.clip(stacked[:, column], self.axes[name][0], self.axes[name][-1])
+        result = self.interpolators[key](stacked)
+        return {name: result[:, index].reshape(shape) for index, name in enumerate(key[0])}
+
+    def interpolator(self, quantity, fingers):
+        key = (quantity.upper(), fingers)
+        if key not in self.interpolators:
+            self.interpolators[key] = RegularGridInterpolator(
+                tuple(self.axes[name] for name in AXES), self.values(quantity, fingers),
+                method="linear", bounds_error=True)
+        return self.interpolators[key]
 
 
 def load(device, corner, temperature, folder="build/tables"):

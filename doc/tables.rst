@@ -27,9 +27,11 @@ quantity is an array over L, VGS, VDS and VSB, so pygmid's ``Lookup`` reads a fi
 
 The grid is stated once, in dasil/tables.py, and is listed below. Voltages of the PMOS are
 magnitudes (VGS is VSG, VDS is VSD), and its VSB is the well voltage less the source voltage, so a
-negative VSB is a forward-biased source junction. The sweeps reach 1.5 V, the largest drain-source
-voltage that the kit's model file states, because the tank swing takes the pairs well past the
-1.0 V supply.
+negative VSB is a forward-biased source junction. The tank swing takes the pairs well past the
+1.0 V supply, so VGS and VDS run to 1.65 V, the limit of the gate-stress row. VGS starts at
+-0.25 V, because a pair near cut-off swings its gate past its source. VDS starts at zero, because
+PSP reports a reversed device (drain below source) in its own swapped frame, with a positive current
+and the gate-source and gate-drain capacitances exchanged, so such a point is not taken into a table.
 
 .. list-table::
    :header-rows: 1
@@ -38,26 +40,27 @@ voltage that the kit's model file states, because the tank swing takes the pairs
      - Points
      - Values
    * - L
-     - 8
-     - 0.13, 0.15, 0.18, 0.25, 0.35, 0.45, 0.7 and 1.0 um
+     - 7
+     - 0.13, 0.18, 0.25, 0.35, 0.45, 0.7 and 1.0 um
    * - VGS
-     - 61
-     - 0 V to 1.5 V in 25 mV
+     - 77
+     - -0.25 V to 1.65 V in 25 mV
    * - VDS
-     - 31
-     - 0 V to 1.5 V in 50 mV
+     - 34
+     - 0 V to 1.65 V in 50 mV
    * - VSB, sg13_lv_nmos
-     - 3
-     - 0, 0.2 and 0.4 V
+     - 2
+     - 0 and 0.2 V
    * - VSB, sg13_lv_pmos
      - 11
      - -0.4 V (forward) to 0.6 V in 0.1 V
 
 Each device is swept at the five MOS corners of cornerMOSlv.lib (mos_tt, mos_ss, mos_ff, mos_sf
-and mos_fs), each at -40 C, 27 C and 85 C. That is 30 tables from 240 decks, with 3.18 million
+and mos_fs), each at -40 C, 27 C and 85 C. That is 30 tables from 210 decks, with 3.57 million
 operating points. The specification's corners map onto them as tt at mos_tt and 27 C, ss_hot at
 mos_ss and 85 C, and ff_cold at mos_ff and -40 C, read from the corner table of the limits file so
-that a table can never be taken at the wrong temperature.
+that a table can never be taken at the wrong temperature. A step of 25 mV in VGS is needed near
+threshold, where halving the grid moves an interpolated NMOS current by up to 18%.
 
 3. Quantities
 =============
@@ -74,13 +77,13 @@ the device does see, so these are added into the totals.
      - Content
      - PSP values summed
    * - ID
-     - drain current magnitude
+     - drain current, positive in normal operation for both types
      - ids
    * - GM, GMB, GDS
      - transconductances and output conductance
      - gm, gmb, gds
    * - VT
-     - threshold voltage magnitude
+     - threshold voltage, positive for both types
      - vth
    * - CGG
      - gate capacitance
@@ -88,6 +91,9 @@ the device does see, so these are added into the totals.
    * - CGS, CGD
      - gate-source and gate-drain capacitance
      - cgs, cgsol and cgd, cgdol
+   * - CDG
+     - drain-gate transcapacitance, which PSP does not make equal to CGD
+     - cdg, cgdol
    * - CDD
      - drain capacitance
      - cdd, cgdol, cjd

@@ -171,8 +171,8 @@ def test_unknown_quantity():
 # Each case asks 1 mV (or 1 nm) past one edge of the grid.
 EDGES = [
     ("L", 0.13e-6 - 1e-9, "below"), ("L", 1.0e-6 + 1e-9, "above"),
-    ("VGS", -1e-3, "below"), ("VGS", 1.5 + 1e-3, "above"),
-    ("VDS", -1e-3, "below"), ("VDS", 1.5 + 1e-3, "above"),
+    ("VGS", -0.25 - 1e-3, "below"), ("VGS", 1.65 + 1e-3, "above"),
+    ("VDS", -1e-3, "below"), ("VDS", 1.65 + 1e-3, "above"),
     ("VSB", -0.4 - 1e-3, "below"), ("VSB", 0.6 + 1e-3, "above"),
 ]
 
@@ -187,7 +187,7 @@ def test_lookup_past_the_grid(axis, value, side):
         table.grid("GM_ID", **point)
 
 
-@pytest.mark.parametrize("axis, value", [("L", 1.0e-6), ("VGS", 1.5), ("VDS", 0.0), ("VSB", -0.4)])
+@pytest.mark.parametrize("axis, value", [("L", 1.0e-6), ("VGS", -0.25), ("VGS", 1.5), ("VDS", 0.0), ("VSB", -0.4)])
 def test_lookup_on_the_grid_edge(axis, value):
     table = tables.load(PMOS, "mos_tt", 27, built())
     point = {"L": 0.13e-6, "VGS": 0.6, "VDS": 0.6, "VSB": 0.0, axis: value}
@@ -196,8 +196,8 @@ def test_lookup_on_the_grid_edge(axis, value):
 
 def test_lookup_along_a_trajectory_one_bad_point():
     table = tables.load(NMOS, "mos_tt", 27, built())
-    vgs = np.linspace(0.5, 1.6, 12)
-    with pytest.raises(tables.TableError, match="VGS = 1.6"):
+    vgs = np.linspace(0.5, 1.7, 13)
+    with pytest.raises(tables.TableError, match="VGS = 1.7"):
         table.at("GM", 0.13e-6, vgs, 1.0 - (vgs - 1.0), 0.0)
 
 
