@@ -15,7 +15,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TABLE_SOURCES := dasil/tables.py dasil/spice.py dasil/mim.py dasil/charts.py \
                  templates/tables_sweep.sp.j2 templates/tables_cmim.sp.j2
 
-.PHONY: all install tables check-tables netlist benches layout test clean
+.PHONY: all install tables check-tables check-fo netlist benches layout test clean
 
 # ---------------------------------------------------------------- default block
 all: tables netlist benches layout
@@ -38,6 +38,12 @@ $(BUILD)/tables/manifest.json: $(VENV)/installed $(TABLE_SOURCES)
 check-tables: tables
 	$(PYTHON) -m dasil.crosscheck --tables $(BUILD)/tables --work $(BUILD)/crosscheck \
 		--report $(BUILD)/tables/crosscheck.json
+
+# ---------------------------------------------------------------- tank equations against the benches
+# The tables are an order-only prerequisite, so a copy of the project with
+# its build (a planted fault) runs the check without building them again.
+check-fo: $(VENV)/installed | $(BUILD)/tables/manifest.json
+	$(PYTHON) -m dasil.check_fo --tables $(BUILD)/tables --work $(BUILD)/check-fo
 
 # ---------------------------------------------------------------- netlists and benches
 netlist: install

@@ -29,8 +29,9 @@ and its item stands in signoff/pending.
        on 0.778 nH lands at 8.424 GHz, 3.2% low.
      - high
      - The sizer uses the lossy form and the band is centred on a simulated fo by trimming C3.
-     - Not built yet. The unit test expecting 8.424 GHz comes with the tank equations
-       (dasil:equations). The kick of both testbenches already uses the lossy form.
+     - tests/test_tank.py::test_lossy_form_of_a_band_centred_without_loss (8.424 GHz). The tank
+       equations solve the whole lumped network, which reduces to the lossy form, and the kick of
+       both testbenches uses it. The sizer proof is not built yet (dasil:sizer_proof).
    * - R2
      - A 47.8 ohm choke loss resistor also carries the bias, so the NMOS tank sits near 0.92 V and
        the pair draws about 18% less than on silicon.
@@ -62,7 +63,9 @@ and its item stands in signoff/pending.
      - medium
      - The fo check runs on fixed sizes and holds a case with no C3 whose pair capacitance is a
        third of the tank.
-     - Not built yet (dasil:sizer_proof, dasil:fault:flipped_series_cgs).
+     - The case no_c3 of `make check-fo` (tests/cases/fo_no_c3.toml), whose PMOS pair gives the
+       whole tank, and the [[fault]] flipped_series_cgs in signoff/coupled_vco_8g7.toml. The
+       equations work in farads, so the flipped term makes every case miss, not only no_c3.
    * - R6
      - A wildcard pending row hides a row that was met and is later missed.
      - medium
@@ -123,3 +126,58 @@ the plan is entered below.
        tests/test_measure.py. tests/test_benches.py::test_low_well_prints_failing_forward_bias runs
        the tune bench at tt with vwell at 0 V and the strongest vbias_p and expects a figure above
        0.4 V. The check at the crossings is not built yet (dasil:crossings).
+
+3. Findings of the review of the revised sizing plan
+====================================================
+
+The findings below come from the review of section 1.2 of the plan after the first cut. Each is
+kept with its failing case and the test or run that covers it. The sizer comes in a later release,
+so its budget report is named as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R11
+     - A swing taken from an assumed current gives 0.69 V to 1.14 V at ss_hot where the extracted
+       run settles at 0.291 V.
+     - high
+     - The swing is the A at which the describing-function conductance of both pairs meets the
+       tank loss.
+     - dasil/tank.py (oscillate). `make check-fo` holds the swing at ss_hot within 10% of the
+       start-up bench: +4.1% on the first cut, +2.8% on no_c3 and +7.5% on long_pmos
+       (doc/tank_equations.rst, section 5). ff_cold is held by the sizer proof, not built yet.
+   * - R12
+     - Leaving the gate-to-well capacitance of the PMOS pair out makes the span 87 MHz too wide.
+     - high
+     - The gate term of each device is CGG - CGD, which holds Cgb.
+     - The case long_pmos of `make check-fo` and tests/test_tank_pair.py, whose .ac run of a 40 um
+       by 0.45 um pair at VSG 0.3 V gives 68.17 fF against 67.97 fF from the equations. At that
+       point the tables give Cgs 30.9 fF (with 16.7 fF of overlap) and Cgb 29.9 fF per device,
+       so Cgs is slightly the larger part there, where the review quoted 25.7 fF and 30.6 fF.
+       The span is predicted too narrow, not too wide (dasil:miss:fo_span).
+   * - R13
+     - The tail-less NMOS pair alone needs 7.07 mA at ss_hot and 11.6 mA at ff_cold.
+     - high
+     - The PMOS pair keeps a current floor that bounds the vbias_p span.
+     - Not built yet (the sizer's budget report, dasil:sizer_proof). While the long_pmos case was
+       chosen, NMOS pairs of 16 um with 0.45 um PMOS pairs near cut-off did not start at ss_hot,
+       in the equations and on the schematic alike.
+   * - R14
+     - The first cut draws about 10.1 mA at ff, -40 C and 1.05 V.
+     - high
+     - The sizer prints the ff_cold current at 1.05 V, and the crossings study runs the tune grid
+       there.
+     - Not built yet (dasil:sizer_proof, dasil:crossings).
+   * - R15
+     - At ss, 85 C with MIM bcs the first cut's band moves up by about 2.1% and misses 8.7 GHz.
+     - high
+     - The band budget also holds at the crossed passive corners.
+     - Not built yet (dasil:sizer_proof, dasil:crossings). The tank equations take the MIM corner
+       apart from the MOS corner (dasil.mim.corner_for), so the sizer can cross them.
+

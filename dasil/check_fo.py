@@ -1,0 +1,305 @@
+# ------------------------------------------------------------------------
+# check_fo.py
+# Tank equations against the schematic benches
+# ------------------------------------------------------------------------
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from dasil import family, measure, tables, tank
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "fo_cases.toml"
+BLOCK = "coupled_vco_8g7"
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# ---------------------------------------------------------------- aims
+AIMS = {
+    "fmin":  0.05,
+    "fmax":  0.05,
+    "span":  0.10,
+    "swing": 0.10,
+}
+SWING_CORNERS = ("ss_hot",)
+
+# The benches of the simulation and what they hand to it
+CONFIG  = "signoff/coupled_vco_8g7.toml"
+BENCHES = ("startup", "tune")
+INPUTS  = ("signoff", "models", "templates", "dasil/netlist.py", "dasil/measure.py")
+NOTE    = re.compile(r"^\* tune_\S+\.txt: vwell (\S+) V, vbias_p (\S+) V, fo (\S+) GHz, swing (\S+) V")
+FIGURE  = re.compile(r"^(\w+) = (\S+)$")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    family: Path
+    about: str
+
+
+@dataclass(frozen=True)
+class Listed:
+    case: str
+    corner: str
+    figure: str
+    row: str
+
+
+@dataclass
+class Line:
+    case: str
+    corner: str
+    figure: str
+    predicted: float
+    simulated: float
+    error: float
+    aim: float
+    verdict: str
+    note: str = ""
+
+
+# ---------------------------------------------------------------- cases
+def read_cases(path=CASES):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such case list")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{path}: cannot parse TOML ({error})") from error
+    cases, listed = [], []
+    for entry in data.get("case", []):
+        try:
+            cases.append(Case(entry["name"], ROOT / entry["family"], entry["about"]))
+        except (KeyError, TypeError) as error:
+            raise CheckError(f"{path}: a case lacks its name, family or about") from error
+    names = {case.name for case in cases}
+    if not cases or len(names) != len(cases):
+        raise CheckError(f"{path}: expected cases with distinct names")
+    for entry in data.get("miss", []):
+        try:
+            miss = Listed(entry["case"], entry["corner"], entry["figure"], entry["row"])
+        except (KeyError, TypeError) as error:
+            raise CheckError(f"{path}: a listed miss lacks its case, corner, figure or row") from error
+        if miss.case not in names or miss.corner not in CORNERS or miss.figure not in AIMS:
+            raise CheckError(f"{path}: listed miss {miss} names no case, corner or figure of the check")
+        if not miss.row.startswith("dasil:miss:"):
+            raise CheckError(f"{path}: listed miss {miss} has no dasil:miss row")
+        listed.append(miss)
+    return cases, listed
+
+
+# ---------------------------------------------------------------- prediction
+# An error of the equations in one case is that case's miss, never a crash
+# of the check: a wrong formula shows up as an arithmetic error as often as
+# a wrong figure.
+PREDICTION_ERRORS = (tank.TankError, tables.TableError, ValueError, ArithmeticError)
+
+
+def predict(block, folder="build/tables"):
+    """Predicted figures of one block, with the reason where a figure has none."""
+    figures, notes = {}, {}
+    for corner in CORNERS:
+        try:
+            band = tank.band(block, corner, folder)
+            figures[(corner, "fmin")] = band.fmin / 1e9
+            figures[(corner, "fmax")] = band.fmax / 1e9
+            figures[(corner, "span")] = band.span / 1e6
+        except PREDICTION_ERRORS as error:
+            for figure in ("fmin", "fmax", "span"):
+                figures[(corner, figure)] = math.nan
+                notes[(corner, figure)] = f"{type(error).__name__}: {error}"
+        if corner in SWING_CORNERS:
+            try:
+                figures[(corner, "swing")] = tank.weakest(block, corner, folder).swing
+            except PREDICTION_ERRORS as error:
+                figures[(corner, "swing")] = math.nan
+                notes[(corner, "swing")] = f"{type(error).__name__}: {error}"
+    return figures, notes
+
+
+# ---------------------------------------------------------------- simulation
+def fingerprint(case):
+    digest = hashlib.sha256(case.family.read_bytes())
+    for name in INPUTS:
+        path = ROOT / name
+        files = sorted(path.rglob("*")) if path.is_dir() else [path]
+        for item in files:
+            if item.is_file() and "__pycache__" not in item.parts:
+                digest.update(str(item.relative_to(ROOT)).encode())
+                digest.update(item.read_bytes())
+    return digest.hexdigest()
+
+
+def simulate(case, work):
+    """Run the schematic benches of one case in a copy of the sign-off set-up."""
+    project = Path(work) / case.name
+    stamp = project / "simulated.sha256"
+    key = fingerprint(case)
+    kept = all((logs(project) / bench / corner / "post.log").is_file() for bench in BENCHES for corner in CORNERS)
+    if kept and stamp.is_file() and stamp.read_text().strip() == key:
+        return project
+    if project.exists():
+        shutil.rmtree(project)
+    project.mkdir(parents=True)
+    for folder in ("signoff", "models"):
+        shutil.copytree(ROOT / folder, project / folder)
+    environment = dict(os.environ, PDK="ihp-sg13g2", DASIL_FAMILY=str(case.family))
+    environment["PATH"] = f"{Path(sys.executable).parent}{os.pathsep}{environment['PATH']}"
+    for command in ("netlist", "benches"):
+        subprocess.run([sys.executable, "-m", "dasil", "--family", str(case.family), "--build",
+                        str(project / "build"), command, BLOCK], check=True, cwd=ROOT, env=environment,
+                       capture_output=True)
+    if shutil.which("signoff") is None:
+        raise CheckError("signoff is not on PATH")
+    result = subprocess.run(["signoff", "sim", CONFIG, *BENCHES, "--schematic", "--samples", "0"],
+                            cwd=project, env=environment, capture_output=True, text=True)
+    (project / "sim.log").write_text(result.stdout + result.stderr)
+    if result.returncode not in (0, 1):
+        raise CheckError(f"{case.name}: signoff sim exited {result.returncode} (see {project / 'sim.log'})")
+
+    # signoff's run folders are not carried into copies of the project, so
+    # the measurement logs are kept beside the stamp.
+    runs = project / "build" / "signoff" / f"{BLOCK}.sim.{'+'.join(BENCHES)}" / "spec"
+    for bench in BENCHES:
+        for corner in CORNERS:
+            source = runs / bench / corner / "post.log"
+            if not source.is_file():
+                raise CheckError(f"{source}: the bench's measurement log is missing")
+            target = logs(project) / bench / corner / "post.log"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target)
+    stamp.write_text(key + "\n")
+    return project
+
+
+def logs(project):
+    return project / "logs"
+
+
+def read_post(path):
+    """Figures and grid notes that dasil.measure printed after one run."""
+    if not path.is_file():
+        raise CheckError(f"{path}: the bench's measurement log is missing")
+    figures, points = {}, []
+    for line in path.read_text().splitlines():
+        note = NOTE.match(line)
+        figure = FIGURE.match(line)
+        if note:
+            points.append(tuple(float(value) for value in note.groups()))
+        elif figure:
+            figures[figure.group(1)] = float(figure.group(2))
+        elif line.strip() and not line.startswith("* "):
+            raise CheckError(f"{path}: cannot read the line '{line}'")
+    return figures, points
+
+
+def simulated(project):
+    """Figures of the benches as the check compares them, or a CheckError for a run with none."""
+    folder = logs(project)
+    figures = {}
+    for corner in CORNERS:
+        tune, points = read_post(folder / "tune" / corner / "post.log")
+        startup, _ = read_post(folder / "startup" / corner / "post.log")
+        for name, key in (("fmin", "fmin_ghz"), ("fmax", "fmax_ghz"), ("span", "range_mhz")):
+            if key not in tune:
+                raise CheckError(f"{project.name} {corner}: the tune bench printed no {key}")
+            figures[(corner, name)] = tune[key]
+        if tune["fmin_ghz"] >= measure.FAIL_HIGH or tune["fmax_ghz"] <= measure.FAIL_LOW:
+            raise CheckError(f"{project.name} {corner}: the tune bench gave no frequency")
+        if "swing_v" not in startup or startup["swing_v"] <= measure.FAIL_LOW:
+            raise CheckError(f"{project.name} {corner}: the start-up bench gave no swing")
+        figures[(corner, "swing")] = startup["swing_v"]
+        figures[(corner, "points")] = points
+    return figures
+
+
+# ---------------------------------------------------------------- comparison
+def compare(case, predicted, notes, measured, listed):
+    lines = []
+    marked = {(miss.corner, miss.figure) for miss in listed if miss.case == case.name}
+    for corner in CORNERS:
+        for figure, aim in AIMS.items():
+            if figure == "swing" and corner not in SWING_CORNERS:
+                continue
+            guess, truth = predicted[(corner, figure)], measured[(corner, figure)]
+            error = guess / truth - 1 if math.isfinite(guess) else math.nan
+            met = math.isfinite(error) and abs(error) <= aim
+            expected = (corner, figure) in marked
+            if met:
+                verdict = "listed miss now met" if expected else "met"
+            else:
+                verdict = "listed miss" if expected else "miss"
+            lines.append(Line(case.name, corner, figure, guess, truth, error, aim, verdict,
+                              notes.get((corner, figure), "")))
+    return lines
+
+
+def passed(lines):
+    return all(line.verdict in ("met", "listed miss") for line in lines)
+
+
+def report(lines, stream=None):
+    stream = stream or sys.stdout
+    units = {"fmin": "GHz", "fmax": "GHz", "span": "MHz", "swing": "V"}
+    for line in lines:
+        error = f"{line.error:+.1%}" if math.isfinite(line.error) else "no figure"
+        print(f"{line.case:12} {line.corner:8} {line.figure:6} predicted {line.predicted:9.4f} "
+              f"simulated {line.simulated:9.4f} {units[line.figure]:4} {error:>10} (aim {line.aim:.0%})  "
+              f"{line.verdict}", file=stream)
+        if line.note:
+            print(f"{'':12} {line.note}", file=stream)
+
+
+# ---------------------------------------------------------------- command
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m dasil.check_fo")
+    parser.add_argument("--cases", default=str(CASES))
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--work", default="build/check-fo")
+    parser.add_argument("--only", nargs="*", default=None, help="names of cases to run")
+    arguments = parser.parse_args(argv)
+
+    all_lines = []
+    try:
+        cases, listed = read_cases(arguments.cases)
+        for case in cases:
+            if arguments.only and case.name not in arguments.only:
+                continue
+            block = family.block(case.family, BLOCK)
+            predicted, notes = predict(block, arguments.tables)
+            measured = simulated(simulate(case, arguments.work))
+            all_lines += compare(case, predicted, notes, measured, listed)
+    except (CheckError, family.FamilyError, tables.TableError, tank.TankError) as error:
+        print(f"check-fo: FAIL, {error}", file=sys.stderr)
+        return 1
+    report(all_lines)
+    path = Path(arguments.work) / "report.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([asdict(line) for line in all_lines], indent=2) + "\n")
+    if not passed(all_lines):
+        unlisted = [line for line in all_lines if line.verdict == "miss"]
+        stale = [line for line in all_lines if line.verdict == "listed miss now met"]
+        print(f"check-fo: FAIL, {len(unlisted)} unlisted miss(es), {len(stale)} listed miss(es) now met")
+        return 1
+    print(f"check-fo: PASS, {sum(line.verdict == 'met' for line in all_lines)} met, "
+          f"{sum(line.verdict == 'listed miss' for line in all_lines)} listed misses")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

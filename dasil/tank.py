@@ -1,0 +1,476 @@
+# ------------------------------------------------------------------------
+# tank.py
+# Tank equations of the coupled VCO
+# ------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import trapezoid
+from scipy.optimize import brentq
+
+from dasil import mim, tables
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+
+# ---------------------------------------------------------------- conditions
+# 2C must exceed the tank capacitance ten times, so the coupling capacitors
+# move fo by under 5%. The chokes must exceed the tank inductance three
+# times, so they carry at most a quarter of the tank's inductive current.
+COUPLING_MARGIN = 10.0
+CHOKE_MARGIN    = 3.0
+
+# Points of one cycle for the describing functions, and of the frequency
+# scan that brackets the resonance
+CYCLE_POINTS     = 64
+RESONANCE_POINTS = 121
+
+# Smallest differential swing of the search, a start-up in all but name,
+# and the step by which the search brackets the swing
+SMALLEST_SWING = 0.01
+SWING_STEP     = 0.1
+
+
+class TankError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- capacitors
+def series(first, second):
+    """Two capacitances in series: the charge is shared, so the inverses add."""
+    return first * second / (first + second)
+
+
+def coupling_ratio(coupling, tank_capacitance):
+    """2C / C_tank of the two coupling capacitors against the tank they join."""
+    return 2 * coupling / tank_capacitance
+
+
+def choke_ratio(choke, tank_inductance):
+    """Lb / L_tank, the paper's choke condition taken at resonance."""
+    return choke / tank_inductance
+
+
+# ---------------------------------------------------------------- inductors
+@dataclass(frozen=True)
+class Inductor:
+    """The lumped model of models/lumped_inductor.sp."""
+    inductance: float
+    q: float
+    centre: float
+    dc_resistance_per_henry: float
+
+    @property
+    def dc_resistance(self):
+        return self.dc_resistance_per_henry * self.inductance
+
+    @property
+    def loss_resistance(self):
+        # Root of the quadratic that gives Im/Re = q at the centre with the
+        # bypass of 20 L and the DC resistance included.
+        main = 2 * math.pi * self.centre * self.inductance
+        bypass = 20 * main
+        a = self.q * self.dc_resistance - main - bypass
+        b = self.q * bypass**2
+        c = (self.q * self.dc_resistance - main) * bypass**2
+        return (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+
+    def impedance(self, omega):
+        bypass = 1j * omega * 20 * self.inductance
+        lossy = self.loss_resistance * bypass / (self.loss_resistance + bypass)
+        return 1j * omega * self.inductance + lossy + self.dc_resistance
+
+
+def inductors(block):
+    tank = Inductor(block.tank_inductor, block.inductor_q, block.centre, block.dc_resistance)
+    choke = Inductor(block.choke_inductor, block.inductor_q, block.centre, block.dc_resistance)
+    return tank, choke
+
+
+def tank_inductance(tank_inductor, choke_inductor):
+    """Differential inductance of both tanks: 2L and two chokes across each tank, the tanks in parallel."""
+    per_tank = 1 / (1 / tank_inductor + 1 / (2 * choke_inductor))
+    return per_tank / 2
+
+
+def side_admittance(block, omega):
+    """Differential admittance of the inductors of one tank: 2L across it, two chokes in series."""
+    tank, choke = inductors(block)
+    return 1 / tank.impedance(omega) + 1 / (2 * choke.impedance(omega))
+
+
+def series_resistance(block, omega):
+    """R and L of the series branch equal to the inductors of both tanks at omega."""
+    impedance = 1 / (2 * side_admittance(block, omega))
+    return impedance.real, impedance.imag / omega
+
+
+# ---------------------------------------------------------------- frequency
+def lossy_frequency(inductance, capacitance, resistance):
+    """fo of a series R L branch across C: w^2 = 1/(L C) - (R/L)^2."""
+    square = 1 / (inductance * capacitance) - (resistance / inductance) ** 2
+    if square <= 0:
+        raise TankError(f"R = {resistance:.4g} ohm over L = {inductance:.4g} H leaves no resonance "
+                        f"with C = {capacitance:.4g} F")
+    return math.sqrt(square) / (2 * math.pi)
+
+
+def lossless_frequency(inductance, capacitance):
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+
+def capacitance_for(frequency, inductance, resistance):
+    """Capacitance that the lossy form needs for a frequency."""
+    omega = 2 * math.pi * frequency
+    return 1 / (inductance * (omega**2 + (resistance / inductance) ** 2))
+
+
+# ---------------------------------------------------------------- devices along a cycle
+@dataclass(frozen=True)
+class Device:
+    table: tables.Table
+    width: float
+    length: float
+    fingers: int
+    sign: int  # +1 for NMOS, -1 for PMOS (the tables hold magnitudes)
+
+
+def device(table, transistor, sign):
+    return Device(table, transistor.w, transistor.l, transistor.ng, sign)
+
+
+def cycle():
+    return np.linspace(0.0, 2 * math.pi, CYCLE_POINTS + 1)
+
+
+@dataclass(frozen=True)
+class PairCycle:
+    """Describing-function values of one pair at one differential swing, per pair."""
+    swing: float
+    conductance: float
+    average_current: float
+    gate: float
+    drain: float
+    cross: float
+    gm: float = 0.0
+    beyond: float = 0.0
+
+    @property
+    def capacitance(self):
+        return pair_capacitance(self.gate, self.gate, self.drain, self.drain, self.cross, self.cross)
+
+
+def pair_capacitance(gate_first, gate_second, drain_first, drain_second, cross_first, cross_second):
+    """Differential capacitance of a cross-coupled pair.
+
+    Each gate and each drain sees its own node against an AC ground (the
+    source, and for M3 and M4 the well), so the two gates and the two drains
+    each add in series across the tank. The gate-drain coupling of each
+    device lies directly across it.
+    """
+    return series(gate_first, gate_second) + series(drain_first, drain_second) + cross_first + cross_second
+
+
+def pair_cycle(unit, gate_source, swing, vsb):
+    """Describing functions of a pair whose gate and drain nodes sit gate_source above the source.
+
+    The drain of the first device moves by +a cos t and its gate by -a cos t,
+    a = swing / 2, in the device's own sense (magnitudes for the PMOS).
+    """
+    t = cycle()
+    motion = unit.sign * swing / 2 * np.cos(t)
+    vgs = gate_source - motion
+    vds = gate_source + motion
+
+    # Where the swing would reverse the device or cut it off past the table,
+    # it is read at the table's edge and the excursion is kept.
+    axes = unit.table.axes
+    beyond = max(0.0, axes["VDS"][0] - vds.min(), axes["VGS"][0] - vgs.min())
+    vds = np.maximum(vds, axes["VDS"][0])
+    vgs = np.maximum(vgs, axes["VGS"][0])
+    look = unit.table.many(("ID", "GM", "GDS", "CGG", "CGD", "CDG", "CDD"), unit.length, vgs, vds, vsb,
+                           unit.fingers)
+    current = unit.width * look["ID"]
+    weight = np.sin(t) ** 2
+
+    def describe(values):
+        return unit.width * trapezoid(values * weight, t) / math.pi
+
+    # The fundamental of the drain current over the swing, integrated by parts,
+    # is the sin^2 average of gm - gds. The tables' own gm and gds are read,
+    # because the slope of a linear interpolation of ID between grid points
+    # is off by up to 9% near threshold.
+    conductance = -describe(look["GM"] - look["GDS"]) / 2
+    return PairCycle(swing=swing, conductance=conductance, beyond=beyond,
+                     average_current=trapezoid(current, t) / (2 * math.pi),
+                     gate=describe(look["CGG"] - look["CGD"]),
+                     drain=describe(look["CDD"] - look["CDG"]),
+                     cross=describe(look["CGD"] + look["CDG"]) / 2)
+
+
+def small_signal(unit, gate_source, vsb):
+    """Pair values at the DC point, the limit of pair_cycle for a vanishing swing."""
+    look = {name: unit.width * unit.table.at(name, unit.length, gate_source, gate_source, vsb, unit.fingers)
+            for name in ("ID", "GM", "GDS", "CGG", "CGD", "CDG", "CDD")}
+    return PairCycle(swing=0.0, conductance=-(look["GM"] - look["GDS"]) / 2, average_current=look["ID"],
+                     gate=look["CGG"] - look["CGD"], drain=look["CDD"] - look["CDG"],
+                     cross=(look["CGD"] + look["CDG"]) / 2, gm=look["GM"])
+
+
+# ---------------------------------------------------------------- core at one setting
+@dataclass
+class Core:
+    """The tables, sizes and passives of one block at one corner."""
+    block: object
+    corner: str
+    nmos: Device
+    pmos: Device
+    tail: Device
+    coupling: float
+    fixed: float
+
+    @property
+    def supply(self):
+        return self.block.supply
+
+    @property
+    def choke_resistance(self):
+        return self.block.dc_resistance * self.block.choke_inductor
+
+
+def core(block, corner, folder="build/tables", limits=tables.LIMITS):
+    nmos_table = tables.for_corner(NMOS, corner, folder, limits)
+    pmos_table = tables.for_corner(PMOS, corner, folder, limits)
+    transistors = block.transistors
+    capacitors = block.capacitors
+    cap_corner = mim.corner_for(corner, limits)
+
+    def plate(name):
+        if name not in capacitors:
+            return 0.0
+        return mim.capacitance(capacitors[name].w, capacitors[name].l, cap_corner, folder)
+
+    return Core(block=block, corner=corner,
+                nmos=device(nmos_table, transistors["M1"], 1),
+                pmos=device(pmos_table, transistors["M3"], -1),
+                tail=device(pmos_table, transistors["M5"], -1),
+                coupling=plate("C1"), fixed=plate("C3"))
+
+
+def root(function, low, high, what):
+    if low >= high or function(low) * function(high) > 0:
+        raise TankError(f"{what}: no solution between {low:.4g} and {high:.4g}")
+    return brentq(function, low, high, xtol=1e-7)
+
+
+def nmos_side(core, swing):
+    """NMOS pair with its tank node one choke drop below the supply under the swing."""
+    ntank = core.supply
+    for _ in range(3):
+        values = pair_cycle(core.nmos, ntank, swing, 0.0)
+        ntank = core.supply - values.average_current * core.choke_resistance
+    return ntank, values
+
+
+def pmos_side(core, swing, vwell, vbias_p):
+    """PMOS pair with psrc where the average pair current meets the tail under the swing."""
+    tail = core.tail
+    axes = core.pmos.table.axes
+
+    def tail_current(psrc):
+        return tail.width * tail.table.at("ID", tail.length, core.supply - vbias_p, core.supply - psrc, 0.0,
+                                          tail.fingers)
+
+    # The choke drop under ptank is a few millivolts, so two passes settle it.
+    def pair(psrc):
+        ptank = 0.0
+        for _ in range(2):
+            values = pair_cycle(core.pmos, psrc - ptank, swing, vwell - psrc)
+            ptank = values.average_current * core.choke_resistance
+        return ptank, values
+
+    def balance(psrc):
+        return tail_current(psrc) - 2 * pair(psrc)[1].average_current
+
+    # psrc must keep the well bias inside the table
+    lowest = max(1e-3, vwell - axes["VSB"][-1])
+    highest = min(core.supply - 1e-3, vwell - axes["VSB"][0], axes["VGS"][-1] - swing / 2)
+    psrc = root(balance, lowest, highest, f"{core.block.name} {core.corner} psrc at {swing:.3g} V, "
+                                           f"vwell {vwell:g} V, vbias_p {vbias_p:g} V")
+    ptank, values = pair(psrc)
+    return psrc, ptank, values
+
+
+# ---------------------------------------------------------------- oscillation
+@dataclass
+class Oscillation:
+    frequency: float
+    swing: float
+    pmos_swing: float
+    nmos: PairCycle
+    pmos: PairCycle
+    loss: float
+    tank_capacitance: float
+    lossy_frequency: float
+    psrc: float
+    current: float
+
+
+def admittance(core, omega, nmos, pmos):
+    """Total differential admittance at the NMOS tank, and the ratio of the PMOS-tank voltage to it."""
+    inductive = side_admittance(core.block, omega)
+    nside = nmos.conductance + 1j * omega * (nmos.capacitance + core.fixed) + inductive
+    pside = pmos.conductance + 1j * omega * pmos.capacitance + inductive
+    coupled = 1j * omega * core.coupling / 2
+    ratio = coupled / (coupled + pside)
+    return nside + pside * ratio, abs(ratio)
+
+
+def resonance(core, nmos, pmos, guess):
+    """Frequency nearest the guess where the core's admittance turns from inductive to capacitive.
+
+    The two coupled tanks have a second mode and a series resonance of the
+    coupling capacitors, so the nearest crossing is taken, not any root.
+    """
+    def imaginary(frequency):
+        return admittance(core, 2 * math.pi * frequency, nmos, pmos)[0].imag
+
+    frequencies = guess * np.geomspace(0.5, 2.0, RESONANCE_POINTS)
+    values = np.array([imaginary(frequency) for frequency in frequencies])
+    rising = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    if not len(rising):
+        raise TankError(f"{core.block.name} {core.corner}: no parallel resonance between "
+                        f"{frequencies[0] / 1e9:.3f} and {frequencies[-1] / 1e9:.3f} GHz")
+    nearest = rising[np.argmin(np.abs(np.log(frequencies[rising] / guess)))]
+    return brentq(imaginary, frequencies[nearest], frequencies[nearest + 1], xtol=1e-3)
+
+
+@dataclass
+class Balance:
+    frequency: float
+    pmos_swing: float
+    real: float
+    nmos: PairCycle
+    pmos: PairCycle
+    psrc: float
+
+
+def balance_at(core, swing, vwell, vbias_p, guess):
+    """Frequency, PMOS-tank swing and residual conductance at one NMOS-tank swing."""
+    _, nmos = nmos_side(core, swing)
+    pmos_swing, frequency = swing, guess
+    for _ in range(6):
+        psrc, _, pmos = pmos_side(core, pmos_swing, vwell, vbias_p)
+        frequency = resonance(core, nmos, pmos, frequency)
+        total, ratio = admittance(core, 2 * math.pi * frequency, nmos, pmos)
+        settled = abs(ratio * swing - pmos_swing) < 1e-4
+        pmos_swing = ratio * swing
+        if settled:
+            break
+    return Balance(frequency, pmos_swing, total.real, nmos, pmos, psrc)
+
+
+def swing_limit(core):
+    """Largest NMOS-tank swing whose trajectory stays inside the NMOS table."""
+    axes = core.nmos.table.axes
+    return 2 * min(axes["VDS"][-1] - core.supply, core.supply - axes["VGS"][0]) - 1e-3
+
+
+def oscillate(core, vwell, vbias_p):
+    """fo and swing where the describing-function conductance of both pairs meets the tank loss."""
+    where = f"{core.block.name} {core.corner} vwell {vwell:g} V, vbias_p {vbias_p:g} V"
+    guess = small_signal_frequency(core, vwell, vbias_p)
+    found = {}
+
+    def real(swing):
+        if swing not in found:
+            found[swing] = balance_at(core, swing, vwell, vbias_p, guess)
+        return found[swing].real
+
+    if real(SMALLEST_SWING) >= 0:
+        raise TankError(f"{where}: no start-up, the pairs leave {real(SMALLEST_SWING) * 1e3:.3f} mS of the loss")
+
+    # Step the swing up until the pairs no longer cover the loss
+    low, high = SMALLEST_SWING, None
+    for swing in np.arange(SWING_STEP, swing_limit(core), SWING_STEP):
+        try:
+            if real(swing) > 0:
+                high = swing
+                break
+        except (TankError, tables.TableError) as error:
+            raise TankError(f"{where}: the swing runs past the tables at {swing:.2f} V before the "
+                            f"loss is met ({error})") from error
+        low = swing
+    if high is None:
+        raise TankError(f"{where}: the swing runs past {swing_limit(core):.3f} V, the edge of the tables")
+
+    swing = brentq(real, low, high, xtol=1e-4)
+    result = found[swing] if swing in found else balance_at(core, swing, vwell, vbias_p, guess)
+    omega = 2 * math.pi * result.frequency
+    # The lossy form takes the coupling capacitors as shorts, as Eq. 1 does,
+    # where the network above carries them and both tanks' inductors.
+    capacitance = result.nmos.capacitance + core.fixed + result.pmos.capacitance
+    resistance, inductance = series_resistance(core.block, omega)
+    return Oscillation(frequency=result.frequency, swing=swing, pmos_swing=result.pmos_swing,
+                       nmos=result.nmos, pmos=result.pmos, loss=2 * side_admittance(core.block, omega).real,
+                       tank_capacitance=capacitance,
+                       lossy_frequency=lossy_frequency(inductance, capacitance, resistance), psrc=result.psrc,
+                       current=2 * result.nmos.average_current + 2 * result.pmos.average_current)
+
+
+def small_signal_frequency(core, vwell, vbias_p):
+    """Lossy-form fo at the DC point, with the inductors of both tanks as one series branch."""
+    _, nmos = nmos_side(core, SMALLEST_SWING)
+    _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, vbias_p)
+    capacitance = nmos.capacitance + core.fixed + series(core.coupling / 2, pmos.capacitance)
+    if not capacitance > 0:
+        raise TankError(f"{core.block.name} {core.corner}: the tank capacitance comes to {capacitance:.4g} F")
+    inductance = tank_inductance(core.block.tank_inductor, core.block.choke_inductor)
+    omega = 1 / math.sqrt(inductance * capacitance)
+    resistance, inductance = series_resistance(core.block, omega)
+    return lossy_frequency(inductance, capacitance, resistance)
+
+
+def start_up(core, vwell, vbias_p):
+    """Negative conductance of both pairs at the DC point against the tank loss at fo."""
+    _, nmos = nmos_side(core, SMALLEST_SWING)
+    _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, vbias_p)
+    frequency = small_signal_frequency(core, vwell, vbias_p)
+    loss = 2 * side_admittance(core.block, 2 * math.pi * frequency).real
+    return {"nmos": -nmos.conductance, "pmos": -pmos.conductance, "loss": loss,
+            "loop_gain": -(nmos.conductance + pmos.conductance) / loss, "frequency": frequency}
+
+
+# ---------------------------------------------------------------- band
+@dataclass
+class Band:
+    corner: str
+    points: dict
+
+    @property
+    def fmin(self):
+        return min(point.frequency for point in self.points.values())
+
+    @property
+    def fmax(self):
+        return max(point.frequency for point in self.points.values())
+
+    @property
+    def span(self):
+        return self.fmax - self.fmin
+
+
+def band(block, corner, folder="build/tables", limits=tables.LIMITS):
+    """Predicted fo and swing over the block's control grid at one corner."""
+    state = core(block, corner, folder, limits)
+    points = {}
+    for vwell in block.grid["vwell"]:
+        for vbias_p in block.grid["vbias_p"]:
+            points[(vwell, vbias_p)] = oscillate(state, vwell, vbias_p)
+    return Band(corner, points)
+
+
+def weakest(block, corner, folder="build/tables", limits=tables.LIMITS):
+    state = core(block, corner, folder, limits)
+    return oscillate(state, block.weakest["vwell"], block.weakest["vbias_p"])

@@ -1,0 +1,273 @@
+.. ------------------------------------------------------------------------
+.. tank_equations.rst
+.. Tank equations of the coupled VCO and their proof
+.. ------------------------------------------------------------------------
+
+===================================
+Tank equations of the coupled VCO
+===================================
+
+1. Equations
+============
+
+dasil/tank.py predicts fo, swing and current of a coupled core from the gm/ID and capacitance
+tables (doc/tables.rst) and the sizes of a block. It never runs a simulation. The NMOS tank and the
+PMOS tank are each a differential node pair, joined by the two coupling capacitors, and every
+inductor is the lumped model of models/lumped_inductor.sp. For each control setting and corner the
+equations find the differential swing A at which the describing-function conductance of both pairs
+meets the loss of the inductors, and the frequency at which the whole network has no susceptance.
+
+1.1 Series combination
+----------------------
+
+Two capacitors in series carry one charge, so their voltages add and their inverses add:
+1/C = 1/C1 + 1/C2, or C = C1 C2 / (C1 + C2). The printed Eq. 1 of the paper has
+(C1 + C2) / (C1 C2), which is the inverse of this and not a capacitance at all. The test
+test_printed_eq1_gives_another_value holds the two apart, and the series term is tested with 10 fF
+and 30 fF in both orders (7.5 fF).
+
+1.2 Pair capacitance
+--------------------
+
+Each drain node of a cross-coupled pair carries the drain of one device and the gate of the other.
+The gate of each device sees its own node against an AC ground (the source, and for M3 and M4 also
+the well on vwell), so the two gates form a series pair across the tank. The same holds for the two
+drains. The gate-drain coupling of each device lies directly across the tank. With the tables'
+totals this gives, per pair:
+
+    C_pair = series(CGG1 - CGD1, CGG2 - CGD2) + series(CDD1 - CDG1, CDD2 - CDG2)
+             + (CGD1 + CDG1)/2 + (CGD2 + CDG2)/2
+
+CGG - CGD is Cgs + Cgb, so the gate-to-well capacitance of the PMOS pair is held (R12). PSP does not
+make CDG equal to CGD, so both are read. With CDG = CGD the expression reduces to the corrected
+Eq. 1, Cgd1 + Cgd2 plus the series gate terms plus the series drain terms.
+
+1.3 Tank inductance and fo
+--------------------------
+
+Each tank carries a differential inductor 2L and two chokes Lb through AC ground, so each tank sees
+2L in parallel with 2Lb, and the two tanks in parallel give L_tank = L Lb / (L + Lb). Every inductor
+carries its loss, so a series R and L across C resonate at w^2 = 1/(L C) - (R/L)^2. The equations
+solve the whole network of models/lumped_inductor.sp (the 20 L bypass and the DC resistance
+included) with the coupling capacitors in it, which reduces to this lossy form for one series
+branch. The lossy form with the coupling capacitors taken as shorts is reported beside it.
+
+1.4 Coupling and choke conditions
+---------------------------------
+
+The coupling capacitors join the tanks when 2C is much larger than C_tank. The ratio 2C/C_tank is
+coded with a margin of 10, so the coupling capacitors move fo by under 5%. The paper's choke
+condition, that the half impedance of a choke be much larger than the parallel impedance of the tank
+inductor and capacitor (Eq. 3), gives Eq. 4, Lb >> 2 L_tank / (1 + w^2 L_tank C_tank). At resonance
+w^2 L_tank C_tank = 1, so Eq. 4 becomes Lb >> L_tank. The ratio Lb / L_tank is coded with a margin of
+3, so the chokes carry at most a quarter of the inductive current of the tank. Their share is in
+the tank inductance in any case, so the ratio is a loss budget, not an fo correction.
+
+1.5 Describing functions
+------------------------
+
+The drain of the first device of a pair moves by (A/2) cos t and its gate by -(A/2) cos t about
+the DC point. Every capacitance is read from the tables along that trajectory and averaged as
+C_eff = (1/pi) times the integral over a period of C(t) sin^2 t, 64 points a cycle. The fundamental
+of the drain current, integrated by parts, is the same sin^2 average of gm - gds, so the pair's
+conductance is G(A) = -(1/2) times that average. The tables' own gm and gds are read, because the
+slope of a linear interpolation of ID between grid points is off by up to 9% near threshold. The DC
+point moves with the swing: the NMOS tank sits one choke drop below the supply, and psrc settles
+where the average current of the PMOS pair meets the tail current of M5. Where a swing would take a
+device past VDS = 0 or below VGS = -0.25 V, it is read at the table's edge, and the excursion is
+kept with the result.
+
+The swing is found by stepping A in 0.1 V until the pairs no longer cover the loss and then by
+brentq. At each A the PMOS-tank swing follows from the coupling divider and the frequency from the
+nearest parallel resonance, because the coupled tanks also have a second mode. A swing whose NMOS
+drain passes 1.65 V, the edge of the tables, has no prediction.
+
+2. Worked numbers
+=================
+
+The worked numbers of the paper were recomputed in tests/test_tank.py and are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Test
+   * - 2.5 pF at 8.7 GHz
+     - 7.32 ohm, inside the paper's 7 to 8 ohm
+     - test_coupling_capacitor_at_the_centre
+   * - 3.5 nH choke and 1 nH tank at 8.7 GHz
+     - 191.3 ohm and 54.66 ohm
+     - test_chokes_against_the_tank
+   * - Loaded tank inductance
+     - 0.778 nH, which raises fo by 13.4%
+     - test_chokes_against_the_tank
+   * - Band centred with 1/sqrt(LC) on 0.778 nH at Q = 4
+     - 8.424 GHz in the lossy form, 3.2% low
+     - test_lossy_form_of_a_band_centred_without_loss
+   * - 2C / C_tank of the first cut, 405 fF
+     - 12.3
+     - test_coupling_ratio_of_the_first_cut
+
+3. Second simulation of the pair
+================================
+
+The pair capacitance and the negative conductance at the DC point were each compared with an .ac
+run of the pair alone at 100 MHz (tests/test_tank_pair.py), whose drain nodes are held at their DC
+voltages by sources that carry +0.5 V and -0.5 V of differential excitation. Its signs were first
+proved on a resistor and a capacitor in place of the pair. The figures below come from that test at
+mos_tt and 27 C, with a limit of 5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair and point
+     - C_pair equations, .ac
+     - G equations, .ac
+   * - First-cut NMOS, 5 um by 0.13 um, 2 fingers, VGS = VDS = 0.9978 V
+     - 8.784, 9.200 fF (-4.5%)
+     - -1.864, -1.892 mS (-1.5%)
+   * - First-cut PMOS, 240 um by 0.13 um, 60 fingers, VSG = 0.4981 V, VSB = -0.2006 V
+     - 310.69, 311.83 fF (-0.4%)
+     - -8.301, -8.310 mS (-0.1%)
+   * - PMOS near cut-off, 40 um by 0.45 um, 8 fingers, VSG = 0.3 V, VSB = 0
+     - 67.97, 68.17 fF (-0.3%)
+     - -20.54, -19.27 uS (+6.6%, listed miss)
+
+The NMOS pair reads 4.5% low because its gate resistance makes an extra drain-gate
+transcapacitance of about gm Rg Cgg in the .ac run, which the operating-point values leave out.
+The conductance of the long pair misses because its fingers are 5 um wide and the tables hold
+2 um fingers, where gm per metre is 6% higher (doc/tables.rst, section 4). The test is kept as an
+expected failure, and the miss stands as dasil:miss:finger_width.
+
+4. fo check
+===========
+
+`make check-fo` (``python -m dasil.check_fo``) evaluates the equations on fixed sizes and compares
+them with the schematic tune bench at tt, ss_hot and ff_cold, and with the start-up bench's swing at
+ss_hot. It runs `signoff sim signoff/coupled_vco_8g7.toml startup tune --schematic --samples 0` on a
+copy of the sign-off set-up for each case, keeps the measurement logs, and skips the simulation
+while the case and the benches are unchanged. The aims are 5% in fmin and fmax and 10% in the span
+and the swing. The check passes while only the misses listed in tests/cases/fo_cases.toml miss,
+and fails on any other miss, on a listed miss that is met, and on a run that gives no figure.
+
+The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Family file
+     - Content
+   * - first_cut
+     - design/family.toml
+     - the hand-sized first cut
+   * - no_c3
+     - tests/cases/fo_no_c3.toml
+     - the first cut without C3, where the PMOS pair gives 311 fF of the 320 fF tank at tt
+       (R5)
+   * - long_pmos
+     - tests/cases/fo_long_pmos.toml
+     - an 18 um NMOS pair and a 40 um by 0.45 um PMOS pair whose tail runs to near cut-off at
+       vbias_p 0.45 V (R12)
+
+5. Predicted against simulated
+==============================
+
+The figures below come from the run of `make check-fo` of this release (build/check-fo/report.json).
+fmin and fmax are in GHz, the span in MHz and the swing in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, corner
+     - fmin
+     - fmax
+     - span
+     - swing
+   * - first_cut, tt
+     - 8.905, 8.937 (-0.4%)
+     - 9.122, 9.214 (-1.0%)
+     - 217.1, 277.1 (-21.6%, listed)
+     -
+   * - first_cut, ss_hot
+     - 8.983, 9.071 (-1.0%)
+     - 9.114, 9.206 (-1.0%)
+     - 131.0, 134.7 (-2.8%)
+     - 0.4425, 0.4251 (+4.1%)
+   * - first_cut, ff_cold
+     - 8.804, 8.705 (+1.1%)
+     - 9.006, 9.036 (-0.3%)
+     - 202.1, 331.3 (-39.0%, listed)
+     -
+   * - no_c3, tt
+     - 10.15, 10.04 (+1.1%)
+     - 10.45, 10.46 (-0.1%)
+     - 297.2, 415.7 (-28.5%, listed)
+     -
+   * - no_c3, ss_hot
+     - 10.41, 10.43 (-0.2%)
+     - 10.75, 10.82 (-0.6%)
+     - 341.0, 381.3 (-10.6%, listed)
+     - 0.7197, 0.7001 (+2.8%)
+   * - no_c3, ff_cold
+     - none, 9.646 (listed)
+     - none, 10.05 (listed)
+     - none, 400.5 (listed)
+     -
+   * - long_pmos, tt
+     - none, 9.114 (listed)
+     - none, 9.519 (listed)
+     - none, 404.7 (listed)
+     -
+   * - long_pmos, ss_hot
+     - 9.121, 9.116 (+0.1%)
+     - 9.665, 9.718 (-0.5%)
+     - 543.6, 601.4 (-9.6%)
+     - 0.9747, 0.9067 (+7.5%)
+   * - long_pmos, ff_cold
+     - none, 9.098 (listed)
+     - none, 9.421 (listed)
+     - none, 323.0 (listed)
+     -
+
+Every fo that the equations give lies within 1.1% of the bench, against 16% for the first cut's
+hand estimate at the DC point. The first cut at tt is now predicted within 1.0%, so that miss is
+closed.
+
+6. Misses
+=========
+
+The misses of the check are listed below, each with its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Cases
+     - Reason
+   * - dasil:miss:fo_span
+     - first_cut at tt and ff_cold, no_c3 at tt and ss_hot
+     - The span is predicted 11% to 39% narrower than the bench gives. The error of each fo grows
+       with the swing, by about 0.65% per 0.1 V on the first cut at ff_cold, so the strongest
+       settings land high and the band shrinks. At ss_hot, where the swing is smallest, the span
+       of the first cut is within 2.8%. The harmonic currents of the pairs, which a
+       fundamental-only describing function leaves out, are the likely cause. It was not shown.
+   * - dasil:miss:fo_beyond_tables
+     - no_c3 at ff_cold, long_pmos at tt and ff_cold
+     - The swing passes 1.3 V at some setting, where the NMOS drain passes the 1.65 V edge of the
+       tables, so the equations give no figure. The benches show swings of 1.2 V to 1.55 V there,
+       with gate stress past the 1.65 V row.
+   * - dasil:miss:finger_width
+     - the long PMOS pair of tests/test_tank_pair.py
+     - The tables hold one finger width, and gm per metre at 5 um fingers is 6% below that at
+       2 um near cut-off.
+
+7. Planted fault
+================
+
+tests/faults/flipped_series_cgs.patch turns the series term upside down. The [[fault]] entry
+flipped_series_cgs in signoff/coupled_vco_8g7.toml runs `make check-fo` on the patched copy, which
+must print "unlisted miss". Because the equations work in farads, the flipped term is about 1e13 F
+and the tank capacitance turns negative, so every figure of every case misses, the R5 case among
+them. The check reports such an error as the miss of that figure, never as a crash.

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------
+# fo_cases.toml
+# Fixed-size cases of make check-fo and their listed misses
+# ------------------------------------------------------------------------
+
+# ---------------------------------------------------------------- cases
+[[case]]
+name   = "first_cut"
+family = "design/family.toml"
+about  = "the hand-sized first cut of coupled_vco_8g7"
+
+[[case]]
+name   = "no_c3"
+family = "tests/cases/fo_no_c3.toml"
+about  = "the first cut without C3, where the pairs give the whole tank capacitance"
+
+[[case]]
+name   = "long_pmos"
+family = "tests/cases/fo_long_pmos.toml"
+about  = "a long PMOS pair near cut-off at the weakest setting"
+
+# ---------------------------------------------------------------- listed misses
+# The span is predicted narrower than the tune bench gives wherever the
+# swing is large (tt and ff_cold), and the predicted fo of the strongest
+# settings lands high by up to 1.1%. fo itself is inside its aim everywhere
+# the equations give a figure.
+[[miss]]
+case   = "first_cut"
+corner = "tt"
+figure = "span"
+row    = "dasil:miss:fo_span"
+
+[[miss]]
+case   = "first_cut"
+corner = "ff_cold"
+figure = "span"
+row    = "dasil:miss:fo_span"
+
+[[miss]]
+case   = "no_c3"
+corner = "tt"
+figure = "span"
+row    = "dasil:miss:fo_span"
+
+[[miss]]
+case   = "no_c3"
+corner = "ss_hot"
+figure = "span"
+row    = "dasil:miss:fo_span"
+
+# The swing of the strongest settings runs past 1.3 V, where the NMOS
+# drain passes the 1.65 V edge of the tables, so the equations give no figure.
+[[miss]]
+case   = "no_c3"
+corner = "ff_cold"
+figure = "fmin"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
+case   = "no_c3"
+corner = "ff_cold"
+figure = "fmax"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
+case   = "no_c3"
+corner = "ff_cold"
+figure = "span"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
+case   = "long_pmos"
+corner = "tt"
+figure = "fmin"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
+case   = "long_pmos"
+corner = "tt"
+figure = "fmax"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
+case   = "long_pmos"
+corner = "tt"
+figure = "span"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
+case   = "long_pmos"
+corner = "ff_cold"
+figure = "fmin"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
+case   = "long_pmos"
+corner = "ff_cold"
+figure = "fmax"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
+case   = "long_pmos"
+corner = "ff_cold"
+figure = "span"
+row    = "dasil:miss:fo_beyond_tables"

@@ -27,7 +27,9 @@ make test   # installs the package, builds the tables and passes the tests
 
 `make tables` builds the gm/ID and capacitance tables into build/tables (doc/tables.rst), in about
 a minute and a half on two cores, and `make check-tables` holds them against a second simulation.
-Both run before anything reads the tables.
+Both run before anything reads the tables. `make check-fo` holds the tank equations
+(doc/tank_equations.rst) against the schematic benches on fixed sizes, and needs `signoff` on
+`PATH`.
 
 The package depends on jinja2, numpy, scipy, pygmid and laygo2 from PyPI, with pytest as the test
 extra. laygo2 imports PyYAML and matplotlib without declaring them, so both are listed too. Every
@@ -60,13 +62,13 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| dasil/ | family reader, gm/ID tables, netlist writer, waveform measurements, layout generator |
+| dasil/ | family reader, gm/ID tables, tank equations, netlist writer, waveform measurements, layout generator |
 | design/ | family.toml |
 | templates/ | Jinja2 templates of the cores and testbenches |
 | models/ | lumped_inductor.sp, the stand-in for the spiral inductors |
 | signoff/ | sign-off configurations, the locked limits and pending |
-| doc/ | design review table, the first-cut hand calculation and the tables |
-| tests/ | pytest tests, with own inputs in tests/cases/ |
+| doc/ | design review table, the first-cut hand calculation, the tables and the tank equations |
+| tests/ | pytest tests, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 
 The tank and choke inductors are lumped models with a series loss set by a stated Q, because no
 field solver is available. Every figure of a block rests on that assumption.
