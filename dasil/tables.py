@@ -393,8 +393,7 @@ class Table:
     def many(self, quantities, L, VGS, VDS, VSB=0.0, fingers=REFERENCE_FINGERS):
         """Several quantities point by point in one interpolation, as a name -> array mapping."""
         key = (tuple(name.upper() for name in quantities), fingers)
-        for name in quantities:
-            self.check(name, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
+        self.check("/".join(key[0]), L=L, VGS=VGS, VDS=VDS, VSB=VSB)
         finger_share(fingers)
         if key not in self.interpolators:
             stacked = np.stack([self.values(name, fingers) for name in key[0]], axis=-1)

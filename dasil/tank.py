@@ -2,6 +2,7 @@
 # tank.py
 # Tank equations of the coupled VCO
 # ------------------------------------------------------------------------
+import functools
 import math
 from dataclasses import dataclass
 
@@ -25,6 +26,7 @@ CHOKE_MARGIN    = 3.0
 # scan that brackets the resonance
 CYCLE_POINTS     = 64
 RESONANCE_POINTS = 121
+PSRC_STEP        = 0.005
 
 # Smallest differential swing of the search, a start-up in all but name,
 # and the step by which the search brackets the swing
@@ -239,19 +241,34 @@ class Core:
         return self.block.dc_resistance * self.block.choke_inductor
 
 
+@functools.lru_cache(maxsize=64)
+def table(device, corner, temperature, folder):
+    """One table, read once, so that its interpolators are built once."""
+    return tables.load(device, corner, temperature, folder)
+
+
 def core(block, corner, folder="build/tables", limits=tables.LIMITS):
-    nmos_table = tables.for_corner(NMOS, corner, folder, limits)
-    pmos_table = tables.for_corner(PMOS, corner, folder, limits)
+    """The core at a corner of the specification, with its MIM corner."""
+    mos, temperature = tables.corner_conditions(limits)[corner] if corner in tables.corner_conditions(limits) \
+        else (None, None)
+    if mos is None:
+        raise TankError(f"{corner}: the specification has no such corner")
+    return core_at(block, corner, mos, temperature, mim.corner_for(corner, limits), folder)
+
+
+def core_at(block, name, mos, temperature, cap_corner, folder="build/tables"):
+    """The core at any MOS corner, temperature and MIM corner, such as a crossed one."""
     transistors = block.transistors
     capacitors = block.capacitors
-    cap_corner = mim.corner_for(corner, limits)
 
-    def plate(name):
-        if name not in capacitors:
+    def plate(device):
+        if device not in capacitors:
             return 0.0
-        return mim.capacitance(capacitors[name].w, capacitors[name].l, cap_corner, folder)
+        return mim.capacitance(capacitors[device].w, capacitors[device].l, cap_corner, folder)
 
-    return Core(block=block, corner=corner,
+    nmos_table = table(NMOS, mos, temperature, str(folder))
+    pmos_table = table(PMOS, mos, temperature, str(folder))
+    return Core(block=block, corner=name,
                 nmos=device(nmos_table, transistors["M1"], 1),
                 pmos=device(pmos_table, transistors["M3"], -1),
                 tail=device(pmos_table, transistors["M5"], -1),
@@ -273,33 +290,50 @@ def nmos_side(core, swing):
     return ntank, values
 
 
+def average_currents(unit, gate_sources, swing, vsbs):
+    """Average drain current of one device of a pair over a cycle, for arrays of DC points."""
+    t = cycle()[:-1]
+    motion = unit.sign * swing / 2 * np.cos(t)
+    gate_sources = np.asarray(gate_sources, dtype=float)[:, None]
+    vsbs = np.broadcast_to(np.asarray(vsbs, dtype=float)[:, None], (len(gate_sources), len(t)))
+    axes = unit.table.axes
+    vgs = np.maximum(gate_sources - motion, axes["VGS"][0])
+    vds = np.maximum(gate_sources + motion, axes["VDS"][0])
+    current = unit.table.many(("ID",), unit.length, vgs, vds, vsbs, unit.fingers)["ID"]
+    return unit.width * current.mean(axis=1)
+
+
 def pmos_side(core, swing, vwell, vbias_p):
-    """PMOS pair with psrc where the average pair current meets the tail under the swing."""
+    """PMOS pair with psrc where the average pair current meets the tail under the swing.
+
+    The balance is evaluated on a grid of psrc in one lookup and the crossing
+    is interpolated, because a root search of single points costs fifty times
+    as much. The choke drop under ptank is a few millivolts, so two passes
+    settle it.
+    """
     tail = core.tail
     axes = core.pmos.table.axes
-
-    def tail_current(psrc):
-        return tail.width * tail.table.at("ID", tail.length, core.supply - vbias_p, core.supply - psrc, 0.0,
-                                          tail.fingers)
-
-    # The choke drop under ptank is a few millivolts, so two passes settle it.
-    def pair(psrc):
-        ptank = 0.0
-        for _ in range(2):
-            values = pair_cycle(core.pmos, psrc - ptank, swing, vwell - psrc)
-            ptank = values.average_current * core.choke_resistance
-        return ptank, values
-
-    def balance(psrc):
-        return tail_current(psrc) - 2 * pair(psrc)[1].average_current
-
-    # psrc must keep the well bias inside the table
+    where = f"{core.block.name} {core.corner} psrc at {swing:.3g} V, vwell {vwell:g} V, vbias_p {vbias_p:g} V"
     lowest = max(1e-3, vwell - axes["VSB"][-1])
     highest = min(core.supply - 1e-3, vwell - axes["VSB"][0], axes["VGS"][-1] - swing / 2)
-    psrc = root(balance, lowest, highest, f"{core.block.name} {core.corner} psrc at {swing:.3g} V, "
-                                           f"vwell {vwell:g} V, vbias_p {vbias_p:g} V")
-    ptank, values = pair(psrc)
-    return psrc, ptank, values
+    if lowest >= highest:
+        raise TankError(f"{where}: no room for psrc inside the tables")
+    psrc = np.linspace(lowest, highest, max(3, int((highest - lowest) / PSRC_STEP) + 1))
+    tail_current = tail.width * tail.table.at("ID", tail.length, core.supply - vbias_p, core.supply - psrc, 0.0,
+                                              tail.fingers)
+    ptank = np.zeros_like(psrc)
+    for _ in range(2):
+        pair = average_currents(core.pmos, psrc - ptank, swing, vwell - psrc)
+        ptank = pair * core.choke_resistance
+    balance = tail_current - 2 * pair
+    crossing = np.nonzero((balance[:-1] > 0) & (balance[1:] <= 0))[0]
+    if not len(crossing):
+        raise TankError(f"{where}: no solution between {lowest:.4g} and {highest:.4g}")
+    index = crossing[0]
+    share = balance[index] / (balance[index] - balance[index + 1])
+    solved = psrc[index] + share * (psrc[index + 1] - psrc[index])
+    drop = ptank[index] + share * (ptank[index + 1] - ptank[index])
+    return solved, drop, pair_cycle(core.pmos, solved - drop, swing, vwell - solved)
 
 
 # ---------------------------------------------------------------- oscillation
