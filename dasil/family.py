@@ -4,11 +4,12 @@
 # ------------------------------------------------------------------------
 import json
 import math
-import os
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from dasil import spice
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
             "k": 1e3, "M": 1e6, "G": 1e9}
@@ -36,7 +37,7 @@ TOPOLOGIES = ("coupled",)
 NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(\S*)\s*$")
 
 # ---------------------------------------------------------------- kit limits
-KIT          = "ihp-sg13g2"
+KIT          = spice.KIT
 TECH_FILE    = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
 KIT_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 KIT_LENGTH   = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
@@ -150,7 +151,10 @@ def unit_scale(spelled, unit, where):
 
 # ---------------------------------------------------------------- kit
 def tech_file():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / TECH_FILE
+    try:
+        return spice.kit_folder() / TECH_FILE
+    except spice.SpiceError as error:
+        raise FamilyError(str(error)) from error
 
 
 def kit_value(entries, name, path, count):

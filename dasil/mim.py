@@ -15,7 +15,7 @@ import jinja2
 import numpy as np
 import scipy.linalg
 
-from dasil import spice
+from dasil import family, spice
 
 ROOT      = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
@@ -24,7 +24,6 @@ FOLDER    = "build/tables"
 
 MODELS         = Path("libs.tech/ngspice/models")
 CORNER_LIBRARY = "cornerCAP.lib"
-TECH           = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
 
 DEVICE      = "cap_cmim"
 CORNERS     = ("cap_typ", "cap_bcs", "cap_wcs")
@@ -307,23 +306,24 @@ class PlateLimits:
     source: str
 
 
-def size_limits(tech=None):
-    """Side limits of the cmim PCell (Wmin, Lmin, maxLW) and area limits MIM.f and MIM.g."""
-    path = Path(tech) if tech else spice.pdk_root() / spice.KIT / TECH
-    if not path.is_file():
-        raise MimError(f"{path}: no such technology file")
+def size_limits():
+    """Side limits of the cmim PCell, as the family reader has them, and area limits MIM.f and MIM.g."""
+    try:
+        sides = family.kit_limits()["cmim"]["w"]
+    except family.FamilyError as error:
+        raise MimError(str(error)) from error
+    path = family.tech_file()
     try:
         parameters = json.loads(path.read_text())["techParams"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise MimError(f"{path}: holds no readable techParams") from error
     values = {}
-    for key in ("cmim_minLW", "cmim_maxLW", "Mim_f", "Mim_g"):
+    for key in ("Mim_f", "Mim_g"):
         if key not in parameters:
             raise MimError(f"{path}: techParams lacks {key}")
         values[key] = evaluate(parameters[key], where=f"{path}: {key}")
     # Mim_f and Mim_g are areas in um2, as the layout rules state them.
-    limits = PlateLimits(values["cmim_minLW"], values["cmim_maxLW"], values["Mim_f"] * UM2,
-                         values["Mim_g"] * UM2, str(path))
+    limits = PlateLimits(sides.least, sides.greatest, values["Mim_f"] * UM2, values["Mim_g"] * UM2, str(path))
     if not 0 < limits.min_side < limits.max_side or not 0 < limits.min_area < limits.max_area:
         raise MimError(f"{path}: the cmim limits are not in order ({limits})")
     return limits
@@ -334,8 +334,8 @@ def check_plate(width, length, limits=None):
     for name, value in (("w", width), ("l", length)):
         if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) or value <= 0:
             raise MimError(f"{DEVICE} {name} = {value!r} is not a positive length")
-    # A relative margin of 1e-9 lets a plate drawn exactly at a limit pass.
-    margin = 1 + 1e-9
+    # The family reader's rounding margin lets a plate drawn exactly at a limit pass.
+    margin = 1 + family.MARGIN
     for name, value in (("w", width), ("l", length)):
         if value * margin < limits.min_side:
             raise MimError(f"{DEVICE} {name} = {value / UM:.6g} um is below the cmim PCell's "

@@ -33,11 +33,19 @@ class Job:
 
 
 # ---------------------------------------------------------------- kit
+def kit_folder():
+    """The kit's folder under PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit cannot be found")
+    return Path(root) / KIT
+
+
 def pdk_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    if not (root / KIT).is_dir():
-        raise SpiceError(f"{root / KIT}: the kit is not installed (set PDK_ROOT)")
-    return root
+    folder = kit_folder()
+    if not folder.is_dir():
+        raise SpiceError(f"{folder}: the kit is not installed (set PDK_ROOT)")
+    return folder.parent
 
 
 def spiceinit():

@@ -174,7 +174,8 @@ The cases are listed below.
 5. Predicted against simulated
 ==============================
 
-The figures below come from the run of `make check-fo` of this release (build/check-fo/report.json).
+The figures below come from `make check-fo` on commit 80cb327 with the tables of that commit
+(build/check-fo/report.json).
 fmin and fmax are in GHz, the span in MHz and the swing in V.
 
 .. list-table::
@@ -186,30 +187,30 @@ fmin and fmax are in GHz, the span in MHz and the swing in V.
      - span
      - swing
    * - first_cut, tt
-     - 8.905, 8.937 (-0.4%)
+     - 8.904, 8.937 (-0.4%)
      - 9.122, 9.214 (-1.0%)
-     - 217.1, 277.1 (-21.6%, listed)
+     - 217.4, 277.1 (-21.5%, listed)
      -
    * - first_cut, ss_hot
      - 8.983, 9.071 (-1.0%)
      - 9.114, 9.206 (-1.0%)
-     - 131.0, 134.7 (-2.8%)
+     - 131.0, 134.7 (-2.7%)
      - 0.4425, 0.4251 (+4.1%)
    * - first_cut, ff_cold
-     - 8.804, 8.705 (+1.1%)
-     - 9.006, 9.036 (-0.3%)
-     - 202.1, 331.3 (-39.0%, listed)
+     - 8.803, 8.705 (+1.1%)
+     - 9.005, 9.036 (-0.3%)
+     - 202.6, 331.3 (-38.8%, listed)
      -
    * - no_c3, tt
-     - 10.15, 10.04 (+1.1%)
+     - 10.15, 10.04 (+1.0%)
      - 10.45, 10.46 (-0.1%)
-     - 297.2, 415.7 (-28.5%, listed)
+     - 297.6, 415.7 (-28.4%, listed)
      -
    * - no_c3, ss_hot
      - 10.41, 10.43 (-0.2%)
      - 10.75, 10.82 (-0.6%)
-     - 341.0, 381.3 (-10.6%, listed)
-     - 0.7197, 0.7001 (+2.8%)
+     - 341.2, 381.3 (-10.5%, listed)
+     - 0.7199, 0.7001 (+2.8%)
    * - no_c3, ff_cold
      - none, 9.646 (listed)
      - none, 10.05 (listed)
@@ -223,7 +224,7 @@ fmin and fmax are in GHz, the span in MHz and the swing in V.
    * - long_pmos, ss_hot
      - 9.121, 9.116 (+0.1%)
      - 9.665, 9.718 (-0.5%)
-     - 543.6, 601.4 (-9.6%)
+     - 543.7, 601.4 (-9.6%)
      - 0.9747, 0.9067 (+7.5%)
    * - long_pmos, ff_cold
      - none, 9.098 (listed)
@@ -248,7 +249,7 @@ The misses of the check are listed below, each with its row in signoff/pending.
      - Reason
    * - dasil:miss:fo_span
      - first_cut at tt and ff_cold, no_c3 at tt and ss_hot
-     - The span is predicted 11% to 39% narrower than the bench gives. The error of each fo grows
+     - The span is predicted 10% to 39% narrower than the bench gives. The error of each fo grows
        with the swing, by about 0.65% per 0.1 V on the first cut at ff_cold, so the strongest
        settings land high and the band shrinks. At ss_hot, where the swing is smallest, the span
        of the first cut is within 2.8%. The harmonic currents of the pairs, which a

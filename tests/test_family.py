@@ -425,9 +425,10 @@ def kit_rejects(*words):
     return message
 
 
-def test_default_pdk_root(monkeypatch):
+def test_pdk_root_unset(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    assert family.tech_file() == Path("/opt/pdk") / family.KIT / family.TECH_FILE
+    with pytest.raises(family.FamilyError, match="PDK_ROOT is not set"):
+        family.load(FAMILY)
 
 
 def test_kit_missing(tmp_path, monkeypatch):
@@ -481,7 +482,7 @@ def test_kit_file_garbled(kit_copy, raw, word):
 
 # ---------------------------------------------------------------- kit cross-checks
 def test_transistor_limits_match_model_header(limits):
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / family.KIT / MODEL_HEADER
+    path = Path(os.environ["PDK_ROOT"]) / family.KIT / MODEL_HEADER
     ranges = {match.group(1): (float(match.group(2)) * MICRON, float(match.group(3)) * MICRON)
               for match in VALID_RANGE.finditer(path.read_text())}
     assert set(ranges) == {"L", "W"}, f"no valid range for L and W in {path}"
