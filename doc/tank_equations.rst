@@ -174,7 +174,7 @@ The cases are listed below.
 5. Predicted against simulated
 ==============================
 
-The figures below come from `make check-fo` on commit 80cb327 with the tables of that commit
+The figures below come from `make check-fo` on commit 558b074 (the same on 80cb327)
 (build/check-fo/report.json).
 fmin and fmax are in GHz, the span in MHz and the swing in V.
 
