@@ -164,7 +164,7 @@ is read for another finger width.
 ``tables.load(device, corner, temperature)`` returns a Table that holds pygmid's ``Lookup`` of the
 file. ``Table.grid`` is pygmid's ``look_up`` over the outer product of the given L, VGS, VDS and VSB,
 at the reference fingers, which the charts use. ``Table.at`` reads point by point along arrays of
-equal length, with scipy's ``interpn``, and takes a finger count. pygmid's lookup serves the first
+equal length, with scipy's ``RegularGridInterpolator``, and takes a finger count. pygmid's lookup serves the first
 use but not the second, because it only forms outer products and cannot add the finger terms.
 Both interpolate linearly. Every lookup first checks each axis against the grid and raises an
 error that names the quantity, the axis and the bound, because pygmid itself extrapolates without

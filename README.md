@@ -39,7 +39,7 @@ generator writes its placement and routing as JSON and a KLayout script assemble
 The tables are written in pygmid's layout and read with its `Lookup`. Its `look_up` serves lookups
 over the outer product of the axes, as the charts use them. It does not serve lookups point by
 point along a swing, nor the finger terms of the overlap and junction capacitances, and it
-extrapolates past the grid without an error, so those lookups use scipy's `interpn` behind a
+extrapolates past the grid without an error, so those lookups use scipy's `RegularGridInterpolator` behind a
 bounds check of our own.
 
 ## 3. Sign-off
