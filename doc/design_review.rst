@@ -166,8 +166,8 @@ so its budget report is named as not built.
      - high
      - The PMOS pair keeps a current floor that bounds the vbias_p span.
      - Not built yet (the sizer's budget report, dasil:sizer_proof). While the long_pmos case was
-       chosen, NMOS pairs of 16 um with 0.45 um PMOS pairs near cut-off did not start at ss_hot,
-       in the equations and on the schematic alike.
+       chosen, NMOS pairs of 16 um and 18 um with 40 um by 0.45 um PMOS pairs, a 12 um C3 and
+       6 nH chokes did not start at ss_hot on the schematic.
    * - R14
      - The first cut draws about 10.1 mA at ff, -40 C and 1.05 V.
      - high

@@ -73,7 +73,8 @@ of the drain current, integrated by parts, is the same sin^2 average of gm - gds
 conductance is G(A) = -(1/2) times that average. The tables' own gm and gds are read, because the
 slope of a linear interpolation of ID between grid points is off by up to 9% near threshold. The DC
 point moves with the swing: the NMOS tank sits one choke drop below the supply, and psrc settles
-where the average current of the PMOS pair meets the tail current of M5. Where a swing would take a
+where the average current of the PMOS pair meets the tail current of M5. psrc is held constant over
+the cycle, although the benches show it ripple by about 0.04 V at twice fo. Where a swing would take a
 device past VDS = 0 or below VGS = -0.25 V, it is read at the table's edge, and the excursion is
 kept with the result.
 
