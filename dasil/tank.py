@@ -27,6 +27,7 @@ CHOKE_MARGIN    = 3.0
 CYCLE_POINTS     = 64
 RESONANCE_POINTS = 121
 PSRC_STEP        = 0.005
+EXACT_PASSES     = 8
 
 # Smallest differential swing of the search, a start-up in all but name,
 # and the step by which the search brackets the swing
@@ -118,10 +119,6 @@ def lossy_frequency(inductance, capacitance, resistance):
     return math.sqrt(square) / (2 * math.pi)
 
 
-def lossless_frequency(inductance, capacitance):
-    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
-
-
 def capacitance_for(frequency, inductance, resistance):
     """Capacitance that the lossy form needs for a frequency."""
     omega = 2 * math.pi * frequency
@@ -155,7 +152,6 @@ class PairCycle:
     gate: float
     drain: float
     cross: float
-    gm: float = 0.0
     beyond: float = 0.0
 
     @property
@@ -217,7 +213,7 @@ def small_signal(unit, gate_source, vsb):
             for name in ("ID", "GM", "GDS", "CGG", "CGD", "CDG", "CDD")}
     return PairCycle(swing=0.0, conductance=-(look["GM"] - look["GDS"]) / 2, average_current=look["ID"],
                      gate=look["CGG"] - look["CGD"], drain=look["CDD"] - look["CDG"],
-                     cross=(look["CGD"] + look["CDG"]) / 2, gm=look["GM"])
+                     cross=(look["CGD"] + look["CDG"]) / 2)
 
 
 # ---------------------------------------------------------------- core at one setting
@@ -249,10 +245,10 @@ def table(device, corner, temperature, folder):
 
 def core(block, corner, folder="build/tables", limits=tables.LIMITS):
     """The core at a corner of the specification, with its MIM corner."""
-    mos, temperature = tables.corner_conditions(limits)[corner] if corner in tables.corner_conditions(limits) \
-        else (None, None)
-    if mos is None:
+    conditions = tables.corner_conditions(limits)
+    if corner not in conditions:
         raise TankError(f"{corner}: the specification has no such corner")
+    mos, temperature = conditions[corner]
     return core_at(block, corner, mos, temperature, mim.corner_for(corner, limits), folder)
 
 
@@ -275,16 +271,14 @@ def core_at(block, name, mos, temperature, cap_corner, folder="build/tables"):
                 coupling=plate("C1"), fixed=plate("C3"))
 
 
-def root(function, low, high, what):
-    if low >= high or function(low) * function(high) > 0:
-        raise TankError(f"{what}: no solution between {low:.4g} and {high:.4g}")
-    return brentq(function, low, high, xtol=1e-7)
+def nmos_side(core, swing, exact=False):
+    """NMOS pair with its tank node one choke drop below the supply under the swing.
 
-
-def nmos_side(core, swing):
-    """NMOS pair with its tank node one choke drop below the supply under the swing."""
+    The drop is a few millivolts, so three passes settle it to 1e-6 of
+    itself, and eight to the last digit for the DC point.
+    """
     ntank = core.supply
-    for _ in range(3):
+    for _ in range(EXACT_PASSES if exact else 3):
         values = pair_cycle(core.nmos, ntank, swing, 0.0)
         ntank = core.supply - values.average_current * core.choke_resistance
     return ntank, values
@@ -303,13 +297,14 @@ def average_currents(unit, gate_sources, swing, vsbs):
     return unit.width * current.mean(axis=1)
 
 
-def pmos_side(core, swing, vwell, vbias_p):
+def pmos_side(core, swing, vwell, vbias_p, exact=False):
     """PMOS pair with psrc where the average pair current meets the tail under the swing.
 
     The balance is evaluated on a grid of psrc in one lookup and the crossing
     is interpolated, because a root search of single points costs fifty times
     as much. The choke drop under ptank is a few millivolts, so two passes
-    settle it.
+    settle it. For the DC point (exact) the crossing is refined by brentq and
+    the drop settled to the last digit.
     """
     tail = core.tail
     axes = core.pmos.table.axes
@@ -330,9 +325,22 @@ def pmos_side(core, swing, vwell, vbias_p):
     if not len(crossing):
         raise TankError(f"{where}: no solution between {lowest:.4g} and {highest:.4g}")
     index = crossing[0]
-    share = balance[index] / (balance[index] - balance[index + 1])
-    solved = psrc[index] + share * (psrc[index + 1] - psrc[index])
-    drop = ptank[index] + share * (ptank[index + 1] - ptank[index])
+    if exact:
+        def settled(point):
+            drop = 0.0
+            for _ in range(EXACT_PASSES):
+                current = average_currents(core.pmos, [point - drop], swing, [vwell - point])[0]
+                drop = current * core.choke_resistance
+            tail_at = tail.width * tail.table.at("ID", tail.length, core.supply - vbias_p, core.supply - point,
+                                                 0.0, tail.fingers)
+            return tail_at - 2 * current, drop
+
+        solved = brentq(lambda point: settled(point)[0], psrc[index], psrc[index + 1], xtol=1e-10)
+        drop = settled(solved)[1]
+    else:
+        share = balance[index] / (balance[index] - balance[index + 1])
+        solved = psrc[index] + share * (psrc[index + 1] - psrc[index])
+        drop = ptank[index] + share * (ptank[index + 1] - ptank[index])
     return solved, drop, pair_cycle(core.pmos, solved - drop, swing, vwell - solved)
 
 

@@ -249,7 +249,8 @@ the kit's technology file (sides of 1.14 um to 1 mm, areas of 1.3 um2 to 5625 um
 
 The DC point of the first cut at the weakest setting (vwell 0.3 V, vbias_p 0.1 V) was solved from
 the tables alone, with the chokes' DC resistance in series with each drain
-(``operating.coupled_point``, scipy's brentq on the tank and tail nodes), and the negative
+(``operating.coupled_point``, the DC sides of the tank equations at no swing, with psrc refined
+by scipy's brentq), and the negative
 conductance (gm - gds)/2 of each pair and the supply current were held against the values of the
 op run in the first-cut sizing, section 3. The limit is 3%. The figures below come from
 test_first_cut_dc_point_from_the_tables on the tables of this release.

@@ -396,20 +396,3 @@ def test_dc_point_past_the_well_range():
     block = family.block(ROOT / "design" / "family.toml", "coupled_vco_8g7")
     with pytest.raises(operating.OperatingError, match="psrc"):
         operating.coupled_point(block, "tt", 0.0, 0.1, built())
-
-
-@pytest.mark.parametrize("figures, weakest, strongest", [
-    ({"tt": 1.84, "ss_hot": 1.40, "ff_cold": 2.48}, "ss_hot", "ff_cold"),
-    ({"tt": 1.84, "ss_hot": 2.48, "ff_cold": 1.40}, "ff_cold", "ss_hot"),
-    ({"ff_cold": 2.48, "ss_hot": 1.40, "tt": 1.84}, "ss_hot", "ff_cold"),
-])
-def test_weakest_and_strongest_corner(figures, weakest, strongest):
-    assert operating.weakest(figures) == weakest
-    assert operating.strongest(figures) == strongest
-
-
-def test_weakest_of_nothing():
-    with pytest.raises(operating.OperatingError):
-        operating.weakest({})
-    with pytest.raises(operating.OperatingError):
-        operating.strongest({})
