@@ -12,7 +12,7 @@ export PDK          := ihp-sg13g2
 export PDK_ROOT     ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-TABLE_SOURCES := dasil/tables.py dasil/spice.py dasil/mim.py dasil/charts.py \
+TABLE_SOURCES := dasil/tables.py dasil/spice.py dasil/mim.py dasil/charts.py dasil/netlist.py \
                  templates/tables_sweep.sp.j2 templates/tables_cmim.sp.j2
 
 .PHONY: all install tables check-tables check-fo netlist benches layout test clean

@@ -10,10 +10,9 @@ import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
-from dasil import spice, tables
+from dasil import netlist, spice, tables
 
 
 class CrosscheckError(RuntimeError):
@@ -85,9 +84,7 @@ OPERATING = re.compile(r"@n\.xm1\.\w+\[(\w+)\]")
 
 # ---------------------------------------------------------------- decks
 def render(name, **values):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(tables.TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(name).render(
+    return netlist.environment().get_template(name).render(
         corner=CORNER, temperature=TEMPERATURE, width=tables.reference_width(),
         fingers=tables.REFERENCE_FINGERS, si=tables.si, um=tables.um, **values)
 

@@ -11,14 +11,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import scipy.linalg
 
-from dasil import family, spice
+from dasil import family, netlist, spice
 
 ROOT      = Path(__file__).resolve().parent.parent
-TEMPLATES = ROOT / "templates"
 LIMITS    = ROOT / "signoff" / "coupled_vco_8g7.limits.toml"
 FOLDER    = "build/tables"
 
@@ -378,21 +376,11 @@ def corner_for(name, limits=LIMITS):
 
 
 # ---------------------------------------------------------------- decks
-def si(value):
-    return f"{value:.6g}"
-
-
-def um(value):
-    return f"{value / UM:.6g}u"
-
-
 def deck(corner, width, length, frequency=FREQUENCY):
     check_corner(corner)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template = environment.get_template("tables_cmim.sp.j2")
+    template = netlist.environment().get_template("tables_cmim.sp.j2")
     return template.render(corner=corner, temperature=TEMPERATURE, width=width, length=length,
-                           frequency=frequency, output=OUTPUT, si=si, um=um)
+                           frequency=frequency, output=OUTPUT, si=netlist.si, um=netlist.um)
 
 
 def run_folder(folder, corner, width, length):

@@ -22,7 +22,7 @@ RUN_LENGTH = {"startup": 40e-9, "tune": 30e-9}
 
 
 def um(value):
-    return f"{value * 1e6:.4g}u"
+    return f"{value * 1e6:.6g}u"
 
 
 def environment():

@@ -9,16 +9,15 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import scipy.io
 from pygmid import Lookup
 from scipy.interpolate import RegularGridInterpolator
 
 from dasil import mim, spice
+from dasil.netlist import environment, si, um
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = ROOT / "templates"
 LIMITS = ROOT / "signoff" / "coupled_vco_8g7.limits.toml"
 
 # ---------------------------------------------------------------- grid
@@ -145,20 +144,10 @@ def run_folder(folder, device, corner, temperature, length):
 
 
 # ---------------------------------------------------------------- decks
-def si(value):
-    return f"{value:.6g}"
-
-
-def um(value):
-    return f"{value * 1e6:.6g}u"
-
-
 def deck(device, corner, temperature, length):
     check_device(device)
     check_corner(corner, temperature)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template = environment.get_template("tables_sweep.sp.j2")
+    template = environment().get_template("tables_sweep.sp.j2")
     return template.render(device=device, corner=corner, temperature=temperature, length=length,
                            width=reference_width(), fingers=REFERENCE_FINGERS, sign=SIGN[device],
                            saved=SAVED, companion=sorted(set(COMPANION.values())), vsb_points=VSB_POINTS[device],

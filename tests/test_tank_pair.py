@@ -6,12 +6,11 @@ import math
 import re
 from dataclasses import dataclass
 
-import jinja2
 import pytest
 
 from conftest import ROOT
 
-from dasil import spice, tables, tank
+from dasil import netlist, spice, tables, tank
 
 BUILT = ROOT / "build" / "tables"
 
@@ -72,9 +71,7 @@ def pair_named(name):
 
 # ---------------------------------------------------------------- decks
 def deck(pair):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(tables.TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template("tank_pair_ac.sp.j2").render(
+    return netlist.environment().get_template("tank_pair_ac.sp.j2").render(
         device=pair.device, corner=CORNER, temperature=TEMPERATURE, width=pair.width, length=pair.length,
         fingers=pair.fingers, sign=pair.sign, source=pair.source, drain=pair.drain, well=pair.well,
         frequency=FREQUENCY, si=tables.si, um=tables.um)
