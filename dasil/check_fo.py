@@ -145,6 +145,24 @@ def fingerprint(case):
     return digest.hexdigest()
 
 
+def bench_copy(family_file, project, block=BLOCK):
+    """A copy of the sign-off set-up whose netlist and benches come from a family file.
+
+    Returns the environment that signoff and the benches' measurements need.
+    """
+    project = Path(project)
+    project.mkdir(parents=True, exist_ok=True)
+    for folder in ("signoff", "models"):
+        shutil.copytree(ROOT / folder, project / folder)
+    environment = dict(os.environ, PDK="ihp-sg13g2", DASIL_FAMILY=str(family_file))
+    environment["PATH"] = f"{Path(sys.executable).parent}{os.pathsep}{environment['PATH']}"
+    for command in ("netlist", "benches"):
+        subprocess.run([sys.executable, "-m", "dasil", "--family", str(family_file), "--build",
+                        str(project / "build"), command, block], check=True, cwd=ROOT, env=environment,
+                       capture_output=True)
+    return environment
+
+
 def simulate(case, work):
     """Run the schematic benches of one case in a copy of the sign-off set-up."""
     project = Path(work) / case.name
@@ -155,15 +173,7 @@ def simulate(case, work):
         return project
     if project.exists():
         shutil.rmtree(project)
-    project.mkdir(parents=True)
-    for folder in ("signoff", "models"):
-        shutil.copytree(ROOT / folder, project / folder)
-    environment = dict(os.environ, PDK="ihp-sg13g2", DASIL_FAMILY=str(case.family))
-    environment["PATH"] = f"{Path(sys.executable).parent}{os.pathsep}{environment['PATH']}"
-    for command in ("netlist", "benches"):
-        subprocess.run([sys.executable, "-m", "dasil", "--family", str(case.family), "--build",
-                        str(project / "build"), command, BLOCK], check=True, cwd=ROOT, env=environment,
-                       capture_output=True)
+    environment = bench_copy(case.family, project)
     if shutil.which("signoff") is None:
         raise CheckError("signoff is not on PATH")
     result = subprocess.run(["signoff", "sim", CONFIG, *BENCHES, "--schematic", "--samples", "0"],

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from dasil import check_fo
+
 ROOT = Path(__file__).resolve().parent.parent
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
 
@@ -30,13 +32,7 @@ def bench_project(tmp_path):
     """A copy of the sign-off set-up whose netlists come from a chosen family file."""
 
     def make(family_file, block="coupled_vco_8g7"):
-        for folder in ("signoff", "models"):
-            shutil.copytree(ROOT / folder, tmp_path / folder)
-        environment = tool_environment()
-        for command in ("netlist", "benches"):
-            subprocess.run([sys.executable, "-m", "dasil", "--family", str(family_file),
-                            "--build", str(tmp_path / "build"), command, block],
-                           check=True, cwd=ROOT, env=environment)
+        check_fo.bench_copy(family_file, tmp_path, block)
         return tmp_path
 
     return make
