@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 BLOCK   ?= coupled_vco_8g7
 BUILD   ?= build
+RECORD  ?= design/sized/$(BLOCK).toml
 VENV    ?= .venv
 PYTHON  := $(VENV)/bin/python
 KLAYOUT ?= klayout
@@ -15,10 +16,14 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TABLE_SOURCES := dasil/tables.py dasil/spice.py dasil/mim.py dasil/charts.py dasil/netlist.py \
                  templates/tables_sweep.sp.j2 templates/tables_cmim.sp.j2
 
-.PHONY: all install tables check-tables check-fo netlist benches layout test clean
+SIZER_SOURCES := design/family.toml dasil/sizer.py dasil/tank.py dasil/family.py dasil/mim.py dasil/tables.py \
+                 dasil/netlist.py templates/sized_record.toml.j2 signoff/$(BLOCK).limits.toml signoff/$(BLOCK).toml
+
+.PHONY: all install tables size check-tables check-fo check-sizer netlist benches layout test clean
 
 # ---------------------------------------------------------------- default block
-all: tables netlist benches layout
+# The block is sized into build/sized, and built from its committed record.
+all: tables size netlist benches layout
 
 # ---------------------------------------------------------------- package
 install: $(VENV)/installed
@@ -45,17 +50,27 @@ check-tables: tables
 check-fo: $(VENV)/installed | $(BUILD)/tables/manifest.json
 	$(PYTHON) -m dasil.check_fo --tables $(BUILD)/tables --work $(BUILD)/check-fo
 
+# ---------------------------------------------------------------- sizer and its proof
+size: $(BUILD)/sized/$(BLOCK).toml
+
+$(BUILD)/sized/$(BLOCK).toml: $(SIZER_SOURCES) $(BUILD)/tables/manifest.json
+	$(PYTHON) -m dasil.sizer $(BLOCK) --family design/family.toml --tables $(BUILD)/tables --build $(BUILD)
+
+check-sizer: $(VENV)/installed | $(BUILD)/tables/manifest.json
+	$(PYTHON) -m dasil.check_fo --label check-sizer --tables $(BUILD)/tables --work $(BUILD)/check-fo \
+		--cases tests/cases/sizer_cases.toml tests/cases/fo_cases.toml
+
 # ---------------------------------------------------------------- netlists and benches
 netlist: install
-	$(PYTHON) -m dasil netlist $(BLOCK)
+	$(PYTHON) -m dasil --family $(RECORD) netlist $(BLOCK)
 
 benches: install
-	$(PYTHON) -m dasil benches $(BLOCK)
+	$(PYTHON) -m dasil --family $(RECORD) benches $(BLOCK)
 
 # ---------------------------------------------------------------- layout
 layout: install
-	$(KLAYOUT) -zz -r dasil/layout/templates.py -rd block=$(BLOCK) -rd family=design/family.toml -rd out=$(BUILD)/layout
-	$(PYTHON) -m dasil.layout.generator $(BLOCK)
+	$(KLAYOUT) -zz -r dasil/layout/templates.py -rd block=$(BLOCK) -rd family=$(RECORD) -rd out=$(BUILD)/layout
+	$(PYTHON) -m dasil.layout.generator $(BLOCK) --family $(RECORD)
 	$(KLAYOUT) -zz -r dasil/layout/finish.py -rd block=$(BLOCK) -rd build=$(BUILD)
 
 # ---------------------------------------------------------------- tests

@@ -25,16 +25,28 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # ---------------------------------------------------------------- aims
 AIMS = {
-    "fmin":  0.05,
-    "fmax":  0.05,
-    "span":  0.10,
-    "swing": 0.10,
+    "fmin":         0.05,
+    "fmax":         0.05,
+    "span":         0.10,
+    "swing":        0.10,
+    "strong_swing": 0.10,
+    "conductance":  0.10,
 }
 SWING_CORNERS = ("ss_hot",)
 
+# Figures compared at some corners only: the swing at the weakest setting
+# at ss_hot and at the strongest at ff_cold, and the negative conductance of
+# the core at its operating point at tt and ss_hot.
+FIGURE_CORNERS = {
+    "swing":        SWING_CORNERS,
+    "strong_swing": ("ff_cold",),
+    "conductance":  ("tt", "ss_hot"),
+}
+UNITS = {"fmin": "GHz", "fmax": "GHz", "span": "MHz", "swing": "V", "strong_swing": "V", "conductance": "mS"}
+
 # The benches of the simulation and what they hand to it
 CONFIG  = "signoff/coupled_vco_8g7.toml"
-BENCHES = ("startup", "tune")
+BENCHES = ("startup", "tune", "admittance")
 INPUTS  = ("signoff", "models", "templates", "dasil/netlist.py", "dasil/measure.py")
 NOTE    = re.compile(r"^\* tune_\S+\.txt: vwell (\S+) V, vbias_p (\S+) V, fo (\S+) GHz, swing (\S+) V")
 FIGURE  = re.compile(r"^(\w+) = (\S+)$")
@@ -113,23 +125,44 @@ PREDICTION_ERRORS = (tank.TankError, tables.TableError, ValueError, ArithmeticEr
 def predict(block, folder="build/tables"):
     """Predicted figures of one block, with the reason where a figure has none."""
     figures, notes = {}, {}
+
+    def unknown(corner, names, error):
+        for figure in names:
+            figures[(corner, figure)] = math.nan
+            notes[(corner, figure)] = f"{type(error).__name__}: {error}"
+
     for corner in CORNERS:
         try:
             band = tank.band(block, corner, folder)
             figures[(corner, "fmin")] = band.fmin / 1e9
             figures[(corner, "fmax")] = band.fmax / 1e9
             figures[(corner, "span")] = band.span / 1e6
+            if corner in FIGURE_CORNERS["strong_swing"]:
+                setting = strongest(block, band)
+                figures[(corner, "strong_setting")] = setting
+                figures[(corner, "strong_swing")] = band.points[setting].swing
         except PREDICTION_ERRORS as error:
-            for figure in ("fmin", "fmax", "span"):
-                figures[(corner, figure)] = math.nan
-                notes[(corner, figure)] = f"{type(error).__name__}: {error}"
+            unknown(corner, ("fmin", "fmax", "span") + (("strong_swing",) if corner == "ff_cold" else ()), error)
         if corner in SWING_CORNERS:
             try:
                 figures[(corner, "swing")] = tank.weakest(block, corner, folder).swing
             except PREDICTION_ERRORS as error:
-                figures[(corner, "swing")] = math.nan
-                notes[(corner, "swing")] = f"{type(error).__name__}: {error}"
+                unknown(corner, ("swing",), error)
+        if corner in FIGURE_CORNERS["conductance"]:
+            try:
+                state = tank.core(block, corner, folder)
+                found = tank.core_conductance(state, block.weakest["vwell"], block.weakest["vbias_p"])
+                figures[(corner, "conductance")] = found.core * 1e3
+            except PREDICTION_ERRORS as error:
+                unknown(corner, ("conductance",), error)
     return figures, notes
+
+
+def strongest(block, band):
+    """The record's strongest setting, or the grid point of most predicted current."""
+    if block.strongest is not None:
+        return (block.strongest["vwell"], block.strongest["vbias_p"])
+    return max(band.points, key=lambda setting: band.points[setting].current)
 
 
 # ---------------------------------------------------------------- simulation
@@ -235,7 +268,19 @@ def simulated(project):
             raise CheckError(f"{project.name} {corner}: the start-up bench gave no swing")
         figures[(corner, "swing")] = startup["swing_v"]
         figures[(corner, "points")] = points
+        admittance, _ = read_post(folder / "admittance" / corner / "post.log")
+        if "core_ms" not in admittance or not math.isfinite(admittance["core_ms"]):
+            raise CheckError(f"{project.name} {corner}: the admittance bench printed no core_ms")
+        figures[(corner, "conductance")] = admittance["core_ms"]
     return figures
+
+
+def strong_swing(measured, corner, setting):
+    """Swing of the tune bench at one grid setting, or nan where the grid lacks it."""
+    for vwell, vbias_p, _, swing in measured[(corner, "points")]:
+        if math.isclose(vwell, setting[0], abs_tol=1e-6) and math.isclose(vbias_p, setting[1], abs_tol=1e-6):
+            return swing
+    return math.nan
 
 
 # ---------------------------------------------------------------- comparison
@@ -244,10 +289,15 @@ def compare(case, predicted, notes, measured, listed):
     marked = {(miss.corner, miss.figure) for miss in listed if miss.case == case.name}
     for corner in CORNERS:
         for figure, aim in AIMS.items():
-            if figure == "swing" and corner not in SWING_CORNERS:
+            if corner not in FIGURE_CORNERS.get(figure, CORNERS):
                 continue
-            guess, truth = predicted[(corner, figure)], measured[(corner, figure)]
-            error = guess / truth - 1 if math.isfinite(guess) else math.nan
+            guess = predicted[(corner, figure)]
+            if figure == "strong_swing":
+                setting = predicted.get((corner, "strong_setting"))
+                truth = strong_swing(measured, corner, setting) if setting else math.nan
+            else:
+                truth = measured[(corner, figure)]
+            error = guess / truth - 1 if math.isfinite(guess) and math.isfinite(truth) else math.nan
             met = math.isfinite(error) and abs(error) <= aim
             expected = (corner, figure) in marked
             if met:
@@ -265,11 +315,10 @@ def passed(lines):
 
 def report(lines, stream=None):
     stream = stream or sys.stdout
-    units = {"fmin": "GHz", "fmax": "GHz", "span": "MHz", "swing": "V"}
     for line in lines:
         error = f"{line.error:+.1%}" if math.isfinite(line.error) else "no figure"
         print(f"{line.case:12} {line.corner:8} {line.figure:6} predicted {line.predicted:9.4f} "
-              f"simulated {line.simulated:9.4f} {units[line.figure]:4} {error:>10} (aim {line.aim:.0%})  "
+              f"simulated {line.simulated:9.4f} {UNITS[line.figure]:4} {error:>10} (aim {line.aim:.0%})  "
               f"{line.verdict}", file=stream)
         if line.note:
             print(f"{'':12} {line.note}", file=stream)
@@ -278,15 +327,23 @@ def report(lines, stream=None):
 # ---------------------------------------------------------------- command
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dasil.check_fo")
-    parser.add_argument("--cases", default=str(CASES))
+    parser.add_argument("--cases", nargs="+", default=[str(CASES)], help="case lists, read in turn")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--work", default="build/check-fo")
     parser.add_argument("--only", nargs="*", default=None, help="names of cases to run")
+    parser.add_argument("--label", default="check-fo", help="name of the check in its verdict and report")
     arguments = parser.parse_args(argv)
+    label = arguments.label
 
     all_lines = []
     try:
-        cases, listed = read_cases(arguments.cases)
+        cases, listed = [], []
+        for path in arguments.cases:
+            more, marked = read_cases(path)
+            if {case.name for case in more} & {case.name for case in cases}:
+                raise CheckError(f"{path}: a case name is repeated from another list")
+            cases += more
+            listed += marked
         for case in cases:
             if arguments.only and case.name not in arguments.only:
                 continue
@@ -295,18 +352,18 @@ def main(argv=None):
             measured = simulated(simulate(case, arguments.work))
             all_lines += compare(case, predicted, notes, measured, listed)
     except (CheckError, family.FamilyError, tables.TableError, tank.TankError) as error:
-        print(f"check-fo: FAIL, {error}", file=sys.stderr)
+        print(f"{label}: FAIL, {error}", file=sys.stderr)
         return 1
     report(all_lines)
-    path = Path(arguments.work) / "report.json"
+    path = Path(arguments.work) / f"{label}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps([asdict(line) for line in all_lines], indent=2) + "\n")
     if not passed(all_lines):
         unlisted = [line for line in all_lines if line.verdict == "miss"]
         stale = [line for line in all_lines if line.verdict == "listed miss now met"]
-        print(f"check-fo: FAIL, {len(unlisted)} unlisted miss(es), {len(stale)} listed miss(es) now met")
+        print(f"{label}: FAIL, {len(unlisted)} unlisted miss(es), {len(stale)} listed miss(es) now met")
         return 1
-    print(f"check-fo: PASS, {sum(line.verdict == 'met' for line in all_lines)} met, "
+    print(f"{label}: PASS, {sum(line.verdict == 'met' for line in all_lines)} met, "
           f"{sum(line.verdict == 'listed miss' for line in all_lines)} listed misses")
     return 0
 

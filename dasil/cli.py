@@ -7,17 +7,19 @@ import sys
 
 from dasil import family, mim, netlist, spice, tables
 
+RECORDS = "design/sized"
+
 
 def block_command(arguments):
-    blocks = family.load(arguments.family)
-    names = arguments.blocks or list(blocks)
-    for name in names:
-        if name not in blocks:
-            raise family.FamilyError(f"{arguments.family}: {name}: missing block")
-    for name in names:
-        writer = netlist.write_core if arguments.command == "netlist" else netlist.write_benches
-        for path in writer(blocks[name], arguments.build):
-            print(f"wrote {path}")
+    # Netlists and benches come from each block's committed record unless
+    # another file is named.
+    if not arguments.blocks and arguments.family is None:
+        raise family.FamilyError("name the blocks, or a file with --family")
+    writer = netlist.write_core if arguments.command == "netlist" else netlist.write_benches
+    for name in arguments.blocks or list(family.load(arguments.family)):
+        path = arguments.family or f"{RECORDS}/{name}.toml"
+        for written in writer(family.block(path, name), arguments.build):
+            print(f"wrote {written}")
 
 
 def tables_command(arguments):
@@ -33,7 +35,7 @@ def tables_command(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dasil")
-    parser.add_argument("--family", default="design/family.toml")
+    parser.add_argument("--family", default=None)
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("netlist", "benches"):

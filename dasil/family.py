@@ -27,6 +27,9 @@ BLOCK_KEYS = {
     "coupling_capacitor": "F",
 }
 TABLE_KEYS = {"controls", "grid", "weakest"}
+
+# A sized record adds the strongest setting and the sizer's own table
+RECORD_TABLES = {"strongest", "sizer"}
 CONTROLS = ("vwell", "vbias_p")
 TRANSISTOR_KEYS = {"w": "m", "l": "m", "ng": "int"}
 CAPACITOR_KEYS = {"w": "m", "l": "m"}
@@ -43,6 +46,7 @@ KIT_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0
 KIT_LENGTH   = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
 KIT_COUNT    = re.compile(r"^\d+$")
 MARGIN       = 1e-9
+LAYOUT_GRID  = 5e-9
 
 # The PCells divide w by ng before they apply the minimum width, and the
 # models take max(w/ng, wmin), so the width limits bound the width per finger.
@@ -96,6 +100,7 @@ class Block:
     controls: dict
     grid: dict
     weakest: dict
+    strongest: dict = None
     transistors: dict = field(default_factory=dict)
     capacitors: dict = field(default_factory=dict)
 
@@ -220,6 +225,13 @@ def check_limits(values, limits, where):
             raise FamilyError(f"{where}.{key}: {label} lies outside the kit's range "
                               f"{shown(limit.least, key)} to {shown(limit.greatest, key)} ({limit.entries})")
 
+        # The PCell snaps each finger to the layout grid, so a finger off it
+        # would draw a device narrower than the netlist states.
+        if key != "ng":
+            steps = value / LAYOUT_GRID
+            if abs(steps - round(steps)) > 1e-6:
+                raise FamilyError(f"{where}.{key}: {label} is not on the {LAYOUT_GRID * 1e9:g} nm layout grid")
+
 
 # ---------------------------------------------------------------- tables
 def read_device(table, keys, where):
@@ -263,7 +275,7 @@ def read_block(name, table, source, limits):
     if not isinstance(table, dict):
         raise FamilyError(f"{where}: expected a table")
     devices = set(TRANSISTORS) | set(CAPACITORS) | set(OPTIONAL_CAPACITORS)
-    unknown = sorted(set(table) - set(BLOCK_KEYS) - TABLE_KEYS - devices)
+    unknown = sorted(set(table) - set(BLOCK_KEYS) - TABLE_KEYS - RECORD_TABLES - devices)
     if unknown:
         raise FamilyError(f"{where}.{unknown[0]}: unknown key")
     missing = [key for key in list(BLOCK_KEYS) + sorted(TABLE_KEYS) + list(TRANSISTORS) + list(CAPACITORS)
@@ -281,12 +293,17 @@ def read_block(name, table, source, limits):
     controls = read_controls(table["controls"], f"{where}.controls", listed=True)
     grid = read_controls(table["grid"], f"{where}.grid", listed=True)
     weakest = read_controls(table["weakest"], f"{where}.weakest", listed=False)
+    strongest = None
+    if "strongest" in table:
+        strongest = read_controls(table["strongest"], f"{where}.strongest", listed=False)
 
     # Controls stay inside the rails
     for control, span in controls.items():
         if len(span) != 2 or not 0.0 <= span[0] < span[1] <= values["supply"]:
             raise FamilyError(f"{where}.controls.{control}: expected [low, high] inside 0 V to the supply")
         points = [("grid", point) for point in grid[control]] + [("weakest", weakest[control])]
+        if strongest is not None:
+            points.append(("strongest", strongest[control]))
         for table_name, point in points:
             if not span[0] - 1e-12 <= point <= span[1] + 1e-12:
                 raise FamilyError(f"{where}.{table_name}.{control}: {point} V lies outside the control range")
@@ -304,7 +321,7 @@ def read_block(name, table, source, limits):
     capacitors = {device: Capacitor(device, **devices[device])
                   for device in CAPACITORS + OPTIONAL_CAPACITORS if device in devices}
 
-    return Block(name=name, controls=controls, grid=grid, weakest=weakest,
+    return Block(name=name, controls=controls, grid=grid, weakest=weakest, strongest=strongest,
                  transistors=transistors, capacitors=capacitors, **values)
 
 

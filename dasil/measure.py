@@ -256,7 +256,87 @@ def startup_figures(run):
     }
 
 
+# ---------------------------------------------------------------- admittance
+ADMITTANCE_COLUMNS = ("frequency", "total_real", "total_imaginary", "load_real", "load_imaginary")
+
+
+def read_admittance(path):
+    """Differential voltages of the core and of the inductors alone under 1 A, by frequency."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such admittance file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if tuple(header) != ADMITTANCE_COLUMNS:
+        raise WaveformError(f"{path}: unexpected columns {header}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(ADMITTANCE_COLUMNS):
+            raise WaveformError(f"{path}:{number}: expected {len(ADMITTANCE_COLUMNS)} values, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: {error}") from error
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: holds no sweep")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: frequency does not increase")
+    total = data[:, 1] + 1j * data[:, 2]
+    load = data[:, 3] + 1j * data[:, 4]
+    if np.any(total == 0) or np.any(load == 0):
+        raise WaveformError(f"{path}: holds a zero voltage, which has no admittance")
+    return {"path": path, "frequency": data[:, 0], "total": total, "load": load}
+
+
+@dataclass
+class Resonance:
+    frequency: float
+    real: float
+    load: float
+
+
+def resonances(sweep):
+    """Every crossing of Im(Y_total) from negative to positive, interpolated between points."""
+    frequency = sweep["frequency"]
+    total = 1 / sweep["total"]
+    load = 1 / sweep["load"]
+    imaginary = total.imag
+    index = np.nonzero((imaginary[:-1] < 0) & (imaginary[1:] >= 0))[0]
+    share = -imaginary[index] / (imaginary[index + 1] - imaginary[index])
+
+    def at(values):
+        return values[index] + share * (values[index + 1] - values[index])
+
+    return [Resonance(float(point), float(real), float(inductors))
+            for point, real, inductors in zip(at(frequency), at(total.real), at(load.real))]
+
+
+def admittance_figures(sweep):
+    found = resonances(sweep)
+    if not found:
+        start, stop = sweep["frequency"][0] / 1e9, sweep["frequency"][-1] / 1e9
+        raise WaveformError(f"{sweep['path']}: no parallel resonance between {start:.4g} and {stop:.4g} GHz")
+
+    # Y_total is real at a crossing, so the largest |V_total| is where
+    # |Re(Y_total)| is least.
+    chosen = min(found, key=lambda resonance: abs(resonance.real))
+    return {
+        "fo_ghz":  chosen.frequency / 1e9,
+        "real_ms": chosen.real * 1e3,
+        "core_ms": (chosen.real - chosen.load) * 1e3,
+    }
+
+
 # ---------------------------------------------------------------- command
+MODES = {"startup": 1, "tune": 2, "admittance": 1}
+
+
 def report(figures, notes, stream=None):
     stream = stream or sys.stdout
     for note in notes:
@@ -267,8 +347,8 @@ def report(figures, notes, stream=None):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("startup", "tune") or len(argv) != (1 if argv[0] == "startup" else 2):
-        print("usage: python -m dasil.measure startup | tune BLOCK", file=sys.stderr)
+    if not argv or argv[0] not in MODES or len(argv) != MODES[argv[0]]:
+        print("usage: python -m dasil.measure startup | tune BLOCK | admittance", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     notes = []
@@ -279,8 +359,15 @@ def main(argv=None):
                 notes.append(f"startup: {run.settled.reason}")
             figures = startup_figures(run)
             figures.update(read_operating_point(folder / "startup_op.txt"))
+        elif argv[0] == "admittance":
+            sweep = read_admittance(folder / "admittance.txt")
+            for resonance in resonances(sweep):
+                notes.append(f"crossing at {resonance.frequency / 1e9:.4f} GHz, Re(Y_total) "
+                             f"{resonance.real * 1e3:.4f} mS, Re(Y_load) {resonance.load * 1e3:.4f} mS")
+            figures = admittance_figures(sweep)
         else:
-            block = family.block(os.environ.get("DASIL_FAMILY", ROOT / "design" / "family.toml"), argv[1])
+            record = ROOT / "design" / "sized" / f"{argv[1]}.toml"
+            block = family.block(os.environ.get("DASIL_FAMILY", record), argv[1])
             paths = [folder / name for name in grid_files(block)]
             runs = [analyse(read_run(path, "tune")) for path in paths]
             for path, run in zip(paths, runs):

@@ -12,13 +12,17 @@ from dasil import family
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
-BENCHES = ("startup", "tune")
+BENCHES = ("startup", "tune", "admittance")
 
 # The start-up run lasts twice the start-up row. A tune run only has to
 # settle and then hold 40 cycles, so it is cut to 30 ns to save time on
 # the extracted netlist, where every finger is a device.
 STEP = 2e-12
 RUN_LENGTH = {"startup": 40e-9, "tune": 30e-9}
+
+# The admittance sweep runs from 4 to 16 GHz in 10 MHz steps, so the
+# resonance of any sizing from 5 to 15 GHz is bracketed with room to spare.
+SWEEP = {"points": 1201, "start": 4e9, "stop": 16e9}
 
 
 def um(value):
@@ -52,6 +56,8 @@ def kick(block, volts=1e-3, width=3e-12):
 
 def bench(block, name):
     template = environment().get_template(f"bench_{name}.sp.j2")
+    if name not in RUN_LENGTH:
+        return template.render(block=block, um=um, si=si, sweep=SWEEP, kick=None)
     return template.render(block=block, um=um, si=si, step=si(STEP), stop=si(RUN_LENGTH[name]), kick=kick(block))
 
 

@@ -27,6 +27,7 @@ CHOKE_MARGIN    = 3.0
 CYCLE_POINTS     = 64
 RESONANCE_POINTS = 121
 PSRC_STEP        = 0.005
+PSRC_COARSE      = 8
 EXACT_PASSES     = 8
 
 # Smallest differential swing of the search, a start-up in all but name,
@@ -300,10 +301,10 @@ def average_currents(unit, gate_sources, swing, vsbs):
 def pmos_side(core, swing, vwell, vbias_p, exact=False):
     """PMOS pair with psrc where the average pair current meets the tail under the swing.
 
-    The balance is evaluated on a grid of psrc in one lookup and the crossing
-    is interpolated, because a root search of single points costs fifty times
-    as much. The choke drop under ptank is a few millivolts, so two passes
-    settle it. For the DC point (exact) the crossing is refined by brentq and
+    The balance is evaluated on a grid of psrc, coarse and then fine inside
+    the bracket, and the crossing is interpolated, because a root search of
+    single points costs fifty times as much. The choke drop under ptank is a
+    few millivolts, so two passes settle it. For the DC point (exact) the crossing is refined by brentq and
     the drop settled to the last digit.
     """
     tail = core.tail
@@ -314,14 +315,30 @@ def pmos_side(core, swing, vwell, vbias_p, exact=False):
     if lowest >= highest:
         raise TankError(f"{where}: no room for psrc inside the tables")
     psrc = np.linspace(lowest, highest, max(3, int((highest - lowest) / PSRC_STEP) + 1))
-    tail_current = tail.width * tail.table.at("ID", tail.length, core.supply - vbias_p, core.supply - psrc, 0.0,
-                                              tail.fingers)
-    ptank = np.zeros_like(psrc)
-    for _ in range(2):
-        pair = average_currents(core.pmos, psrc - ptank, swing, vwell - psrc)
-        ptank = pair * core.choke_resistance
-    balance = tail_current - 2 * pair
-    crossing = np.nonzero((balance[:-1] > 0) & (balance[1:] <= 0))[0]
+
+    def balance_on(points):
+        tail_current = tail.width * tail.table.at("ID", tail.length, core.supply - vbias_p, core.supply - points,
+                                                  0.0, tail.fingers)
+        drop = np.zeros_like(points)
+        for _ in range(2):
+            pair = average_currents(core.pmos, points - drop, swing, vwell - points)
+            drop = pair * core.choke_resistance
+        return tail_current - 2 * pair, drop
+
+    def first_crossing(balance):
+        return np.nonzero((balance[:-1] > 0) & (balance[1:] <= 0))[0]
+
+    # The balance falls with psrc (the tail's drop shrinks, the pair's
+    # drive grows), so every PSRC_COARSE-th point brackets the one crossing
+    # and only the points inside that bracket are read on the fine grid.
+    coarse = np.unique(np.append(np.arange(0, len(psrc), PSRC_COARSE), len(psrc) - 1))
+    bracket = first_crossing(balance_on(psrc[coarse])[0])
+    if not len(bracket):
+        raise TankError(f"{where}: no solution between {lowest:.4g} and {highest:.4g}")
+    offset = coarse[bracket[0]]
+    psrc = psrc[offset:coarse[bracket[0] + 1] + 1]
+    balance, ptank = balance_on(psrc)
+    crossing = first_crossing(balance)
     if not len(crossing):
         raise TankError(f"{where}: no solution between {lowest:.4g} and {highest:.4g}")
     index = crossing[0]
@@ -379,7 +396,7 @@ def resonance(core, nmos, pmos, guess):
         return admittance(core, 2 * math.pi * frequency, nmos, pmos)[0].imag
 
     frequencies = guess * np.geomspace(0.5, 2.0, RESONANCE_POINTS)
-    values = np.array([imaginary(frequency) for frequency in frequencies])
+    values = imaginary(frequencies)
     rising = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
     if not len(rising):
         raise TankError(f"{core.block.name} {core.corner}: no parallel resonance between "
@@ -472,6 +489,27 @@ def small_signal_frequency(core, vwell, vbias_p):
     omega = 1 / math.sqrt(inductance * capacitance)
     resistance, inductance = series_resistance(core.block, omega)
     return lossy_frequency(inductance, capacitance, resistance)
+
+
+@dataclass
+class Conductance:
+    frequency: float
+    total: float
+    core: float
+
+
+def core_conductance(core, vwell, vbias_p):
+    """Re(Y) at the NMOS tank at the operating point, where Im(Y) turns capacitive.
+
+    total holds every inductor, core leaves out those of the NMOS tank, so
+    it is the core with its PMOS tank as the NMOS tank sees them.
+    """
+    _, nmos = nmos_side(core, SMALLEST_SWING)
+    _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, vbias_p)
+    frequency = resonance(core, nmos, pmos, small_signal_frequency(core, vwell, vbias_p))
+    omega = 2 * math.pi * frequency
+    total, _ = admittance(core, omega, nmos, pmos)
+    return Conductance(frequency, total.real, total.real - side_admittance(core.block, omega).real)
 
 
 def start_up(core, vwell, vbias_p):

@@ -31,7 +31,9 @@ and its item stands in signoff/pending.
      - The sizer uses the lossy form and the band is centred on a simulated fo by trimming C3.
      - tests/test_tank.py::test_lossy_form_of_a_band_centred_without_loss (8.424 GHz). The tank
        equations solve the whole lumped network, which reduces to the lossy form, and the kick of
-       both testbenches uses it. The sizer proof is not built yet (dasil:sizer_proof).
+       both testbenches uses it. `make check-sizer` holds fmin and fmax of the sized record within
+       1.4% of the schematic tune bench at tt, ss_hot and ff_cold (doc/sizer.rst, section 4). The
+       band is placed by C3 from the equations, and the sized record needs no C3.
    * - R2
      - A 47.8 ohm choke loss resistor also carries the bias, so the NMOS tank sits near 0.92 V and
        the pair draws about 18% less than on silicon.
@@ -39,7 +41,8 @@ and its item stands in signoff/pending.
      - The loss resistor is bypassed at DC by 20 L, and 0.5 ohm per nH is put in series.
      - tests/test_inductor.py (Q at fo within 1%) and
        tests/test_benches.py::test_nmos_tank_sits_one_choke_dc_drop_below_vdd (within 2 mV of
-       VDD - (In/2) R_dc). The DC solve of the sizer is not built yet.
+       VDD - (In/2) R_dc). The sizer's DC solve holds the same drop, to 1e-6, in
+       tests/test_tables.py::test_dc_point_current_balances.
    * - R3
      - With 90% of the final amplitude as the end point, a pair of half width still starts in
        about 3 ns at a smaller amplitude, and an unsettled run reports a start-up time.
@@ -77,15 +80,18 @@ and its item stands in signoff/pending.
      - high
      - The PMOS pair carries part of the loss, the vbias_p span is narrow and the choke is a free
        parameter. Both budgets are checked by the sizer.
-     - The sizer budget check is not built yet. The corner rows show the conflict on the first
-       cut (doc/first_cut.rst).
+     - The sizer's start-up and current budgets (doc/sizer.rst, section 2). The sized record has a
+       loop gain of 1.757 at ss_hot and 8.41 mA at ff_cold, with a vbias_p span of 50 mV, the
+       least that the sizer writes. After extraction it draws 8.21 mA at ff_cold and settles at 0.394 V at
+       ss_hot.
    * - R8
      - If a fixed MIM carries 70% of the tank, the MIM corners move the band by -3.3% and +3.7%,
        and it misses 8.7 GHz at both extremes.
      - high
      - C3 is kept small, the tank capacitance comes from the PMOS pair, and the tt range target
        holds the corner spread.
-     - The tuning rows at the three corners. The sizer proof table is not built yet.
+     - The tuning rows at the three corners and the sizer proof (doc/sizer.rst, sections 4 and 5).
+       The sized record has no C3, so the MIM corners move only the coupling capacitors.
    * - R9
      - With M5 saturated the back gate moves only the drain junction, about 9 MHz.
      - medium
@@ -96,8 +102,8 @@ and its item stands in signoff/pending.
      - medium
      - Each block's control grid is stated in the family file, and the stacked block sweeps vwell
        only.
-     - Not built yet (dasil:block:stacked_vco_8g7). The grid of coupled_vco_8g7 is read from
-       design/family.toml.
+     - Not built yet (dasil:block:stacked_vco_8g7). The grid of coupled_vco_8g7 is read from its
+       sized record in design/sized/.
 
 2. Cases of the second review
 =============================
@@ -131,8 +137,7 @@ the plan is entered below.
 ====================================================
 
 The findings below come from the review of section 1.2 of the plan after the first cut. Each is
-kept with its failing case and the test or run that covers it. The sizer comes in a later release,
-so its budget report is named as not built.
+kept with its failing case and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +156,9 @@ so its budget report is named as not built.
        tank loss.
      - dasil/tank.py (oscillate). `make check-fo` holds the swing at ss_hot within 10% of the
        start-up bench: +4.1% on the first cut, +2.8% on no_c3 and +7.5% on long_pmos
-       (doc/tank_equations.rst, section 5). ff_cold is held by the sizer proof, not built yet.
+       (doc/tank_equations.rst, section 5). `make check-sizer` holds the sized record at ss_hot
+       (+1.9%) and the swing at the strongest setting at ff_cold (+6.6%, and +2.2% on the first
+       cut).
    * - R12
      - Leaving the gate-to-well capacitance of the PMOS pair out makes the span 87 MHz too wide.
      - high
@@ -165,19 +172,25 @@ so its budget report is named as not built.
      - The tail-less NMOS pair alone needs 7.07 mA at ss_hot and 11.6 mA at ff_cold.
      - high
      - The PMOS pair keeps a current floor that bounds the vbias_p span.
-     - Not built yet (the sizer's budget report, dasil:sizer_proof). While the long_pmos case was
-       chosen, NMOS pairs of 16 um and 18 um with 40 um by 0.45 um PMOS pairs, a 12 um C3 and
-       6 nH chokes did not start at ss_hot on the schematic.
+     - The sizer's budget report prints the floor. For the sized record it is 1.702 mA at a
+       start-up margin of 1.6, and the pair carries 1.992 mA at the weakest setting
+       (doc/sizer.rst, section 3). While the long_pmos case was chosen, NMOS pairs of 16 um and
+       18 um with 40 um by 0.45 um PMOS pairs, a 12 um C3 and 6 nH chokes did not start at ss_hot
+       on the schematic.
    * - R14
      - The first cut draws about 10.1 mA at ff, -40 C and 1.05 V.
      - high
      - The sizer prints the ff_cold current at 1.05 V, and the crossings study runs the tune grid
        there.
-     - Not built yet (dasil:sizer_proof, dasil:crossings).
+     - The sizer's budget report prints it. For the sized record the equations give no
+       oscillating figure at 1.05 V, as the swing runs past the tables, and the DC point rises
+       19.4%, to about 10.0 mA (dasil:miss:high_supply_current). tests/test_sizer.py holds the DC
+       rise of the first cut to the review's 8.42 mA and 9.89 mA. The crossings study is not run
+       yet (dasil:crossings).
    * - R15
      - At ss, 85 C with MIM bcs the first cut's band moves up by about 2.1% and misses 8.7 GHz.
      - high
      - The band budget also holds at the crossed passive corners.
-     - Not built yet (dasil:sizer_proof, dasil:crossings). The tank equations take the MIM corner
-       apart from the MOS corner (dasil.mim.corner_for), so the sizer can cross them.
+     - The sizer's band budgets at ss, 85 C with MIM bcs and ff, -40 C with MIM wcs
+       (doc/sizer.rst, section 3). The crossings study is not run yet (dasil:crossings).
 

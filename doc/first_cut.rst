@@ -7,6 +7,9 @@
 coupled_vco_8g7 first cut sizing
 =================================
 
+The block is now sized by dasil.sizer (doc/sizer.rst). The hand-sized first cut is kept as
+tests/cases/first_cut.toml, a fixed case of `make check-fo`, and the figures below are its own.
+
 1. Tank
 =======
 
@@ -250,8 +253,9 @@ The mismatch rows (start-up at most 1.975 ns, swing at least 0.558 V), the tank 
 most), the gate stress (1.478 V at most) and the well forward bias (0.234 V at most) are met. The
 power flatness stretch row is missed at ss_hot with 4.20 dB (2.35 dB at tt, 1.47 dB at ff_cold). The
 run reports a missed stretch row as a note, and its help asks that a pending row under which
-nothing fails be removed, so the miss stands in signoff/pending as the project's own row
+nothing fails be removed, so the miss stood in signoff/pending as the project's own row
 dasil:miss:power_flatness (the locked pending list takes project misses only as dasil:miss rows).
+The sized block meets the row (doc/sizer.rst, section 5), and the row has left the list.
 
 The layout before this one (commit cb96599, attempt a8 on the reworked layout) stacked the
 source buses of M3 and M4 from Metal2 to Metal5, stacked the whole gate bars from Metal2 to Metal4,

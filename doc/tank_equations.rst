@@ -161,7 +161,7 @@ The cases are listed below.
      - Family file
      - Content
    * - first_cut
-     - design/family.toml
+     - tests/cases/first_cut.toml
      - the hand-sized first cut
    * - no_c3
      - tests/cases/fo_no_c3.toml

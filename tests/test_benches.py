@@ -8,7 +8,7 @@ from conftest import ROOT, figures_of, signoff_sim
 
 from dasil import family
 
-FAMILY = ROOT / "design" / "family.toml"
+FAMILY = ROOT / "tests" / "cases" / "first_cut.toml"
 WEAK = ROOT / "tests" / "cases" / "weak_core.toml"
 
 
@@ -51,6 +51,6 @@ def test_low_well_prints_failing_forward_bias(bench_project):
 
 def test_first_cut_well_forward_bias_is_below_the_row(bench_project):
     project = bench_project(FAMILY)
-    figures = figures_of(signoff_sim(project, "tune", "--schematic", "--corner", "tt", "--samples", "0"),
-                         "tune", "tt")
+    figures = figures_of(signoff_sim(project, "tune", "--schematic", "--corner", "tt", "--samples", "0",
+                                     family_file=FAMILY), "tune", "tt")
     assert 0 < figures["well_forward_v"] < 0.4

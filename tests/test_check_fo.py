@@ -10,14 +10,19 @@ from conftest import ROOT
 
 from dasil import check_fo
 
-CASE = check_fo.Case("first_cut", ROOT / "design" / "family.toml", "first cut")
+CASE = check_fo.Case("first_cut", ROOT / "tests" / "cases" / "first_cut.toml", "first cut")
+
+
+STRONG = (0.3, 0.0)
 
 
 def figures(**changes):
     values = {}
     for corner in check_fo.CORNERS:
         values.update({(corner, "fmin"): 9.0, (corner, "fmax"): 9.2, (corner, "span"): 200.0,
-                       (corner, "swing"): 0.5})
+                       (corner, "swing"): 0.5, (corner, "conductance"): -5.0, (corner, "strong_swing"): 0.9,
+                       (corner, "strong_setting"): STRONG,
+                       (corner, "points"): [(0.3, 0.1, 9.2, 0.6), (*STRONG, 9.0, 0.9)]})
     values.update(changes)
     return values
 
@@ -47,6 +52,38 @@ def test_swing_aim_at_ss_hot(side):
     assert verdicts(predicted)[("ss_hot", "swing")] == "miss"
     predicted[("ss_hot", "swing")] = 0.5 * (1 + side * 0.099)
     assert verdicts(predicted)[("ss_hot", "swing")] == "met"
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("corner, figure, truth", [("tt", "conductance", -5.0), ("ss_hot", "conductance", -5.0),
+                                                   ("ff_cold", "strong_swing", 0.9)])
+def test_conductance_and_strong_swing_aims(corner, figure, truth, side):
+    predicted = figures()
+    predicted[(corner, figure)] = truth * (1 + side * 0.101)
+    assert verdicts(predicted)[(corner, figure)] == "miss"
+    predicted[(corner, figure)] = truth * (1 + side * 0.099)
+    assert verdicts(predicted)[(corner, figure)] == "met"
+
+
+def test_strong_swing_read_at_the_predicted_setting():
+    predicted = figures()
+    predicted[("ff_cold", "strong_swing")] = 0.6
+    assert verdicts(predicted)[("ff_cold", "strong_swing")] == "miss"
+    predicted[("ff_cold", "strong_setting")] = (0.3, 0.1)
+    assert verdicts(predicted)[("ff_cold", "strong_swing")] == "met"
+
+
+def test_strong_setting_off_the_grid_is_a_miss():
+    predicted = figures()
+    predicted[("ff_cold", "strong_setting")] = (0.5, 0.0)
+    assert verdicts(predicted)[("ff_cold", "strong_swing")] == "miss"
+
+
+def test_conductance_compared_at_tt_and_ss_hot_only():
+    found = verdicts(figures())
+    assert ("tt", "conductance") in found and ("ss_hot", "conductance") in found
+    assert ("ff_cold", "conductance") not in found
+    assert ("ff_cold", "strong_swing") in found and ("tt", "strong_swing") not in found
 
 
 def test_swing_compared_at_ss_hot_only():
@@ -104,6 +141,13 @@ def test_committed_case_list_reads():
     assert all(miss.row.startswith("dasil:miss:") for miss in listed)
 
 
+def test_sizer_case_list_reads():
+    cases, listed = check_fo.read_cases(ROOT / "tests" / "cases" / "sizer_cases.toml")
+    assert [case.name for case in cases] == ["sized"]
+    assert all(case.family.is_file() for case in cases)
+    assert all(miss.case == "sized" for miss in listed)
+
+
 def test_missing_case_list(tmp_path):
     with pytest.raises(check_fo.CheckError, match="no such case list"):
         check_fo.read_cases(tmp_path / "absent.toml")
@@ -139,10 +183,15 @@ STARTUP = """supply_v = 1
 startup_ns = 1.58566
 swing_v = 0.659837
 """
+ADMITTANCE = """* crossing at 8.7517 GHz, Re(Y) -3.8248 mS
+fo_ghz = 8.7517
+real_ms = -3.8248
+core_ms = -6.5534
+"""
 
 
-def write_logs(project, tune=TUNE, startup=STARTUP):
-    for bench, text in (("tune", tune), ("startup", startup)):
+def write_logs(project, tune=TUNE, startup=STARTUP, admittance=ADMITTANCE):
+    for bench, text in (("tune", tune), ("startup", startup), ("admittance", admittance)):
         for corner in check_fo.CORNERS:
             path = check_fo.logs(project) / bench / corner / "post.log"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -155,6 +204,13 @@ def test_logs_read(tmp_path):
     assert values[("tt", "fmin")] == pytest.approx(8.93677)
     assert values[("ss_hot", "swing")] == pytest.approx(0.659837)
     assert values[("tt", "points")] == [(0.3, 0.0, 8.9368, 0.7976)]
+    assert values[("ss_hot", "conductance")] == pytest.approx(-6.5534)
+
+
+def test_admittance_log_without_core_figure(tmp_path):
+    write_logs(tmp_path, admittance=ADMITTANCE.replace("core_ms = -6.5534\n", ""))
+    with pytest.raises(check_fo.CheckError, match="core_ms"):
+        check_fo.simulated(tmp_path)
 
 
 def test_log_missing(tmp_path):

@@ -14,7 +14,7 @@ import pytest
 from dasil import family
 
 ROOT = Path(__file__).resolve().parent.parent
-FAMILY = ROOT / "design" / "family.toml"
+FAMILY = ROOT / "tests" / "cases" / "first_cut.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 BLOCK = "coupled_vco_8g7"
 
@@ -495,3 +495,10 @@ def test_transistor_limits_match_model_header(limits):
 def test_capacitor_least_side_matches_design_rule(limits):
     rule = json.loads(family.tech_file().read_text())["techParams"]["Mim_a"]
     assert limits["cmim"]["w"].least == pytest.approx(rule * MICRON)
+
+
+def test_finger_off_the_layout_grid(tmp_path):
+    path = tmp_path / "family.toml"
+    path.write_text(FAMILY.read_text().replace('w  = "240 um"', 'w  = "204 um"').replace("ng = 60", "ng = 52"))
+    with pytest.raises(family.FamilyError, match="M3.w: width per finger .* layout grid"):
+        family.load(path)

@@ -15,7 +15,10 @@ from dasil.layout import generator
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = "coupled_vco_8g7"
-FAMILY = ROOT / "design" / "family.toml"
+FAMILY = ROOT / "tests" / "cases" / "first_cut.toml"
+
+# Smallest devices with the largest C3, and 1 um NMOS fingers on the smallest pairs
+CASES = ("layout_d", "layout_h")
 
 
 # ---------------------------------------------------------------- helpers
@@ -58,6 +61,23 @@ def boxes(generated, name):
     return np.asarray(generated.devices[name].bbox)
 
 
+def written_gds(generated):
+    return Path(generated.tech.data["gds"]).parent.parent / "gds" / f"{BLOCK}.gds"
+
+
+def run_check(script, tmp_path, tag, **values):
+    path = tmp_path / f"{tag.lower()}_check.py"
+    path.write_text(script)
+    command = ["klayout", "-zz", "-r", str(path)]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    result = subprocess.run(command, env=klayout_environment(), capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line[len(tag) + 1:] for line in result.stdout.splitlines() if line.startswith(tag + " ")]
+    assert len(lines) == 1, result.stdout + result.stderr
+    return json.loads(lines[0])
+
+
 def assert_mirrored(generated):
     for left, right in generator.PAIRS:
         left_box, right_box = boxes(generated, left), boxes(generated, right)
@@ -67,10 +87,25 @@ def assert_mirrored(generated):
         assert generated.devices[right].transform == generator.MIRRORED[generated.devices[left].transform]
 
 
+def assert_rings_enclose(generated):
+    groups = {"vss": ("M1", "M2"), "vwell": ("M3", "M4"), "vdd": ("M5",)}
+    assert sorted(ring["net"] for ring in generated.rings) == sorted(groups)
+    for ring in generated.rings:
+        inner = np.asarray(ring["inner"])
+        for name in groups[ring["net"]]:
+            box = boxes(generated, name)
+            assert (box[0] > inner[0]).all() and (box[1] < inner[1]).all(), (ring["net"], name)
+
+
 # ---------------------------------------------------------------- fixtures
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
     return build(tmp_path_factory.mktemp("nominal"), FAMILY)
+
+
+@pytest.fixture(scope="module", params=CASES)
+def case(request, tmp_path_factory):
+    return build(tmp_path_factory.mktemp(request.param), ROOT / "tests" / "cases" / f"{request.param}.toml")
 
 
 @pytest.fixture(scope="module")
@@ -104,12 +139,7 @@ def test_every_port_labelled_on_metal(nominal):
 
 
 def test_rings_enclose_their_devices(nominal):
-    groups = {"vss": ("M1", "M2"), "vwell": ("M3", "M4"), "vdd": ("M5",)}
-    for ring in nominal.rings:
-        inner = np.asarray(ring["inner"])
-        for name in groups[ring["net"]]:
-            box = boxes(nominal, name)
-            assert (box[0] > inner[0]).all() and (box[1] < inner[1]).all(), (ring["net"], name)
+    assert_rings_enclose(nominal)
 
 
 def test_variant_without_tank_capacitor(variant):
@@ -123,6 +153,27 @@ def test_stale_templates_refused(variant):
     folder, _ = variant
     with pytest.raises(ValueError, match="M3"):
         generator.generate(BLOCK, folder / "layout" / "templates.json", folder / "stale.json", FAMILY)
+
+
+# ---------------------------------------------------------------- sized cases
+def test_case_keeps_mirror_rings_and_ports(case):
+    assert_mirrored(case)
+    assert_rings_enclose(case)
+    assert {label["net"] for label in case.labels} == set(generator.PORTS)
+    tail = boxes(case, "M5")
+    assert tail[0][0] == -tail[1][0]
+    mim = np.asarray(case.devices["C3"].pins["MIM"].xy)
+    assert mim[:, 0].min() == -mim[:, 0].max()
+
+
+def test_case_buses_keep_their_gap(case):
+    rules = case.tech.data["rules"]
+    for name in ("M1", "M3", "M5"):
+        pins = case.tech.data["templates"][f"tpl_{name}"]["pins"]
+        source, drain = np.asarray(pins["S"]["xy"]), np.asarray(pins["D"]["xy"])
+        assert drain[0][1] - source[1][1] >= 2 * rules["Mn_e"], name
+        for bus in (source, drain):
+            assert bus[1][1] - bus[0][1] >= rules["V1_a"] + 2 * rules["Mn_c1"], name
 
 
 # ---------------------------------------------------------------- written layout
@@ -146,17 +197,10 @@ print("GDS " + json.dumps({"top": top.name, "cells": found, "labels": labels}))
 """
 
 
-def test_written_gds_keeps_mirror_and_labels(nominal, tmp_path):
-    gds = Path(nominal.tech.data["gds"]).parent.parent / "gds" / f"{BLOCK}.gds"
+def check_written_gds(generated, tmp_path):
+    gds = written_gds(generated)
     assert gds.is_file()
-    script = tmp_path / "gds_check.py"
-    script.write_text(GDS_CHECK)
-    result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}"],
-                            env=klayout_environment(), capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    lines = [line[len("GDS "):] for line in result.stdout.splitlines() if line.startswith("GDS ")]
-    assert len(lines) == 1, result.stdout + result.stderr
-    data = json.loads(lines[0])
+    data = run_check(GDS_CHECK, tmp_path, "GDS", gds=gds)
     assert data["top"] == BLOCK
     for left, right in generator.PAIRS:
         (left_box,), (right_box,) = data["cells"][f"tpl_{left}"], data["cells"][f"tpl_{right}"]
@@ -164,3 +208,100 @@ def test_written_gds_keeps_mirror_and_labels(nominal, tmp_path):
         assert left_box[1] == right_box[1] and left_box[3] == right_box[3], (left, right)
     pins = {name for name, _, datatype in data["labels"] if datatype == 2}
     assert pins == set(generator.PORTS)
+
+
+def test_written_gds_keeps_mirror_and_labels(nominal, tmp_path):
+    check_written_gds(nominal, tmp_path)
+
+
+def test_case_gds_keeps_mirror_and_labels(case, tmp_path):
+    check_written_gds(case, tmp_path)
+
+
+# ---------------------------------------------------------------- metal connectivity
+# Nets are traced on the flattened metals and vias alone, so each device
+# terminal is its own net. TopVia1 over MIM reaches the top plate, never Metal5.
+WIRING_CHECK = r"""
+import json
+import pya
+spec = json.loads(open(probes).read())
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+top.flatten(-1, True)
+l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
+names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "MIM")
+regions = {name: l2n.make_layer(layout.layer(*spec["layers"][name]), name) for name in names}
+plate_cuts = regions["TopVia1"] & regions["MIM"]
+plain_cuts = regions["TopVia1"] - regions["MIM"]
+l2n.register(plate_cuts, "plate_cuts")
+l2n.register(plain_cuts, "plain_cuts")
+chain = [regions[name] for name in names[:9]] + [plain_cuts, regions["TopMetal1"]]
+for region in chain + [plate_cuts, regions["MIM"]]:
+    l2n.connect(region)
+for lower, upper in zip(chain, chain[1:]):
+    l2n.connect(lower, upper)
+l2n.connect(regions["MIM"], plate_cuts)
+l2n.connect(plate_cuts, regions["TopMetal1"])
+l2n.extract_netlist()
+found = []
+for probe in spec["probes"]:
+    net = l2n.probe_net(regions[probe["layer"]], pya.DPoint(probe["x"] / 1000, probe["y"] / 1000))
+    found.append(None if net is None else net.cluster_id)
+print("WIRING " + json.dumps(found))
+"""
+
+# terminals joined on each net
+TERMINALS = {
+    "ntank_p": ("M1.D", "M2.G", "C1.PLUS", "C3.PLUS"),
+    "ntank_n": ("M2.D", "M1.G", "C2.PLUS", "C3.MINUS"),
+    "ptank_p": ("M3.D", "M4.G", "C1.MINUS"),
+    "ptank_n": ("M4.D", "M3.G", "C2.MINUS"),
+    "psrc":    ("M3.S", "M4.S", "M5.D"),
+    "vss":     ("M1.S", "M2.S"),
+    "vdd":     ("M5.S",),
+    "vbias_p": ("M5.G",),
+}
+
+
+def wiring_probes(generated):
+    probes = []
+    for net, terminals in TERMINALS.items():
+        for terminal in terminals:
+            name, pin_name = terminal.split(".")
+            if name not in generated.devices:
+                continue
+            pin = generated.devices[name].pins[pin_name]
+            x, y = np.asarray(pin.bbox).mean(axis=0)
+            probes.append({"net": net, "what": terminal, "layer": pin.layer[0], "x": float(x), "y": float(y)})
+    for label in generated.labels:
+        x, y = np.asarray(label["xy"]).mean(axis=0)
+        probes.append({"net": label["net"], "what": "label", "layer": label["layer"], "x": float(x), "y": float(y)})
+    return probes
+
+
+def check_wiring(generated, tmp_path):
+    probes = wiring_probes(generated)
+    layers = {name: entry["drawing"] for name, entry in generated.tech.data["layers"].items()}
+    spec = tmp_path / "probes.json"
+    spec.write_text(json.dumps({"layers": layers, "probes": probes}))
+    found = run_check(WIRING_CHECK, tmp_path, "WIRING", gds=written_gds(generated), probes=spec)
+    clusters = {}
+    for probe, cluster in zip(probes, found):
+        assert cluster is not None, f"no metal under {probe['what']} of {probe['net']}"
+        clusters.setdefault(probe["net"], set()).add(cluster)
+    for net, found_clusters in clusters.items():
+        assert len(found_clusters) == 1, f"{net} is open"
+    owners = {}
+    for net, (cluster,) in clusters.items():
+        assert cluster not in owners, f"{net} is shorted to {owners[cluster]}"
+        owners[cluster] = net
+
+
+def test_wiring_joins_terminals(nominal, tmp_path):
+    check_wiring(nominal, tmp_path)
+
+
+def test_case_wiring_joins_terminals(case, tmp_path):
+    check_wiring(case, tmp_path)

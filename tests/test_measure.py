@@ -13,13 +13,15 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
-from dasil import family, measure
+from dasil import family, measure, netlist, spice, tank
 from dasil.measure import COLUMNS, FAIL_HIGH, FAIL_LOW, Run, Settled, WaveformError
 from dasil.netlist import grid_files
 
 ROOT = Path(__file__).resolve().parent.parent
-FAMILY = ROOT / "design" / "family.toml"
+FAMILY = ROOT / "tests" / "cases" / "first_cut.toml"
+RECORD = ROOT / "design" / "sized" / "coupled_vco_8g7.toml"
 BLOCK = "coupled_vco_8g7"
 
 FREQUENCY = 8.7e9
@@ -492,8 +494,9 @@ def test_read_operating_point_bad(tmp_path, kind):
 
 # ---------------------------------------------------------------- command
 def tune_folder(folder):
+    # The post reads the committed record when DASIL_FAMILY is not set
     time, signal = cycles([0.5] * 350, samples=40)
-    block = family.block(FAMILY, BLOCK)
+    block = family.block(RECORD, BLOCK)
     names = grid_files(block)
     settings = [(vwell, vbias) for vwell in block.grid["vwell"] for vbias in block.grid["vbias_p"]]
     for name, (vwell, vbias) in zip(names, settings):
@@ -546,3 +549,144 @@ def test_run_length(tmp_path, bench_name, stop, accepted):
     else:
         with pytest.raises(WaveformError, match=f"before {round(stop * 1e9)} ns"):
             measure.read_run(path, bench_name)
+
+
+# ---------------------------------------------------------------- admittance
+CASES = ROOT / "tests" / "cases"
+
+
+def parallel(frequency, conductance, inductance, capacitance):
+    omega = 2 * np.pi * frequency
+    return conductance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+
+
+def write_admittance(path, frequency, total, load):
+    """Sweep laid out as the admittance bench writes it, from the admittances of both parts."""
+    voltages = (1 / np.asarray(total), 1 / np.asarray(load))
+    lines = ["".join(f" {name:<17}" for name in measure.ADMITTANCE_COLUMNS)]
+    for point, first, second in zip(frequency, *voltages):
+        values = (point, first.real, first.imag, second.real, second.imag)
+        lines.append("".join(f"{value: .10e} " for value in values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sweep_frequencies():
+    return np.linspace(netlist.SWEEP["start"], netlist.SWEEP["stop"], netlist.SWEEP["points"])
+
+
+@pytest.mark.parametrize("conductance", [2e-3, -1.5e-3], ids=["lossy", "negative"])
+def test_admittance_parallel_glc(tmp_path, conductance):
+    # 1 nH with 0.4 pF resonates at 1 / (2 pi 20 ps) = 7.957747 GHz.
+    frequency = sweep_frequencies()
+    total = parallel(frequency, conductance, 1e-9, 0.4e-12)
+    load = parallel(frequency, 5e-3, 1e-9, 0.0)
+    path = write_admittance(tmp_path / "admittance.txt", frequency, total, load)
+
+    result = run_measure(["admittance"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert set(figures) == {"fo_ghz", "real_ms", "core_ms"}
+    assert figures["fo_ghz"] == pytest.approx(7.957747, rel=1e-6)
+    assert figures["real_ms"] == pytest.approx(conductance * 1e3, rel=1e-5)
+    assert figures["core_ms"] == pytest.approx(conductance * 1e3 - 5.0, rel=1e-5)
+
+    # Linear interpolation over 10 MHz steps leaves fo about 1.4e-7 high.
+    exact = measure.admittance_figures(measure.read_admittance(path))
+    assert exact["fo_ghz"] == pytest.approx(1 / (2 * math.pi * 20e-12) / 1e9, rel=3e-7)
+    assert exact["real_ms"] == pytest.approx(conductance * 1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("larger", ["low", "high"])
+def test_admittance_picks_the_larger_peak(tmp_path, larger):
+    # Two parallel tanks in series resonate near 7 and 11 GHz, with peaks
+    # of 1 / 2 mS and 1 / 5 mS in either order.
+    frequency = sweep_frequencies()
+    low, high = (2e-3, 5e-3) if larger == "low" else (5e-3, 2e-3)
+    tanks = ((low, 1e-9, 1 / ((2 * math.pi * 7e9) ** 2 * 1e-9)),
+             (high, 1e-9, 1 / ((2 * math.pi * 11e9) ** 2 * 1e-9)))
+
+    def total(point):
+        return 1 / sum(1 / parallel(point, *tank) for tank in tanks)
+
+    load = parallel(frequency, 3e-3, 1e-9, 0.0)
+    path = write_admittance(tmp_path / "admittance.txt", frequency, total(frequency), load)
+    sweep = measure.read_admittance(path)
+    assert len(measure.resonances(sweep)) == 2
+
+    guess = 7e9 if larger == "low" else 11e9
+    expected = brentq(lambda point: total(point).imag, guess * 0.9, guess * 1.1, xtol=1.0)
+    figures = measure.admittance_figures(sweep)
+    assert figures["fo_ghz"] == pytest.approx(expected / 1e9, rel=1e-5)
+    assert figures["real_ms"] == pytest.approx(total(expected).real * 1e3, rel=1e-4)
+    assert figures["core_ms"] == pytest.approx((total(expected).real - 3e-3) * 1e3, rel=1e-4)
+
+
+def test_admittance_good_case_passes(tmp_path):
+    (tmp_path / "admittance.txt").write_text((CASES / "admittance_good.txt").read_text())
+    result = run_measure(["admittance"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert 7.5 < figures_of(result.stdout)["fo_ghz"] < 8.0
+
+
+@pytest.mark.parametrize("case", ["garbled", "nan", "header", "no_crossing"])
+def test_admittance_bad_case_fails(tmp_path, case):
+    (tmp_path / "admittance.txt").write_text((CASES / f"admittance_{case}.txt").read_text())
+    result = run_measure(["admittance"], tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "admittance" in result.stderr
+
+
+def test_admittance_missing_file(tmp_path):
+    result = run_measure(["admittance"], tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "admittance.txt" in result.stderr
+
+
+def test_admittance_zero_voltage(tmp_path):
+    frequency = sweep_frequencies()[:3]
+    path = write_admittance(tmp_path / "admittance.txt", frequency, [1e-3] * 3, [1e-3] * 3)
+    path.write_text(path.read_text().replace(" 1.0000000000e+03", " 0.0000000000e+00", 1))
+    with pytest.raises(WaveformError, match="zero voltage"):
+        measure.read_admittance(path)
+
+
+# ---------------------------------------------------------------- admittance bench
+def test_admittance_bench_render():
+    block = family.block(FAMILY, BLOCK)
+    deck = netlist.bench(block, "admittance")
+    assert "ikick" not in deck
+    assert ".param vwell_v = 0.3\n.param vbias_v = 0.1\n" in deck
+    assert "itotal ntank_n ntank_p dc 0 ac 1\n" in deck
+    assert "ac lin 1201 4e+09 1.6e+10\n" in deck
+    assert "ikick" in netlist.bench(block, "startup")
+
+
+def test_admittance_bench_load_against_tank_model(tmp_path):
+    # The inductor copy of the bench is run alone, with its own sweep and
+    # vectors, and compared with the Python model of the same inductors.
+    block = family.block(FAMILY, BLOCK)
+    deck = netlist.bench(block, "admittance").split("\n")
+    elements = [line for line in deck if line.split()[:1] and line.split()[0][1:5] == "load"]
+    assert [line.split()[0] for line in elements] == ["vload_supply", "xload_tank", "xload_choke_1",
+                                                      "xload_choke_2", "iload"]
+    sweep = [line for line in deck if line.startswith("ac lin ")]
+    vectors = [line for line in deck if line.startswith("let load_")]
+    assert len(sweep) == 1 and len(vectors) == 2
+
+    text = "\n".join([f"* {BLOCK} inductors of the admittance bench",
+                      f".include {ROOT / 'models' / 'lumped_inductor.sp'}",
+                      f".param vdd = {block.supply}", *elements,
+                      ".control", "set wr_singlescale", "set wr_vecnames", *sweep, *vectors,
+                      "wrdata load.txt load_real load_imaginary", ".endc", ".end", ""])
+    [path] = spice.run(spice.Job(tmp_path / "load", text, ("load.txt",)))
+
+    lines = path.read_text().split("\n")
+    assert lines[0].split() == ["frequency", "load_real", "load_imaginary"]
+    data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    assert len(data) == netlist.SWEEP["points"]
+    simulated = 1 / (data[:, 1] + 1j * data[:, 2])
+    modelled = tank.side_admittance(block, 2 * np.pi * data[:, 0])
+    assert np.max(np.abs(simulated / modelled - 1)) < 1e-6

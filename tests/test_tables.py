@@ -335,7 +335,7 @@ CORNER_TOLERANCE = 0.03
 
 def first_cut_figures(limits=tables.LIMITS):
     from dasil import family
-    block = family.block(ROOT / "design" / "family.toml", "coupled_vco_8g7")
+    block = family.block(ROOT / "tests" / "cases" / "first_cut.toml", "coupled_vco_8g7")
     figures = {}
     for corner in FIRST_CUT:
         point = operating.coupled_point(block, corner, block.weakest["vwell"], block.weakest["vbias_p"],
@@ -381,7 +381,7 @@ def test_swapped_corner_is_caught(tmp_path):
 
 def test_dc_point_current_balances():
     from dasil import family
-    block = family.block(ROOT / "design" / "family.toml", "coupled_vco_8g7")
+    block = family.block(ROOT / "tests" / "cases" / "first_cut.toml", "coupled_vco_8g7")
     point = operating.coupled_point(block, "tt", 0.3, 0.1, built())
     choke = block.dc_resistance * block.choke_inductor
     assert block.supply - point.ntank == pytest.approx(point.nmos.current * choke, rel=1e-6)
@@ -393,6 +393,6 @@ def test_dc_point_past_the_well_range():
     # At vwell 0 V the pair's source would sit about 0.5 V above its well,
     # past the 0.4 V of forward bias that the PMOS table holds.
     from dasil import family
-    block = family.block(ROOT / "design" / "family.toml", "coupled_vco_8g7")
+    block = family.block(ROOT / "tests" / "cases" / "first_cut.toml", "coupled_vco_8g7")
     with pytest.raises(operating.OperatingError, match="psrc"):
         operating.coupled_point(block, "tt", 0.0, 0.1, built())

@@ -12,7 +12,7 @@ from conftest import ROOT
 
 from dasil import family, tables, tank
 
-FAMILY = ROOT / "design" / "family.toml"
+FAMILY = ROOT / "tests" / "cases" / "first_cut.toml"
 BLOCK = "coupled_vco_8g7"
 
 

@@ -16,7 +16,7 @@ from dasil.layout import tech as technology
 PORTS = ("vdd", "vss", "ntank_p", "ntank_n", "ptank_p", "ptank_n", "vwell", "vbias_p")
 PAIRS = (("M1", "M2"), ("M3", "M4"), ("C1", "C2"))
 MIRRORED = {"R0": "MY", "MX": "R180", "MY": "R0", "R180": "MX"}
-FAMILY = "design/family.toml"
+RECORDS = "design/sized"
 
 
 class Generator:
@@ -228,10 +228,13 @@ class Generator:
             self.cross(left, right, track, track_x, space)
 
         # NMOS drains up to TopMetal1 beside the pair
+        # The pad is held one space above the gate row. Short fingers put the
+        # drain low, and a pad centred on it would reach the other drain's joint.
         half = (top + 1) // 2
         for name, sign, net in (("M1", -1, "ntank_p"), ("M2", 1, "ntank_n")):
             drain = self.box(self.pin(name, "D"))
-            middle = (drain[0][1] + drain[1][1]) // 2
+            gate = self.box(self.pin(name, "G"))
+            middle = max((drain[0][1] + drain[1][1]) // 2, gate[1][1] + space + half)
             pad = [[sign * land_x - half, middle - half], [sign * land_x + half, middle + half]]
             near = drain[0][0] if sign < 0 else drain[1][0]
             self.stack("Metal3", "Metal4", [[sign * land_x, drain[0][1]], [near, drain[1][1]]], cuts=False)
@@ -250,10 +253,16 @@ class Generator:
             self.route("top", [[minus_x, strap_y], [land_x, strap_y]], via_tag=[False, True])
 
         # PMOS drains straight down to the bottom plates
-        for name, cap, net in (("M3", "C1", "ptank_p"), ("M4", "C2", "ptank_n")):
+        # A small PMOS pair leaves its drain bus beside the plate rather than
+        # over it. The drop is then widened sideways over a tank width of plate.
+        for name, cap, net, sign in (("M3", "C1", "ptank_p", -1), ("M4", "C2", "ptank_n", 1)):
             drain = self.lift(name, "D", shrink)
             plate = self.box(self.pin(cap, "MINUS"))
             low_x, high_x = max(drain[0][0], plate[0][0]), min(drain[1][0], plate[1][0])
+            if high_x - low_x < tank and sign < 0:
+                low_x, high_x = min(plate[1][0] - tank, drain[0][0]), drain[1][0]
+            elif high_x - low_x < tank:
+                low_x, high_x = drain[0][0], max(plate[0][0] + tank, drain[1][0])
             self.stack("Metal5", "Metal5", [[low_x, plate[1][1] - tank], [high_x, drain[1][1] - shrink]])
             self.label(net, "Metal5", [(low_x + high_x) // 2, (plate[1][1] + drain[0][1]) // 2], tank // 2)
 
@@ -266,9 +275,9 @@ class Generator:
         for name in ("M3", "M4"):
             source = self.box(self.pin(name, "S"))
             if source[0][0] < 0:
-                end = [[source[1][0] - 2 * track, source[0][1]], [source[1][0], source[1][1]]]
+                end = [[max(source[1][0] - 2 * track, source[0][0]), source[0][1]], [source[1][0], source[1][1]]]
             else:
-                end = [[source[0][0], source[0][1]], [source[0][0] + 2 * track, source[1][1]]]
+                end = [[source[0][0], source[0][1]], [min(source[0][0] + 2 * track, source[1][0]), source[1][1]]]
             drain = self.box(self.pin(name, "D"))
             toward = 1 if drain[0][1] > source[0][1] else -1
             self.stack("Metal2", "Metal4", end)
@@ -333,7 +342,8 @@ def check_sizes(tech, block):
             raise ValueError(f"template of {name} has {entry['fingers']} fingers, the family {device.ng}")
 
 
-def generate(block, templates=technology.TEMPLATES, out=None, family_path=FAMILY):
+def generate(block, templates=technology.TEMPLATES, out=None, family_path=None):
+    family_path = family_path or f"{RECORDS}/{block}.toml"
     tech = technology.load(templates)
     if tech.data["block"] != block:
         raise ValueError(f"templates in {templates} were built for {tech.data['block']}, not {block}")
@@ -350,7 +360,7 @@ def main():
     parser.add_argument("block")
     parser.add_argument("--templates", default=str(technology.TEMPLATES))
     parser.add_argument("--out", default=None)
-    parser.add_argument("--family", default=FAMILY)
+    parser.add_argument("--family", default=None, help="sized record (default design/sized/BLOCK.toml)")
     arguments = parser.parse_args()
     generator = generate(arguments.block, arguments.templates, arguments.out, arguments.family)
     print(f"{arguments.block}: {len(generator.devices)} devices, {len(generator.design.rects)} wires")

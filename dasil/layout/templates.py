@@ -185,8 +185,13 @@ class Builder:
         high = max(box.top for box in strips)
         height = self.snap_down((high - low - gap) // 2)
         least = r("V1_a") + 2 * r("Mn_c1")
+
+        # Fingers near 1 um leave too little height for two buses. The drain
+        # bus is then raised past the strip ends, with its Metal1 patches
+        # reaching back down, and the wide gap keeps the drain capacitance low.
         if height < least:
-            raise ValueError(f"{name}: finger of {finger_nm:.0f} nm leaves {height} nm per bus, {least} nm needed")
+            height = least
+            high = self.snap_up(low + 2 * least + gap)
         rows = {"S": (low, low + height), "D": (high - height, high)}
         pins = {}
         for net, (bottom, top) in rows.items():
@@ -195,7 +200,7 @@ class Builder:
             for strip in chosen:
                 middle = strip.center().x
                 half = r("V1_a") // 2
-                patch = pya.Box(middle - half - r("V1_c"), bottom, middle + half + r("V1_c"), top)
+                patch = pya.Box(middle - half - r("V1_c"), min(bottom, strip.top), middle + half + r("V1_c"), top)
                 cell.shapes(self.layer("Metal1")).insert(patch)
                 column = pya.Box(middle - half, bottom + r("Mn_c1"), middle + half, top - r("Mn_c1"))
                 for y in self.cut_positions(column.bottom, column.top, r("V1_a"), r("V1_b")):
@@ -321,5 +326,5 @@ def main(block_name, family_path, out_dir):
     print(f"templates: {len(builder.templates)} devices, {len(builder.vias)} vias in {gds}")
 
 
-main(globals().get("block", "coupled_vco_8g7"), globals().get("family", "design/family.toml"),
-     globals().get("out", "build/layout"))
+block_name = globals().get("block", "coupled_vco_8g7")
+main(block_name, globals().get("family", f"design/sized/{block_name}.toml"), globals().get("out", "build/layout"))

@@ -6,7 +6,7 @@
 # ---------------------------------------------------------------- cases
 [[case]]
 name   = "first_cut"
-family = "design/family.toml"
+family = "tests/cases/first_cut.toml"
 about  = "the hand-sized first cut of coupled_vco_8g7"
 
 [[case]]
@@ -69,6 +69,12 @@ figure = "span"
 row    = "dasil:miss:fo_beyond_tables"
 
 [[miss]]
+case   = "no_c3"
+corner = "ff_cold"
+figure = "strong_swing"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
 case   = "long_pmos"
 corner = "tt"
 figure = "fmin"
@@ -102,4 +108,10 @@ row    = "dasil:miss:fo_beyond_tables"
 case   = "long_pmos"
 corner = "ff_cold"
 figure = "span"
+row    = "dasil:miss:fo_beyond_tables"
+
+[[miss]]
+case   = "long_pmos"
+corner = "ff_cold"
+figure = "strong_swing"
 row    = "dasil:miss:fo_beyond_tables"

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- coupled_vco_8g7
-# The first cut of design/family.toml with C3 left out, so the pairs give
+# The first cut of tests/cases/first_cut.toml with C3 left out, so the pairs give
 # the whole tank capacitance and the series gate term is a large part of it.
 [coupled_vco_8g7]
 topology           = "coupled"

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- coupled_vco_8g7
-# The controls are those of the first cut in design/family.toml. The NMOS
+# The controls are those of the first cut in tests/cases/first_cut.toml. The NMOS
 # pair is halved to 2.5 um and the tail M5 to 20 um, so at tt the core
 # settles at 0.185 V, below 0.4 V (signoff sim startup --schematic
 # --corner tt --samples 0 on this file). With the NMOS pair cut alone

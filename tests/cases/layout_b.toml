@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------
+# layout_b.toml
+# Narrow NMOS pair, wide PMOS pair, no C3
+# ------------------------------------------------------------------------
+
+# ---------------------------------------------------------------- coupled_vco_8g7
+[coupled_vco_8g7]
+topology           = "coupled"
+supply             = "1.0 V"
+centre             = "8.7 GHz"
+tank_inductor      = "2 nH"
+choke_inductor     = "3.5 nH"
+inductor_q         = 4
+dc_resistance      = "0.5 ohm/nH"
+coupling_capacitor = "2.5 pF"
+
+[coupled_vco_8g7.controls]
+vwell   = ["0.3 V", "1.0 V"]
+vbias_p = ["0.0 V", "0.1 V"]
+
+[coupled_vco_8g7.grid]
+vwell   = ["0.3 V", "1.0 V"]
+vbias_p = ["0.0 V", "0.05 V", "0.1 V"]
+
+[coupled_vco_8g7.weakest]
+vwell   = "0.3 V"
+vbias_p = "0.1 V"
+
+[coupled_vco_8g7.M1]
+w  = "8.8 um"
+l  = "0.13 um"
+ng = 4
+
+[coupled_vco_8g7.M2]
+w  = "8.8 um"
+l  = "0.13 um"
+ng = 4
+
+# 52 fingers of 3.92 um, the nearest to 204 um on the layout grid
+[coupled_vco_8g7.M3]
+w  = "203.84 um"
+l  = "0.18 um"
+ng = 52
+
+[coupled_vco_8g7.M4]
+w  = "203.84 um"
+l  = "0.18 um"
+ng = 52
+
+[coupled_vco_8g7.M5]
+w  = "52 um"
+l  = "0.13 um"
+ng = 26
+
+[coupled_vco_8g7.C1]
+w = "40.8 um"
+l = "40.8 um"
+
+[coupled_vco_8g7.C2]
+w = "40.8 um"
+l = "40.8 um"

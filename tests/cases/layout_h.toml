@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------
+# layout_h.toml
+# Smallest pairs on their narrowest fingers
+# ------------------------------------------------------------------------
+
+# ---------------------------------------------------------------- coupled_vco_8g7
+[coupled_vco_8g7]
+topology           = "coupled"
+supply             = "1.0 V"
+centre             = "8.7 GHz"
+tank_inductor      = "2 nH"
+choke_inductor     = "3.5 nH"
+inductor_q         = 4
+dc_resistance      = "0.5 ohm/nH"
+coupling_capacitor = "2.5 pF"
+
+[coupled_vco_8g7.controls]
+vwell   = ["0.3 V", "1.0 V"]
+vbias_p = ["0.0 V", "0.1 V"]
+
+[coupled_vco_8g7.grid]
+vwell   = ["0.3 V", "1.0 V"]
+vbias_p = ["0.0 V", "0.05 V", "0.1 V"]
+
+[coupled_vco_8g7.weakest]
+vwell   = "0.3 V"
+vbias_p = "0.1 V"
+
+[coupled_vco_8g7.M1]
+w  = "4 um"
+l  = "0.25 um"
+ng = 4
+
+[coupled_vco_8g7.M2]
+w  = "4 um"
+l  = "0.25 um"
+ng = 4
+
+[coupled_vco_8g7.M3]
+w  = "20 um"
+l  = "0.45 um"
+ng = 10
+
+[coupled_vco_8g7.M4]
+w  = "20 um"
+l  = "0.45 um"
+ng = 10
+
+[coupled_vco_8g7.M5]
+w  = "10 um"
+l  = "0.13 um"
+ng = 4
+
+[coupled_vco_8g7.C1]
+w = "40.8 um"
+l = "40.8 um"
+
+[coupled_vco_8g7.C2]
+w = "40.8 um"
+l = "40.8 um"
+
+[coupled_vco_8g7.C3]
+w = "3 um"
+l = "3 um"

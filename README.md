@@ -1,7 +1,8 @@
 # dasil
 
 dasil sizes, draws and signs off one family of LC oscillators on IHP SG13G2. One parameter file,
-design/family.toml, holds every block. The netlists and testbenches are written from Jinja2
+design/family.toml, holds every block with its budgets and search ranges. The sizer writes each
+block's record into design/sized/, and the netlists and testbenches are written from Jinja2
 templates, the layouts are drawn with laygo2 on the project's own templates, and every block is
 judged by the `signoff` command.
 
@@ -11,9 +12,20 @@ The blocks of the family are listed below with their state.
 
 | Block | Topology | Supply | State |
 |---|---|---|---|
-| coupled_vco_8g7 | capacitively coupled NMOS and PMOS tanks, 8.7 GHz | 1.0 V | first cut, sized by hand |
+| coupled_vco_8g7 | capacitively coupled NMOS and PMOS tanks, 8.7 GHz | 1.0 V | sized by dasil.sizer (doc/sizer.rst), rows open in signoff/pending |
 | coupled_vco_10g | capacitively coupled NMOS and PMOS tanks, 10 GHz | 1.0 V | not built yet |
 | stacked_vco_8g7 | stacked complementary pair, 8.7 GHz | 1.2 V | not built yet |
+
+The parts of the tool are listed below with their state. A part is proved where a check in CI
+holds it against a second simulation.
+
+| Part | State |
+|---|---|
+| gm/ID and capacitance tables | proved by `make check-tables` (doc/tables.rst) |
+| tank equations | proved by `make check-fo` on fixed sizes, with listed misses (doc/tank_equations.rst) |
+| sizer | proved by `make check-sizer` on the sized coupled_vco_8g7, with one listed miss (doc/sizer.rst) |
+| netlists, benches and layout | built from the sized record and judged by `signoff run` |
+| phase-noise bench, views, datasheets, crossings study | not built yet (signoff/pending) |
 
 ## 2. Set-up on a fresh machine
 
@@ -21,15 +33,19 @@ The machine must have ngspice, KLayout, Magic, Netgen, the ihp-sg13g2 kit under 
 `signoff` command, which is the project's sign-off. Two commands are needed.
 
 ```
-make        # installs the package in .venv and builds the tables, netlist, benches and layout of coupled_vco_8g7
+make        # installs the package in .venv, builds the tables, sizes coupled_vco_8g7 and builds its netlist, benches and layout
 make test   # installs the package, builds the tables and passes the tests
 ```
 
 `make tables` builds the gm/ID and capacitance tables into build/tables (doc/tables.rst), in about
 a minute and a half on two cores, and `make check-tables` holds them against a second simulation.
-Both run before anything reads the tables. `make check-fo` holds the tank equations
-(doc/tank_equations.rst) against the schematic benches on fixed sizes, and needs `signoff` on
-`PATH`.
+Both run before anything reads the tables. `make size` runs the sizer into build/sized
+(doc/sizer.rst), which takes about 41 CPU minutes (8.6 minutes on six processes in run S7 of
+doc/sizer.rst), so about 20 minutes on two cores. The netlist, benches and layout are always built from the committed record in
+design/sized/, and the sign-off run holds that record equal to the one just sized, so a changed
+family file or table needs the new record committed. `make check-fo` holds the tank equations
+(doc/tank_equations.rst) against the schematic benches on fixed sizes, and `make check-sizer` does
+the same for the sized record as well. Both need `signoff` on `PATH`.
 
 The package depends on jinja2, numpy, scipy, pygmid and laygo2 from PyPI, with pytest as the test
 extra. laygo2 imports PyYAML and matplotlib without declaring them, so both are listed too. Every
@@ -62,12 +78,12 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| dasil/ | family reader, gm/ID tables, tank equations, netlist writer, waveform measurements, layout generator |
-| design/ | family.toml |
+| dasil/ | family reader, gm/ID tables, tank equations, sizer, netlist writer, waveform measurements, layout generator |
+| design/ | family.toml, and the sizer's records in sized/ |
 | templates/ | Jinja2 templates of the cores and testbenches |
 | models/ | lumped_inductor.sp, the stand-in for the spiral inductors |
 | signoff/ | sign-off configurations, the locked limits and pending |
-| doc/ | design review table, the first-cut hand calculation, the tables and the tank equations |
+| doc/ | design review table, the first-cut hand calculation, the tables, the tank equations and the sizer |
 | tests/ | pytest tests, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 
 The tank and choke inductors are lumped models with a series loss set by a stated Q, because no
