@@ -33,32 +33,38 @@ class WaveformError(ValueError):
 
 
 # ---------------------------------------------------------------- reading
-def read(path):
+def read_columns(path, columns, kind, empty, axis):
+    """Rows of a wrdata file with the stated columns, whose first column must increase."""
     path = Path(path)
     if not path.is_file():
-        raise WaveformError(f"{path}: no such waveform file")
+        raise WaveformError(f"{path}: no such {kind} file")
     lines = path.read_text().split("\n")
     header = lines[0].split()
-    if tuple(header) != COLUMNS:
+    if tuple(header) != columns:
         raise WaveformError(f"{path}: unexpected columns {header}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise WaveformError(f"{path}:{number}: expected {len(COLUMNS)} values, got {len(fields)}")
+        if len(fields) != len(columns):
+            raise WaveformError(f"{path}:{number}: expected {len(columns)} values, got {len(fields)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError as error:
             raise WaveformError(f"{path}:{number}: {error}") from error
     if len(rows) < 2:
-        raise WaveformError(f"{path}: holds no waveform")
+        raise WaveformError(f"{path}: holds no {empty}")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+        raise WaveformError(f"{path}: {axis} does not increase")
+    return data
+
+
+def read(path):
+    data = read_columns(path, COLUMNS, "waveform", "waveform", "time")
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
@@ -263,30 +269,7 @@ ADMITTANCE_COLUMNS = ("frequency", "total_real", "total_imaginary", "load_real",
 def read_admittance(path):
     """Differential voltages of the core and of the inductors alone under 1 A, by frequency."""
     path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such admittance file")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if tuple(header) != ADMITTANCE_COLUMNS:
-        raise WaveformError(f"{path}: unexpected columns {header}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(ADMITTANCE_COLUMNS):
-            raise WaveformError(f"{path}:{number}: expected {len(ADMITTANCE_COLUMNS)} values, got {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise WaveformError(f"{path}:{number}: {error}") from error
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: holds no sweep")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: frequency does not increase")
+    data = read_columns(path, ADMITTANCE_COLUMNS, "admittance", "sweep", "frequency")
     total = data[:, 1] + 1j * data[:, 2]
     load = data[:, 3] + 1j * data[:, 4]
     if np.any(total == 0) or np.any(load == 0):

@@ -90,10 +90,10 @@ ROWS = {
 # by its whole bound, and a stage left out after a large miss costs more.
 POINT_PENALTY = 1.0
 
-# Rows that the first cut meets after extraction weigh more in the search,
-# so a sizing that gains tuning range never gives them up. Start-up weighs
-# as much, because a core that starts slowly at ss_hot leaves the tune
-# bench there without any figure.
+# Rows that the first cut meets after extraction weigh ten times more in
+# the search, band high among them. Start-up weighs as much, because a core
+# that starts slowly at ss_hot leaves the tune bench there without any
+# figure.
 HELD        = ("start-up", "current", "tank balance", "gate stress", "well forward")
 HELD_WEIGHT = 10.0
 STAGE_PENALTY = 2.0

@@ -110,13 +110,15 @@ so a limit is never copied into the sizer. The table below gives each budget.
 The band high margin of 3.5% covers the 1.6% to 1.9% by which extraction lowered the first cut's
 fo. The span margin covers the equations' error against the schematic benches. Extraction cut the
 swing at ss_hot by 31% on the first cut and by 57% in run S6 (section 6), so the start-up and
-swing margins were raised from 1.3 and 0.10 to 1.6 and 0.45 in run S7. The score
-of a sizing is the sum of its shortfalls, each as a share of its bound. The current, tank balance,
-gate stress, well forward and band high budgets weigh ten times as much, because the first cut
-meets those rows after extraction, and a row once met fails CI when it is missed. Start-up weighs
-as much, because a core with a loop gain near 1.1 at ss_hot starts in about 30 ns, and the tune
-bench there then gives no figure at all. A sizing that meets every budget scores minus its least
-slack.
+swing margins were raised from 1.3 and 0.10 to 1.6 and 0.45 in run S7.
+
+The score of a sizing is the sum of its shortfalls, each as a share of its bound. The current,
+tank balance, gate stress, well forward and band high budgets weigh ten times as much, because the
+first cut meets those rows after extraction, and a row once met fails CI when it is missed.
+Start-up weighs as much, because a core with a loop gain near 1.1 at ss_hot starts in about 30 ns,
+and the tune bench there then gives no figure at all. A sizing that meets every budget scores
+minus its least slack. During the search tt and ff_cold are read at the four ends of the control
+grid, and the record's report reads the whole grid at every corner.
 
 The report (build/sized/coupled_vco_8g7.report.txt, and the record's comments) prints every budget
 with its figure and the setting that gave it, the PMOS current floor at ss_hot (design review R13),
@@ -147,7 +149,8 @@ processes, 41 CPU minutes), and its sizes are listed below.
    * - C1, C2
      - 40.77 um square plates
    * - C3
-     - none, as the ff_cold top end lies at 9.063 GHz without it
+     - none, as the plate that would move the ff_cold top end from 9.063 GHz to 9.050 GHz lies
+       below the kit's least plate
    * - chokes
      - 6.7 nH
    * - vwell
@@ -223,9 +226,8 @@ more than the span of any one of them, because the PMOS current at a fixed vbias
 corners and the tank capacitance follows it. The ss_hot band of the record starts 6.7% above the
 ff_cold one (9.336 GHz against 8.752 GHz). The start-up and current budgets bound the vbias_p span
 from both ends, so the span comes mostly from vwell, 235 MHz to 290 MHz over 0.25 V to 1.0 V
-against 69 MHz to 100 MHz over the 50 mV of vbias_p. The
-band is placed by its top end at ff_cold, so tuning_high holds, and the band low budgets at tt and
-ss_hot take the spread.
+against 69 MHz to 100 MHz over the 50 mV of vbias_p. The band is placed by its top end at ff_cold,
+so tuning_high holds, and the band low budgets at tt and ss_hot take the spread.
 
 4. Proof against the schematic
 ==============================

@@ -41,9 +41,9 @@ make test   # installs the package, builds the tables and passes the tests
 a minute and a half on two cores, and `make check-tables` holds them against a second simulation.
 Both run before anything reads the tables. `make size` runs the sizer into build/sized
 (doc/sizer.rst), which takes about 41 CPU minutes (8.6 minutes on six processes in run S7 of
-doc/sizer.rst), so about 20 minutes on two cores. The netlist, benches and layout are always built from the committed record in
-design/sized/, and the sign-off run holds that record equal to the one just sized, so a changed
-family file or table needs the new record committed. `make check-fo` holds the tank equations
+doc/sizer.rst), so about 20 minutes on two cores. The netlist, benches and layout are always built
+from the committed record in design/sized/, and the sign-off run holds that record equal to the
+one just sized, so a changed family file or table needs the new record committed. `make check-fo` holds the tank equations
 (doc/tank_equations.rst) against the schematic benches on fixed sizes, and `make check-sizer` does
 the same for the sized record as well. Both need `signoff` on `PATH`.
 
