@@ -33,7 +33,9 @@ and its item stands in signoff/pending.
        equations solve the whole lumped network, which reduces to the lossy form, and the kick of
        both testbenches uses it. `make check-sizer` holds fmin and fmax of the sized record within
        1.4% of the schematic tune bench at tt, ss_hot and ff_cold (doc/sizer.rst, section 4). The
-       band is placed by C3 from the equations, and the sized record needs no C3.
+       band is placed by C3 from the equations, and the sized record needs no C3. No C3 is
+       trimmed on a simulated fo yet, as the record has none and its band lies above 8.7 GHz at tt
+       and ss_hot after extraction.
    * - R2
      - A 47.8 ohm choke loss resistor also carries the bias, so the NMOS tank sits near 0.92 V and
        the pair draws about 18% less than on silicon.
@@ -82,8 +84,8 @@ and its item stands in signoff/pending.
        parameter. Both budgets are checked by the sizer.
      - The sizer's start-up and current budgets (doc/sizer.rst, section 2). The sized record has a
        loop gain of 1.757 at ss_hot and 8.41 mA at ff_cold, with a vbias_p span of 50 mV, the
-       least that the sizer writes. After extraction it draws 8.21 mA at ff_cold and settles at 0.394 V at
-       ss_hot.
+       least that the sizer writes. After extraction it draws 8.21 mA at ff_cold and settles at
+       0.394 V at ss_hot.
    * - R8
      - If a fixed MIM carries 70% of the tank, the MIM corners move the band by -3.3% and +3.7%,
        and it misses 8.7 GHz at both extremes.
