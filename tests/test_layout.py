@@ -17,8 +17,13 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCK = "coupled_vco_8g7"
 FAMILY = ROOT / "tests" / "cases" / "first_cut.toml"
 
-# Smallest devices with the largest C3, and 1 um NMOS fingers on the smallest pairs
-CASES = ("layout_d", "layout_h")
+# Smallest devices with the largest C3, 1 um NMOS fingers on the smallest pairs, and the
+# committed record of the block
+CASES = {
+    "layout_d": ROOT / "tests" / "cases" / "layout_d.toml",
+    "layout_h": ROOT / "tests" / "cases" / "layout_h.toml",
+    "sized":    ROOT / "design" / "sized" / f"{BLOCK}.toml",
+}
 
 
 # ---------------------------------------------------------------- helpers
@@ -103,9 +108,9 @@ def nominal(tmp_path_factory):
     return build(tmp_path_factory.mktemp("nominal"), FAMILY)
 
 
-@pytest.fixture(scope="module", params=CASES)
+@pytest.fixture(scope="module", params=list(CASES))
 def case(request, tmp_path_factory):
-    return build(tmp_path_factory.mktemp(request.param), ROOT / "tests" / "cases" / f"{request.param}.toml")
+    return build(tmp_path_factory.mktemp(request.param), CASES[request.param])
 
 
 @pytest.fixture(scope="module")
@@ -162,8 +167,9 @@ def test_case_keeps_mirror_rings_and_ports(case):
     assert {label["net"] for label in case.labels} == set(generator.PORTS)
     tail = boxes(case, "M5")
     assert tail[0][0] == -tail[1][0]
-    mim = np.asarray(case.devices["C3"].pins["MIM"].xy)
-    assert mim[:, 0].min() == -mim[:, 0].max()
+    if "C3" in case.devices:
+        mim = np.asarray(case.devices["C3"].pins["MIM"].xy)
+        assert mim[:, 0].min() == -mim[:, 0].max()
 
 
 def test_case_buses_keep_their_gap(case):
