@@ -236,8 +236,8 @@ so tuning_high holds, and the band low budgets at tt and ss_hot take the spread.
 (tests/cases/sizer_cases.toml) and on the fixed cases of `make check-fo`. It adds the negative
 conductance of the core at the weakest setting, Re(Y) at the NMOS tank from the admittance bench
 (an .ac run at the operating point, 4 GHz to 16 GHz), at tt and ss_hot, and the swing at the
-strongest setting at ff_cold. The table below gives the sized record in the run made on the record
-of S7.
+strongest setting at ff_cold. The table below gives the sized record in the check sizer stage of
+the clean-clone CI run on commit 8dd6eae, which holds the record of S7.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +300,7 @@ of S7.
      - +6.6%
 
 The span at ff_cold is predicted narrow, as on the fixed cases where the swing is large
-(dasil:miss:fo_span). On the fixed cases, in a run of the same comparison, the conductance is
+(dasil:miss:fo_span). On the fixed cases, in the same CI run, the conductance is
 -6.553 mS predicted against -6.553 mS simulated for the first cut at tt and -4.542 mS against
 -4.543 mS at ss_hot, -6.744 mS against -6.739 mS and -4.882 mS against -4.877 mS for no_c3, and
 -4.978 mS against -4.986 mS and -3.112 mS against -3.109 mS for long_pmos. The first cut's swing
@@ -311,8 +311,10 @@ long_pmos have no predicted swing there, because it runs past the tables
 5. The block after extraction
 =============================
 
-The whole `signoff run` on the layout of the record of S7 gives the binding rows below, beside the
-first cut's whole run (doc/first_cut.rst). DRC is clean, LVS matches and the area is 7888.4 um2.
+A whole `signoff run`, made by hand on the layout of the record of S7 before the commit, gives
+the binding rows below, beside the first cut's whole run (doc/first_cut.rst). The signoff stage of
+the clean-clone CI run on commit 8dd6eae gave the same worst figures for the four open rows. DRC
+is clean, LVS matches and the area is 7888.4 um2.
 
 .. list-table::
    :header-rows: 1
