@@ -48,7 +48,7 @@ UNITS = {"fmin": "GHz", "fmax": "GHz", "span": "MHz", "swing": "V", "strong_swin
 CONFIG  = "signoff/coupled_vco_8g7.toml"
 BENCHES = ("startup", "tune", "admittance")
 INPUTS  = ("signoff", "models", "templates", "dasil/netlist.py", "dasil/measure.py")
-NOTE    = re.compile(r"^\* tune_\S+\.txt: vwell (\S+) V, vbias_p (\S+) V, fo (\S+) GHz, swing (\S+) V")
+NOTE    = re.compile(r"^\* tune_\S+\.txt: vwell (\S+) V, ibias_p (\S+) uA, fo (\S+) GHz, swing (\S+) V")
 FIGURE  = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -151,7 +151,7 @@ def predict(block, folder="build/tables"):
         if corner in FIGURE_CORNERS["conductance"]:
             try:
                 state = tank.core(block, corner, folder)
-                found = tank.core_conductance(state, block.weakest["vwell"], block.weakest["vbias_p"])
+                found = tank.core_conductance(state, block.weakest["vwell"], block.weakest["ibias_p"])
                 figures[(corner, "conductance")] = found.core * 1e3
             except PREDICTION_ERRORS as error:
                 unknown(corner, ("conductance",), error)
@@ -161,7 +161,7 @@ def predict(block, folder="build/tables"):
 def strongest(block, band):
     """The record's strongest setting, or the grid point of most predicted current."""
     if block.strongest is not None:
-        return (block.strongest["vwell"], block.strongest["vbias_p"])
+        return (block.strongest["vwell"], block.strongest["ibias_p"])
     return max(band.points, key=lambda setting: band.points[setting].current)
 
 
@@ -243,7 +243,8 @@ def read_post(path):
         note = NOTE.match(line)
         figure = FIGURE.match(line)
         if note:
-            points.append(tuple(float(value) for value in note.groups()))
+            vwell, current, frequency, swing = (float(value) for value in note.groups())
+            points.append((vwell, current * 1e-6, frequency, swing))
         elif figure:
             figures[figure.group(1)] = float(figure.group(2))
         elif line.strip() and not line.startswith("* "):
@@ -252,39 +253,55 @@ def read_post(path):
 
 
 def simulated(project):
-    """Figures of the benches as the check compares them, or a CheckError for a run with none."""
+    """Figures of the benches as the check compares them, and the reason of each corner that has none.
+
+    A corner whose benches give no figure is that corner's miss, so one
+    dead sizing hides neither its other corners nor the other cases.
+    """
+    figures, dead = {}, {}
+    for corner in CORNERS:
+        try:
+            figures.update(corner_figures(project, corner))
+        except CheckError as error:
+            dead[corner] = str(error)
+            figures.update({(corner, name): math.nan for name in AIMS})
+            figures[(corner, "points")] = []
+    return figures, dead
+
+
+def corner_figures(project, corner):
+    """Figures of the benches at one corner, or a CheckError for a run with none."""
     folder = logs(project)
     figures = {}
-    for corner in CORNERS:
-        tune, points = read_post(folder / "tune" / corner / "post.log")
-        startup, _ = read_post(folder / "startup" / corner / "post.log")
-        for name, key in (("fmin", "fmin_ghz"), ("fmax", "fmax_ghz"), ("span", "range_mhz")):
-            if key not in tune:
-                raise CheckError(f"{project.name} {corner}: the tune bench printed no {key}")
-            figures[(corner, name)] = tune[key]
-        if tune["fmin_ghz"] >= measure.FAIL_HIGH or tune["fmax_ghz"] <= measure.FAIL_LOW:
-            raise CheckError(f"{project.name} {corner}: the tune bench gave no frequency")
-        if "swing_v" not in startup or startup["swing_v"] <= measure.FAIL_LOW:
-            raise CheckError(f"{project.name} {corner}: the start-up bench gave no swing")
-        figures[(corner, "swing")] = startup["swing_v"]
-        figures[(corner, "points")] = points
-        admittance, _ = read_post(folder / "admittance" / corner / "post.log")
-        if "core_ms" not in admittance or not math.isfinite(admittance["core_ms"]):
-            raise CheckError(f"{project.name} {corner}: the admittance bench printed no core_ms")
-        figures[(corner, "conductance")] = admittance["core_ms"]
+    tune, points = read_post(folder / "tune" / corner / "post.log")
+    startup, _ = read_post(folder / "startup" / corner / "post.log")
+    for name, key in (("fmin", "fmin_ghz"), ("fmax", "fmax_ghz"), ("span", "range_mhz")):
+        if key not in tune:
+            raise CheckError(f"{project.name} {corner}: the tune bench printed no {key}")
+        figures[(corner, name)] = tune[key]
+    if tune["fmin_ghz"] >= measure.FAIL_HIGH or tune["fmax_ghz"] <= measure.FAIL_LOW:
+        raise CheckError(f"{project.name} {corner}: the tune bench gave no frequency")
+    if "swing_v" not in startup or startup["swing_v"] <= measure.FAIL_LOW:
+        raise CheckError(f"{project.name} {corner}: the start-up bench gave no swing")
+    figures[(corner, "swing")] = startup["swing_v"]
+    figures[(corner, "points")] = points
+    admittance, _ = read_post(folder / "admittance" / corner / "post.log")
+    if "core_ms" not in admittance or not math.isfinite(admittance["core_ms"]):
+        raise CheckError(f"{project.name} {corner}: the admittance bench printed no core_ms")
+    figures[(corner, "conductance")] = admittance["core_ms"]
     return figures
 
 
 def strong_swing(measured, corner, setting):
     """Swing of the tune bench at one grid setting, or nan where the grid lacks it."""
-    for vwell, vbias_p, _, swing in measured[(corner, "points")]:
-        if math.isclose(vwell, setting[0], abs_tol=1e-6) and math.isclose(vbias_p, setting[1], abs_tol=1e-6):
+    for vwell, current, _, swing in measured[(corner, "points")]:
+        if math.isclose(vwell, setting[0], abs_tol=1e-6) and math.isclose(current, setting[1], rel_tol=1e-4):
             return swing
     return math.nan
 
 
 # ---------------------------------------------------------------- comparison
-def compare(case, predicted, notes, measured, listed):
+def compare(case, predicted, notes, measured, listed, dead=None):
     lines = []
     marked = {(miss.corner, miss.figure) for miss in listed if miss.case == case.name}
     for corner in CORNERS:
@@ -304,8 +321,10 @@ def compare(case, predicted, notes, measured, listed):
                 verdict = "listed miss now met" if expected else "met"
             else:
                 verdict = "listed miss" if expected else "miss"
-            lines.append(Line(case.name, corner, figure, guess, truth, error, aim, verdict,
-                              notes.get((corner, figure), "")))
+            note = notes.get((corner, figure), "")
+            if dead and corner in dead:
+                note = "; ".join(part for part in (note, f"no simulated figure: {dead[corner]}") if part)
+            lines.append(Line(case.name, corner, figure, guess, truth, error, aim, verdict, note))
     return lines
 
 
@@ -349,8 +368,8 @@ def main(argv=None):
                 continue
             block = family.block(case.family, BLOCK)
             predicted, notes = predict(block, arguments.tables)
-            measured = simulated(simulate(case, arguments.work))
-            all_lines += compare(case, predicted, notes, measured, listed)
+            measured, dead = simulated(simulate(case, arguments.work))
+            all_lines += compare(case, predicted, notes, measured, listed, dead)
     except (CheckError, family.FamilyError, tables.TableError, tank.TankError) as error:
         print(f"{label}: FAIL, {error}", file=sys.stderr)
         return 1

@@ -45,15 +45,17 @@ class Row:
 # the first-cut netlist with the bench's inductors at tt (mos_tt, 27 C).
 # Voltages are magnitudes as the tables hold them. VSB of sg13_lv_pmos is
 # V(well) - V(source), so M3's 0.3 V well under its 0.5006 V source is a
-# forward bias of 0.2006 V.
+# forward bias of 0.2006 V. M1_tail is a round point of M1 above the NMOS
+# tail, where its source sits 0.3 V over the substrate.
 CORNER      = "mos_tt"
 TEMPERATURE = 27
 
 BIASES = (
-    #    name  device          VGS     VDS     VSB      L
-    Bias("M1", "sg13_lv_nmos", 0.9978, 0.9978,  0.0,    0.13e-6),
-    Bias("M3", "sg13_lv_pmos", 0.4981, 0.4981, -0.2006, 0.13e-6),
-    Bias("M5", "sg13_lv_pmos", 0.9,    0.4994,  0.0,    0.13e-6),
+    #    name       device          VGS     VDS     VSB      L
+    Bias("M1",      "sg13_lv_nmos", 0.9978, 0.9978,  0.0,    0.13e-6),
+    Bias("M3",      "sg13_lv_pmos", 0.4981, 0.4981, -0.2006, 0.13e-6),
+    Bias("M5",      "sg13_lv_pmos", 0.9,    0.4994,  0.0,    0.13e-6),
+    Bias("M1_tail", "sg13_lv_nmos", 0.7,    0.7,     0.3,    0.13e-6),
 )
 
 # ---------------------------------------------------------------- settings

@@ -25,15 +25,22 @@ BLOCK_KEYS = {
     "inductor_q":         "",
     "dc_resistance":      "ohm/H",
     "coupling_capacitor": "F",
+    "pmos_ratio":         "int",
+    "nmos_ratio":         "int",
+    "ibias_n":            "A",
 }
 TABLE_KEYS = {"controls", "grid", "weakest"}
 
 # A sized record adds the strongest setting and the sizer's own table
 RECORD_TABLES = {"strongest", "sizer"}
-CONTROLS = ("vwell", "vbias_p")
+CONTROLS = {"vwell": "V", "ibias_p": "A"}
 TRANSISTOR_KEYS = {"w": "m", "l": "m", "ng": "int"}
 CAPACITOR_KEYS = {"w": "m", "l": "m"}
-TRANSISTORS = ("M1", "M2", "M3", "M4", "M5")
+TRANSISTORS = ("M1", "M2", "M3", "M4", "M6", "M8")
+
+# Each tail repeats the fingers of its diode-connected reference, ratio
+# times over, so a record holds the reference and the ratio only.
+MIRRORS = {"M5": ("M6", "pmos_ratio"), "M7": ("M8", "nmos_ratio")}
 CAPACITORS = ("C1", "C2")
 OPTIONAL_CAPACITORS = ("C3",)
 TOPOLOGIES = ("coupled",)
@@ -58,7 +65,8 @@ KIT_ENTRIES = {
 }
 DEVICE_KINDS = {
     "M1": "nmos", "M2": "nmos",
-    "M3": "pmos", "M4": "pmos", "M5": "pmos",
+    "M3": "pmos", "M4": "pmos", "M5": "pmos", "M6": "pmos",
+    "M7": "nmos", "M8": "nmos",
     "C1": "cmim", "C2": "cmim", "C3": "cmim",
 }
 
@@ -97,6 +105,9 @@ class Block:
     inductor_q: float
     dc_resistance: float
     coupling_capacitor: float
+    pmos_ratio: int
+    nmos_ratio: int
+    ibias_n: float
     controls: dict
     grid: dict
     weakest: dict
@@ -257,16 +268,16 @@ def read_controls(table, where, listed):
     if unknown:
         raise FamilyError(f"{where}.{unknown[0]}: unknown key")
     values = {}
-    for control in CONTROLS:
+    for control, unit in CONTROLS.items():
         if control not in table:
             raise FamilyError(f"{where}.{control}: missing key")
         entry = table[control]
         if listed:
             if not isinstance(entry, list) or not entry:
-                raise FamilyError(f"{where}.{control}: expected a list of voltages")
-            values[control] = [parse_quantity(item, "V", f"{where}.{control}") for item in entry]
+                raise FamilyError(f"{where}.{control}: expected a list of values in {unit}")
+            values[control] = [parse_quantity(item, unit, f"{where}.{control}") for item in entry]
         else:
-            values[control] = parse_quantity(entry, "V", f"{where}.{control}")
+            values[control] = parse_quantity(entry, unit, f"{where}.{control}")
     return values
 
 
@@ -275,11 +286,18 @@ def read_block(name, table, source, limits):
     if not isinstance(table, dict):
         raise FamilyError(f"{where}: expected a table")
     devices = set(TRANSISTORS) | set(CAPACITORS) | set(OPTIONAL_CAPACITORS)
+    for tail, (reference, ratio) in MIRRORS.items():
+        if tail in table:
+            raise FamilyError(f"{where}.{tail}: the tail is not written, it is {ratio} times {reference}")
     unknown = sorted(set(table) - set(BLOCK_KEYS) - TABLE_KEYS - RECORD_TABLES - devices)
     if unknown:
         raise FamilyError(f"{where}.{unknown[0]}: unknown key")
     missing = [key for key in list(BLOCK_KEYS) + sorted(TABLE_KEYS) + list(TRANSISTORS) + list(CAPACITORS)
                if key not in table]
+    references = {reference: tail for tail, (reference, _) in MIRRORS.items()}
+    if missing and missing[0] in references:
+        raise FamilyError(f"{where}.{missing[0]}: missing key, the diode-connected reference of the tail "
+                          f"{references[missing[0]]}")
     if missing:
         raise FamilyError(f"{where}.{missing[0]}: missing key")
 
@@ -297,16 +315,22 @@ def read_block(name, table, source, limits):
     if "strongest" in table:
         strongest = read_controls(table["strongest"], f"{where}.strongest", listed=False)
 
-    # Controls stay inside the rails
+    # The well stays inside the rails and the reference current is positive
     for control, span in controls.items():
-        if len(span) != 2 or not 0.0 <= span[0] < span[1] <= values["supply"]:
-            raise FamilyError(f"{where}.controls.{control}: expected [low, high] inside 0 V to the supply")
+        if len(span) != 2 or not span[0] < span[1]:
+            raise FamilyError(f"{where}.controls.{control}: expected [low, high] with low under high, got "
+                              f"{table['controls'][control]}")
+        if control == "vwell" and not 0.0 <= span[0] < span[1] <= values["supply"]:
+            raise FamilyError(f"{where}.controls.vwell: expected [low, high] inside 0 V to the supply")
+        if control == "ibias_p" and not span[0] > 0:
+            raise FamilyError(f"{where}.controls.ibias_p: the reference current must be positive")
         points = [("grid", point) for point in grid[control]] + [("weakest", weakest[control])]
         if strongest is not None:
             points.append(("strongest", strongest[control]))
         for table_name, point in points:
-            if not span[0] - 1e-12 <= point <= span[1] + 1e-12:
-                raise FamilyError(f"{where}.{table_name}.{control}: {point} V lies outside the control range")
+            if not span[0] - 1e-12 * abs(span[1]) <= point <= span[1] * (1 + 1e-12):
+                raise FamilyError(f"{where}.{table_name}.{control}: {point} {CONTROLS[control]} lies outside "
+                                  f"the control range")
         if len(set(grid[control])) != len(grid[control]):
             raise FamilyError(f"{where}.grid.{control}: a grid point is repeated")
 
@@ -318,11 +342,24 @@ def read_block(name, table, source, limits):
         devices[device] = read_device(table[device], keys, f"{where}.{device}")
         check_limits(devices[device], limits[DEVICE_KINDS[device]], f"{where}.{device}")
     transistors = {device: Transistor(device, **devices[device]) for device in TRANSISTORS}
+    for tail, (reference, ratio) in MIRRORS.items():
+        transistors[tail] = mirrored(tail, transistors[reference], values[ratio], limits, f"{where}.{ratio}")
+    transistors = {name: transistors[name] for name in sorted(transistors)}
     capacitors = {device: Capacitor(device, **devices[device])
                   for device in CAPACITORS + OPTIONAL_CAPACITORS if device in devices}
 
     return Block(name=name, controls=controls, grid=grid, weakest=weakest, strongest=strongest,
                  transistors=transistors, capacitors=capacitors, **values)
+
+
+def mirrored(name, reference, ratio, limits, where):
+    """The tail of a mirror: the reference's fingers repeated ratio times."""
+    tail = Transistor(name, round(reference.w * ratio, 12), reference.l, reference.ng * ratio)
+    kind = limits[DEVICE_KINDS[name]]["ng"]
+    if tail.ng > kind.greatest:
+        raise FamilyError(f"{where}: {ratio} times the {reference.ng} fingers of {reference.name} gives {name} "
+                          f"{tail.ng} fingers, past the kit's {kind.greatest} ({kind.entries})")
+    return tail
 
 
 # ---------------------------------------------------------------- file

@@ -24,8 +24,8 @@ STARTUP_AMPLITUDE = 0.4
 FAIL_HIGH = 999.0
 FAIL_LOW = 0.0
 
-COLUMNS = ("time", "v(ntank_p)", "v(ntank_n)", "v(ptank_p)", "v(ptank_n)", "v(xdut.psrc)",
-           "v(vwell)", "v(vbias_p)", "v(vdd)", "i(vdd)")
+COLUMNS = ("time", "v(ntank_p)", "v(ntank_n)", "v(ptank_p)", "v(ptank_n)", "v(xdut.psrc)", "v(xdut.nsrc)",
+           "v(vwell)", "v(ibias_p)", "v(ibias_n)", "v(vdd)", "i(vdd)")
 
 
 class WaveformError(ValueError):
@@ -159,7 +159,7 @@ def startup_time(time, signal, final):
 @dataclass
 class Run:
     vwell: float
-    vbias_p: float
+    ibias_p: float
     settled: Settled
     tank_amplitude: float
     current: float
@@ -169,7 +169,8 @@ class Run:
     startup: float
 
 
-def analyse(waves):
+def analyse(waves, ibias_p=math.nan):
+    """Figures of one run; the reference current is the bench's setting, which no column holds."""
     time = waves["time"]
     ntank = waves["v(ntank_p)"] - waves["v(ntank_n)"]
     ptank = waves["v(ptank_p)"] - waves["v(ptank_n)"]
@@ -181,7 +182,7 @@ def analyse(waves):
     supply = float(np.mean(waves["v(vdd)"]))
     begun = startup_time(time, ntank, settled.amplitude) if settled.ok else None
     return Run(vwell=float(np.median(waves["v(vwell)"])),
-               vbias_p=float(np.median(waves["v(vbias_p)"])),
+               ibias_p=ibias_p,
                settled=settled, tank_amplitude=tank_amplitude, current=current,
                supply=supply, stress=device_stress(waves), well_forward=well_forward(waves),
                startup=begun if begun is not None else math.nan)
@@ -192,11 +193,14 @@ def device_stress(waves):
     node = dict(waves)
     node["vss"] = np.zeros_like(waves["time"])
     devices = (
-        ("v(ntank_n)", "vss", "v(ntank_p)"),
-        ("v(ntank_p)", "vss", "v(ntank_n)"),
+        ("v(ntank_n)", "v(xdut.nsrc)", "v(ntank_p)"),
+        ("v(ntank_p)", "v(xdut.nsrc)", "v(ntank_n)"),
         ("v(ptank_n)", "v(xdut.psrc)", "v(ptank_p)"),
         ("v(ptank_p)", "v(xdut.psrc)", "v(ptank_n)"),
-        ("v(vbias_p)", "v(vdd)", "v(xdut.psrc)"),
+        ("v(ibias_p)", "v(vdd)", "v(xdut.psrc)"),
+        ("v(ibias_p)", "v(vdd)", "v(ibias_p)"),
+        ("v(ibias_n)", "vss", "v(xdut.nsrc)"),
+        ("v(ibias_n)", "vss", "v(ibias_n)"),
     )
     peak = 0.0
     for gate, source, drain in devices:
@@ -352,10 +356,11 @@ def main(argv=None):
             record = ROOT / "design" / "sized" / f"{argv[1]}.toml"
             block = family.block(os.environ.get("DASIL_FAMILY", record), argv[1])
             paths = [folder / name for name in grid_files(block)]
-            runs = [analyse(read_run(path, "tune")) for path in paths]
+            currents = [ibias for _ in block.grid["vwell"] for ibias in block.grid["ibias_p"]]
+            runs = [analyse(read_run(path, "tune"), ibias) for path, ibias in zip(paths, currents)]
             for path, run in zip(paths, runs):
                 state = "settled" if run.settled.ok else run.settled.reason
-                notes.append(f"{path.name}: vwell {run.vwell:.3g} V, vbias_p {run.vbias_p:.3g} V, "
+                notes.append(f"{path.name}: vwell {run.vwell:.3g} V, ibias_p {run.ibias_p * 1e6:.4g} uA, "
                              f"fo {run.settled.frequency / 1e9:.4f} GHz, swing {run.settled.amplitude:.4f} V, "
                              f"ptank {run.tank_amplitude:.4f} V, current {run.current * 1e3:.3f} mA, {state}")
             figures = tune_figures(runs)

@@ -62,7 +62,7 @@ def bench(block, name):
 
 
 def grid_files(block):
-    return [f"tune_{si(vwell)}_{si(vbias)}.txt" for vwell in block.grid["vwell"] for vbias in block.grid["vbias_p"]]
+    return [f"tune_{si(vwell)}_{si(ibias)}.txt" for vwell in block.grid["vwell"] for ibias in block.grid["ibias_p"]]
 
 
 def si(value):

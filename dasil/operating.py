@@ -22,18 +22,23 @@ class Pair:
 class Point:
     corner: str
     ntank: float
+    nsrc: float
     psrc: float
     ptank: float
     nmos: Pair
     pmos: Pair
     tail_current: float
+    ntail_current: float
+    ibias_p: float
+    ibias_n: float
 
     @property
     def supply_current(self):
-        return 2 * self.nmos.current + self.tail_current
+        """The block's draw from vdd: the NMOS pair through its chokes, the PMOS tail and both references."""
+        return 2 * self.nmos.current + self.tail_current + self.ibias_p + self.ibias_n
 
 
-def coupled_point(block, corner, vwell, vbias_p, folder="build/tables", limits=tables.LIMITS):
+def coupled_point(block, corner, vwell, ibias_p, folder="build/tables", limits=tables.LIMITS):
     """DC point of a coupled core with the bench's chokes: the tank equations at no swing.
 
     The tank inductors carry no DC current, so each NMOS drain sits one choke
@@ -41,14 +46,16 @@ def coupled_point(block, corner, vwell, vbias_p, folder="build/tables", limits=t
     """
     try:
         state = tank.core(block, corner, folder, limits)
-        ntank, nmos = tank.nmos_side(state, 0.0, exact=True)
-        psrc, ptank, pmos = tank.pmos_side(state, 0.0, vwell, vbias_p, exact=True)
+        ntank, nsrc, nmos = tank.nmos_side(state, 0.0, exact=True)
+        psrc, ptank, pmos = tank.pmos_side(state, 0.0, vwell, ibias_p, exact=True)
+        tail_current = float(tank.tail_current(state, state.ptail,
+                                               tank.diode_voltage(state, state.preference, ibias_p),
+                                               block.supply - psrc))
+        ntail_current = float(tank.tail_current(state, state.ntail,
+                                                tank.diode_voltage(state, state.nreference, block.ibias_n), nsrc))
     except tank.TankError as error:
         raise OperatingError(str(error)) from error
-    tail = state.tail
-    tail_current = tail.width * tail.table.at("ID", tail.length, block.supply - vbias_p, block.supply - psrc, 0.0,
-                                              tail.fingers)
-    return Point(corner=corner, ntank=ntank, psrc=psrc, ptank=ptank,
+    return Point(corner=corner, ntank=ntank, nsrc=nsrc, psrc=psrc, ptank=ptank,
                  nmos=Pair(nmos.average_current, -nmos.conductance),
                  pmos=Pair(pmos.average_current, -pmos.conductance),
-                 tail_current=tail_current)
+                 tail_current=tail_current, ntail_current=ntail_current, ibias_p=ibias_p, ibias_n=block.ibias_n)

@@ -27,6 +27,8 @@ SIDE_STEP    = 10e-9
 CHOKE_STEP   = 0.1e-9
 CONTROL_STEP = 0.01
 LEAST_SPAN   = 0.05
+CURRENT_STEP = 1e-6
+LEAST_CURRENT_SPAN = 20e-6
 
 # ---------------------------------------------------------------- corners
 # The band must hold 8.7 GHz at the three corners of the specification and
@@ -49,6 +51,7 @@ BUDGET_KEYS = {
     "balance_margin":  "",
     "stress_margin":   "",
     "forward_margin":  "",
+    "saturation_margin": "V",
 }
 RANGE_KEYS = {
     "nmos_width":     "m",
@@ -56,16 +59,22 @@ RANGE_KEYS = {
     "pmos_length":    "m",
     "pmos_finger":    "m",
     "tail_width":     "m",
+    "ntail_width":    "m",
     "c3_side":        "m",
     "choke_inductor": "H",
-    "vbias_p":        "V",
+    "ibias_p":        "A",
+    "ibias_n":        "A",
     "vwell":          "V",
 }
+# Each tail is its reference repeated by the block's ratio, so the search
+# sets the tail's width and the reference takes its share of it.
 FIXED_KEYS = {
-    "nmos_length": "m",
-    "nmos_finger": "m",
-    "tail_length": "m",
-    "tail_finger": "m",
+    "nmos_length":  "m",
+    "nmos_finger":  "m",
+    "tail_length":  "m",
+    "tail_finger":  "m",
+    "ntail_length": "m",
+    "ntail_finger": "m",
     "seed":        "int",
     "population":  "int",
     "generations": "int",
@@ -76,7 +85,8 @@ FIXED_KEYS = {
 CENTRING_KEYS  = ("c3_side",)
 PLACING_CORNER = "ff_cold"
 PLACING_SLACK  = 0.005
-SIZED_KEYS = ("M1", "M2", "M3", "M4", "M5", "C1", "C2", "C3", "choke_inductor", "controls")
+SIZED_KEYS = ("M1", "M2", "M3", "M4", "M6", "M8", "C1", "C2", "C3", "choke_inductor", "ibias_n", "controls")
+CONTROL_KEYS = ("vwell", "ibias_p")
 ROWS = {
     "swing":             "min",
     "core_current":      "max",
@@ -94,9 +104,13 @@ POINT_PENALTY = 1.0
 # the search, band high among them. Start-up weighs as much, because a core
 # that starts slowly at ss_hot leaves the tune bench there without any
 # figure.
-HELD        = ("start-up", "current", "tank balance", "gate stress", "well forward")
+HELD        = ("start-up", "current", "tank balance", "gate stress", "well forward", "saturation")
 HELD_WEIGHT = 10.0
 STAGE_PENALTY = 2.0
+
+# The saturation budget's bound may be zero volts, so its miss is counted
+# against a tenth of a volt, about the room a tail has on a 1 V supply.
+SATURATION_SCALE = 0.1
 STAGE_CUT     = 0.5
 
 
@@ -192,7 +206,7 @@ def read_spec(path, name, signoff_folder=ROOT / "signoff"):
 
     values = {}
     for key, unit in family.BLOCK_KEYS.items():
-        if key == "choke_inductor":
+        if key in ("choke_inductor", "ibias_n"):
             continue
         if key not in table:
             raise SizerError(f"{where}.{key}: missing key")
@@ -206,14 +220,14 @@ def read_spec(path, name, signoff_folder=ROOT / "signoff"):
         raise SizerError(f"{where}.search: missing table")
     budget = read_table(table["budget"], BUDGET_KEYS, f"{where}.budget")
     for key, value in budget.items():
-        if isinstance(value, tuple) or value < 0:
+        if isinstance(value, tuple) or (value < 0 and key != "saturation_margin"):
             raise SizerError(f"{where}.budget.{key}: expected one number of at least zero")
     search = read_table(table["search"], {**RANGE_KEYS, **FIXED_KEYS}, f"{where}.search", required=False)
 
     # Explicit sizes, read with the family reader's own limits
     explicit = {}
     limits = family.kit_limits()
-    for device in ("M1", "M2", "M3", "M4", "M5", "C1", "C2", "C3"):
+    for device in ("M1", "M2", "M3", "M4", "M6", "M8", "C1", "C2", "C3"):
         if device in table:
             keys = family.TRANSISTOR_KEYS if device.startswith("M") else family.CAPACITOR_KEYS
             try:
@@ -222,11 +236,12 @@ def read_spec(path, name, signoff_folder=ROOT / "signoff"):
             except family.FamilyError as error:
                 raise SizerError(str(error)) from error
             explicit[device] = values_of
-    if "choke_inductor" in table:
-        try:
-            explicit["choke_inductor"] = family.parse_quantity(table["choke_inductor"], "H", f"{where}.choke_inductor")
-        except family.FamilyError as error:
-            raise SizerError(str(error)) from error
+    for key, unit in (("choke_inductor", "H"), ("ibias_n", "A")):
+        if key in table:
+            try:
+                explicit[key] = family.parse_quantity(table[key], unit, f"{where}.{key}")
+            except family.FamilyError as error:
+                raise SizerError(str(error)) from error
     if "controls" in table:
         try:
             explicit["controls"] = family.read_controls(table["controls"], f"{where}.controls", listed=True)
@@ -239,16 +254,20 @@ def read_spec(path, name, signoff_folder=ROOT / "signoff"):
     # Every range that an explicit value does not replace must be stated
     needed = dict(FIXED_KEYS)
     for key, devices in (("nmos_width", "M1"), ("pmos_width", "M3"), ("pmos_length", "M3"),
-                         ("pmos_finger", "M3"), ("tail_width", "M5"), ("c3_side", "C3"),
-                         ("choke_inductor", "choke_inductor"), ("vbias_p", "controls"), ("vwell", "controls")):
+                         ("pmos_finger", "M3"), ("tail_width", "M6"), ("ntail_width", "M8"), ("c3_side", "C3"),
+                         ("choke_inductor", "choke_inductor"), ("ibias_n", "ibias_n"), ("ibias_p", "controls"),
+                         ("vwell", "controls")):
         if devices not in explicit:
             needed[key] = RANGE_KEYS[key]
     if "M1" in explicit:
         needed.pop("nmos_length")
         needed.pop("nmos_finger")
-    if "M5" in explicit:
+    if "M6" in explicit:
         needed.pop("tail_length")
         needed.pop("tail_finger")
+    if "M8" in explicit:
+        needed.pop("ntail_length")
+        needed.pop("ntail_finger")
     missing = sorted(set(needed) - set(search))
     if missing:
         raise SizerError(f"{where}.search.{missing[0]}: missing key")
@@ -263,7 +282,7 @@ def read_spec(path, name, signoff_folder=ROOT / "signoff"):
 
     # Fixed lengths and finger widths lie inside the kit's ranges
     kinds = {"nmos_length": ("nmos", "l"), "nmos_finger": ("nmos", "w"), "tail_length": ("pmos", "l"),
-             "tail_finger": ("pmos", "w")}
+             "tail_finger": ("pmos", "w"), "ntail_length": ("nmos", "l"), "ntail_finger": ("nmos", "w")}
     for key, (kind, limit_key) in kinds.items():
         if key in fixed:
             try:
@@ -302,7 +321,7 @@ def variables(spec):
         if key == "pmos_length":
             lengths = allowed_lengths(least, greatest)
             least, greatest = 0, len(lengths) - 1
-        if key in ("vbias_p", "vwell"):
+        if key in CONTROL_KEYS:
             names += [f"{key}_low", f"{key}_high"]
             bounds += [(least, greatest), (least, greatest)]
             integral += [False, False]
@@ -362,13 +381,36 @@ def coupling_side(capacitance, folder):
     return snap(side, SIDE_STEP)
 
 
-def controls_from(low, high, span):
+def controls_from(low, high, span, step=CONTROL_STEP, least_span=LEAST_SPAN):
+    """A control range on its step, at least least_span wide and inside the searched span."""
     low, high = sorted((low, high))
-    low, high = snap(low, CONTROL_STEP), snap(high, CONTROL_STEP)
-    if high - low < LEAST_SPAN:
-        high = min(span[1], low + LEAST_SPAN)
-        low = max(span[0], high - LEAST_SPAN)
-    return [round(low, 6), round(high, 6)]
+    low, high = snap(low, step), snap(high, step)
+    if high - low < least_span:
+        high = min(span[1], low + least_span)
+        low = max(span[0], high - least_span)
+    return [round(low, 12), round(high, 12)]
+
+
+def control_grid(controls):
+    """Both vwell ends times three PMOS reference currents: the ends and the middle on the current step."""
+    current = controls["ibias_p"]
+    middle = snap((current[0] + current[-1]) / 2, CURRENT_STEP)
+    if middle in (current[0], current[-1]):
+        raise SizerError(f"the ibias_p range {current[0] * 1e6:g} to {current[-1] * 1e6:g} uA holds no middle "
+                         f"point on the {CURRENT_STEP * 1e6:g} uA step")
+    return {"vwell": [controls["vwell"][0], controls["vwell"][-1]],
+            "ibias_p": [current[0], round(middle, 12), current[-1]]}
+
+
+def mirror(name, tail, ratio, length, finger):
+    """The reference of a tail of about the width: its fingers times the ratio make the tail."""
+    reference = transistor(name, tail / ratio, length, finger)
+    tail_name = {"M6": "M5", "M8": "M7"}[name]
+    try:
+        family.mirrored(tail_name, reference, ratio, kit_limits(), f"{name} ratio")
+    except family.FamilyError as error:
+        raise SizerError(str(error)) from error
+    return reference
 
 
 def sized_block(spec, vector, folder):
@@ -392,10 +434,23 @@ def sized_block(spec, vector, folder):
         length = allowed_lengths(*spec.ranges["pmos_length"])[int(round(value["pmos_length"]))]
         for name in ("M3", "M4"):
             transistors[name] = transistor(name, value["pmos_width"], length, value["pmos_finger"])
-    if "M5" in explicit:
-        transistors["M5"] = family.Transistor("M5", **explicit["M5"])
+    values = spec.values
+    if "M6" in explicit:
+        transistors["M6"] = family.Transistor("M6", **explicit["M6"])
     else:
-        transistors["M5"] = transistor("M5", value["tail_width"], fixed["tail_length"], fixed["tail_finger"])
+        transistors["M6"] = mirror("M6", value["tail_width"], values["pmos_ratio"], fixed["tail_length"],
+                                   fixed["tail_finger"])
+    if "M8" in explicit:
+        transistors["M8"] = family.Transistor("M8", **explicit["M8"])
+    else:
+        transistors["M8"] = mirror("M8", value["ntail_width"], values["nmos_ratio"], fixed["ntail_length"],
+                                   fixed["ntail_finger"])
+    for tail, (reference, ratio) in family.MIRRORS.items():
+        try:
+            transistors[tail] = family.mirrored(tail, transistors[reference], values[ratio], kit_limits(), ratio)
+        except family.FamilyError as error:
+            raise SizerError(str(error)) from error
+    transistors = {name: transistors[name] for name in sorted(transistors)}
 
     capacitors = {}
     if "C1" in explicit:
@@ -411,22 +466,23 @@ def sized_block(spec, vector, folder):
     choke = explicit.get("choke_inductor")
     if choke is None:
         choke = snap(value["choke_inductor"], CHOKE_STEP)
+    ibias_n = explicit.get("ibias_n")
+    if ibias_n is None:
+        ibias_n = snap(value["ibias_n"], CURRENT_STEP)
     if "controls" in explicit:
         controls = explicit["controls"]
     else:
-        controls = {key: controls_from(value[f"{key}_low"], value[f"{key}_high"], spec.ranges[key])
-                    for key in ("vwell", "vbias_p")}
-    vbias = controls["vbias_p"]
-    grid = {"vwell": [controls["vwell"][0], controls["vwell"][-1]],
-            "vbias_p": [vbias[0], round(snap((vbias[0] + vbias[-1]) / 2, CONTROL_STEP / 2), 6), vbias[-1]]}
-    if grid["vbias_p"][1] in (vbias[0], vbias[-1]):
-        grid["vbias_p"] = [vbias[0], vbias[-1]]
+        controls = {"vwell": controls_from(value["vwell_low"], value["vwell_high"], spec.ranges["vwell"]),
+                    "ibias_p": controls_from(value["ibias_p_low"], value["ibias_p_high"], spec.ranges["ibias_p"],
+                                             CURRENT_STEP, LEAST_CURRENT_SPAN)}
+    grid = control_grid(controls)
 
     # The weakest and strongest settings are picked once the corners are run.
     return family.Block(name=spec.name, controls=controls, grid=grid,
-                        weakest={"vwell": grid["vwell"][0], "vbias_p": grid["vbias_p"][-1]},
-                        strongest={"vwell": grid["vwell"][0], "vbias_p": grid["vbias_p"][0]},
-                        transistors=transistors, capacitors=capacitors, choke_inductor=choke, **spec.values)
+                        weakest={"vwell": grid["vwell"][0], "ibias_p": grid["ibias_p"][0]},
+                        strongest={"vwell": grid["vwell"][0], "ibias_p": grid["ibias_p"][-1]},
+                        transistors=transistors, capacitors=capacitors, choke_inductor=choke, ibias_n=ibias_n,
+                        **spec.values)
 
 
 # ---------------------------------------------------------------- figures of one setting
@@ -434,7 +490,7 @@ def sized_block(spec, vector, folder):
 class Point:
     corner: str
     vwell: float
-    vbias_p: float
+    ibias_p: float
     frequency: float = math.nan
     swing: float = math.nan
     current: float = math.nan
@@ -443,29 +499,37 @@ class Point:
     forward: float = math.nan
     pmos_current: float = math.nan
     capacitance: float = math.nan
+    saturation: float = math.nan
+    saturated: str = ""
     failure: str = ""
 
 
-def point(state, corner, vwell, vbias_p):
+def point(state, corner, vwell, ibias_p):
+    """Figures of one setting, each tail and reference read at the psrc and nsrc of the oscillation."""
     try:
-        result = tank.oscillate(state, vwell, vbias_p)
+        result = tank.oscillate(state, vwell, ibias_p)
+        room = tank.saturation(state, result.nsrc, result.psrc, ibias_p)
+        diodes = (tank.diode_voltage(state, state.preference, ibias_p),
+                  tank.diode_voltage(state, state.nreference, state.block.ibias_n))
     except (tank.TankError, tables.TableError, ValueError, ArithmeticError) as error:
-        return Point(corner, vwell, vbias_p, failure=str(error))
+        return Point(corner, vwell, ibias_p, failure=str(error))
     supply = state.supply
     ntank = supply - result.nmos.average_current * state.choke_resistance
     ptank = result.pmos.average_current * state.choke_resistance
     swing, pmos_swing = result.swing, result.pmos_swing
-    stress = max(ntank + swing / 2, swing, result.psrc - ptank + pmos_swing / 2, pmos_swing, supply - vbias_p)
+    stress = max(ntank + swing / 2, swing, result.psrc - ptank + pmos_swing / 2, pmos_swing, *diodes)
     forward = max(result.psrc, ptank + pmos_swing / 2) - vwell
-    return Point(corner, vwell, vbias_p, frequency=result.frequency, swing=swing, current=result.current,
+    device, margin = room.least
+    return Point(corner, vwell, ibias_p, frequency=result.frequency, swing=swing, current=result.current,
                  ratio=max(pmos_swing / swing, swing / pmos_swing), stress=stress, forward=forward,
-                 pmos_current=2 * result.pmos.average_current, capacitance=result.tank_capacitance)
+                 pmos_current=2 * result.pmos.average_current, capacitance=result.tank_capacitance,
+                 saturation=margin, saturated=device)
 
 
 def settings(block, every=True):
     """Control settings of the grid; the search reads only its four ends."""
-    vbias = block.grid["vbias_p"] if every else [block.grid["vbias_p"][0], block.grid["vbias_p"][-1]]
-    return [(vwell, vbias_p) for vwell in block.grid["vwell"] for vbias_p in vbias]
+    currents = block.grid["ibias_p"] if every else [block.grid["ibias_p"][0], block.grid["ibias_p"][-1]]
+    return [(vwell, ibias_p) for vwell in block.grid["vwell"] for ibias_p in currents]
 
 
 def corner_state(block, spec, corner, folder, supply=None):
@@ -495,7 +559,7 @@ def centred(spec, block, folder):
     """
     target = spec.values["centre"] * (1 + spec.budget["high_margin"]) * (1 + PLACING_SLACK)
     state = corner_state(block, spec, PLACING_CORNER, folder)
-    points = [point(state, PLACING_CORNER, vwell, vbias_p) for vwell, vbias_p in settings(block, every=False)]
+    points = [point(state, PLACING_CORNER, vwell, ibias_p) for vwell, ibias_p in settings(block, every=False)]
     high = greatest(points, "frequency")
     if high is None or high.frequency <= target:
         return block, points
@@ -511,7 +575,7 @@ def centred(spec, block, folder):
     if trial is None:
         return block, points
     trial_state = corner_state(trial, spec, PLACING_CORNER, folder)
-    end = point(trial_state, PLACING_CORNER, high.vwell, high.vbias_p)
+    end = point(trial_state, PLACING_CORNER, high.vwell, high.ibias_p)
     if not math.isfinite(end.frequency):
         return trial, points
     before, after = 1 / high.frequency**2, 1 / end.frequency**2
@@ -553,6 +617,12 @@ class Budget:
     unit: str
     where: str = ""
     weight: float = 1.0
+    scale: float = 0.0
+
+    @property
+    def norm(self):
+        """What a miss is counted against: the bound, or the stated scale where the bound is zero."""
+        return self.scale or abs(self.bound)
 
     @property
     def met(self):
@@ -566,14 +636,14 @@ class Budget:
         if not math.isfinite(self.value):
             return 1.0
         miss = self.bound - self.value if self.sense == "min" else self.value - self.bound
-        return max(0.0, miss / abs(self.bound))
+        return max(0.0, miss / self.norm)
 
     @property
     def slack(self):
         if not math.isfinite(self.value):
             return -1.0
         room = self.value - self.bound if self.sense == "min" else self.bound - self.value
-        return room / abs(self.bound)
+        return room / self.norm
 
 
 @dataclass
@@ -636,21 +706,21 @@ def assess(spec, block, folder, every=True, stages=None):
             result.skipped = len(stages) - index
             break
         state = corner_state(block, spec, corner, folder)
-        # The middle of the vbias_p span can fail to start where both ends do.
+        # The middle of the ibias_p span can fail to start where both ends do.
         every_setting = every or corner == "ss_hot"
-        points_of[corner] = [point(state, corner, vwell, vbias_p)
-                             for vwell, vbias_p in settings(block, every_setting)]
+        points_of[corner] = [point(state, corner, vwell, ibias_p)
+                             for vwell, ibias_p in settings(block, every_setting)]
         result.points += points_of[corner]
         running = sum(1.0 for entry in result.points if entry.failure)
 
         if corner == "ss_hot":
             weakest = least(points_of[corner], "swing")
             if weakest is not None:
-                block = replace(block, weakest={"vwell": weakest.vwell, "vbias_p": weakest.vbias_p})
+                block = replace(block, weakest={"vwell": weakest.vwell, "ibias_p": weakest.ibias_p})
                 result.block = block
             setting = block.weakest
             try:
-                start = tank.start_up(state, setting["vwell"], setting["vbias_p"])
+                start = tank.start_up(state, setting["vwell"], setting["ibias_p"])
                 gain = start["loop_gain"]
                 result.notes["start_up"] = start
             except (tank.TankError, tables.TableError, ValueError, ArithmeticError) as error:
@@ -665,7 +735,7 @@ def assess(spec, block, folder, every=True, stages=None):
         if corner == "ff_cold":
             strongest = greatest(points_of[corner], "current")
             if strongest is not None:
-                block = replace(block, strongest={"vwell": strongest.vwell, "vbias_p": strongest.vbias_p})
+                block = replace(block, strongest={"vwell": strongest.vwell, "ibias_p": strongest.ibias_p})
                 result.block = block
                 bound = limits["core_current"] * (1 - budget["current_margin"])
                 running += max(0.0, (strongest.current * 1e3 - bound) / bound)
@@ -680,13 +750,16 @@ def assess(spec, block, folder, every=True, stages=None):
             ("gate stress", "stress", greatest, limits["gate_stress"] * (1 - budget["stress_margin"]), "max", "V",
              1.0),
             ("well forward", "forward", greatest,
-             limits["well_forward_bias"] * (1 - budget["forward_margin"]), "max", "V", 1.0))
+             limits["well_forward_bias"] * (1 - budget["forward_margin"]), "max", "V", 1.0),
+            ("saturation", "saturation", least, budget["saturation_margin"], "min", "V", 1.0))
     for name, figure, pick, bound, sense, unit, scale in rows:
         chosen = pick(spec_points, figure)
         value = getattr(chosen, figure) * scale if chosen else math.nan
-        where = f"{chosen.corner} vwell {chosen.vwell:g} V vbias_p {chosen.vbias_p:g} V" if chosen else ""
+        where = (f"{chosen.corner} vwell {chosen.vwell:g} V ibias_p {chosen.ibias_p * 1e6:g} uA"
+                 + (f" {chosen.saturated}" if figure == "saturation" else "")) if chosen else ""
         weight = HELD_WEIGHT if name in HELD else 1.0
-        result.budgets.append(Budget(name, value, bound, sense, unit, where, weight))
+        result.budgets.append(Budget(name, value, bound, sense, unit, where, weight,
+                                     SATURATION_SCALE if name == "saturation" else 0.0))
     result.budgets += band_budgets(spec, points_of)
     return result
 
@@ -741,8 +814,8 @@ def pmos_floor(spec, assessment, folder):
     block = assessment.block
     state = corner_state(block, spec, "ss_hot", folder)
     setting = block.weakest
-    start = tank.start_up(state, setting["vwell"], setting["vbias_p"])
-    psrc, drop, pair = tank.pmos_side(state, tank.SMALLEST_SWING, setting["vwell"], setting["vbias_p"], exact=True)
+    start = tank.start_up(state, setting["vwell"], setting["ibias_p"])
+    psrc, drop, pair = tank.pmos_side(state, tank.SMALLEST_SWING, setting["vwell"], setting["ibias_p"], exact=True)
     unit = state.pmos
     gate = psrc - drop
     current = unit.table.at("ID", unit.length, gate, gate, setting["vwell"] - psrc, unit.fingers)
@@ -756,7 +829,7 @@ def pmos_floor(spec, assessment, folder):
 def high_supply_point(spec, block, folder):
     setting = block.strongest
     state = corner_state(block, spec, "ff_cold", folder, supply=HIGH_SUPPLY)
-    return point(state, "ff_cold", setting["vwell"], setting["vbias_p"])
+    return point(state, "ff_cold", setting["vwell"], setting["ibias_p"])
 
 
 def dc_currents(spec, block, folder):
@@ -769,9 +842,9 @@ def dc_currents(spec, block, folder):
     currents = []
     for supply in (block.supply, HIGH_SUPPLY):
         state = corner_state(block, spec, "ff_cold", folder, supply=supply)
-        _, nmos = tank.nmos_side(state, 0.0, exact=True)
-        _, _, pmos = tank.pmos_side(state, 0.0, setting["vwell"], setting["vbias_p"], exact=True)
-        currents.append(2 * nmos.average_current + 2 * pmos.average_current)
+        _, _, nmos = tank.nmos_side(state, 0.0, exact=True)
+        _, _, pmos = tank.pmos_side(state, 0.0, setting["vwell"], setting["ibias_p"], exact=True)
+        currents.append(2 * nmos.average_current + 2 * pmos.average_current + setting["ibias_p"] + block.ibias_n)
     return tuple(currents)
 
 
@@ -829,11 +902,11 @@ def report_lines(report):
                      f"{floor['pair'] * 1e3:.3f} mA at the weakest setting")
     strongest = block.strongest
     nominal = [entry for entry in assessment.points if entry.corner == "ff_cold"
-               and (entry.vwell, entry.vbias_p) == (strongest["vwell"], strongest["vbias_p"])]
+               and (entry.vwell, entry.ibias_p) == (strongest["vwell"], strongest["ibias_p"])]
     nominal_current = nominal[0].current * 1e3 if nominal else math.nan
     high = report.high_supply
-    lines.append(f"ff_cold current at the strongest setting (vwell {strongest['vwell']:g} V, vbias_p "
-                 f"{strongest['vbias_p']:g} V): {nominal_current:.3f} mA at {block.supply:g} V, "
+    lines.append(f"ff_cold current at the strongest setting (vwell {strongest['vwell']:g} V, ibias_p "
+                 f"{strongest['ibias_p'] * 1e6:g} uA): {nominal_current:.3f} mA at {block.supply:g} V, "
                  + (f"{high.current * 1e3:.3f} mA at {HIGH_SUPPLY:g} V" if not high.failure
                     else f"no figure at {HIGH_SUPPLY:g} V ({high.failure})"))
     nominal_dc, high_dc = report.dc
@@ -854,7 +927,11 @@ def report_lines(report):
                          f"{(max(found) - min(found)) / 1e6:.1f} MHz, swing {min(swings):.3f} to {max(swings):.3f} V")
         for entry in points:
             if entry.failure:
-                lines.append(f"  {corner:11} vwell {entry.vwell:g} V vbias_p {entry.vbias_p:g} V: {entry.failure}")
+                lines.append(f"  {corner:11} vwell {entry.vwell:g} V ibias_p {entry.ibias_p * 1e6:g} uA: "
+                             f"{entry.failure}")
+    lines.append("")
+    lines.append("The NMOS tail M7 and its reference M8 are kept: the sizer does not run the core without them, "
+                 "so it has no figure that every budget holds there.")
     missed = assessment.missed
     lines.append("")
     lines.append("every budget met" if not missed else
@@ -871,6 +948,8 @@ def quantity(value, unit):
         return f"{value * 1e9:.6g} nH"
     if unit == "pF":
         return f"{value * 1e12:.6g} pF"
+    if unit == "uA":
+        return f"{value * 1e6:.6g} uA"
     if unit == "GHz":
         return f"{value / 1e9:.6g} GHz"
     if unit == "ohm/nH":
@@ -889,13 +968,14 @@ def record_text(report):
                 "met": budget.met, "where": budget.where} for budget in assessment.budgets]
     return template.render(block=block, spec=spec, quantity=quantity, explicit=explicit, searched=searched,
                            budgets=budgets, missed=[budget.name for budget in assessment.missed],
-                           evaluations=report.search.evaluations, report=report_lines(report))
+                           evaluations=report.search.evaluations, report=report_lines(report),
+                           mirrored=family.MIRRORS)
 
 
 def block_text(block):
     """One sizing in the record's form without the sizer's report, for studies that simulate it."""
     template = netlist.environment().get_template("sized_record.toml.j2")
-    return template.render(block=block, spec=None, quantity=quantity)
+    return template.render(block=block, spec=None, quantity=quantity, mirrored=family.MIRRORS)
 
 
 def write_record(report, build):

@@ -30,15 +30,18 @@ LENGTHS      = (0.13e-6, 0.18e-6, 0.25e-6, 0.35e-6, 0.45e-6, 0.7e-6, 1.0e-6)
 VGS_STEP     = 0.025
 VDS_STEP     = 0.05
 # The tank swing takes the pairs past the 1.0 V supply, so VGS and VDS run
-# to 1.65 V, the gate-stress limit of the specification. A pair near
+# to 2.0 V, past the 1.65 V gate-stress limit of the specification, and a
+# sizing that swings that far gets a figure that the gate-stress budget
+# rejects rather than no figure at all. A pair near
 # cut-off swings its gate past its source, so VGS starts below zero. PSP
 # reports a reversed device (drain below source) in its own swapped frame,
 # so VDS starts at zero and a reversed point is never read from a table.
-VOLTAGE_STOP = 1.65
+VOLTAGE_STOP = 2.0
 VGS_START    = -0.25
 VDS_START    = 0.0
+# The NMOS tail lifts nsrc about 0.2 V at DC and more under the swing.
 VSB_POINTS   = {
-    "sg13_lv_nmos": (0.0, 0.2),
+    "sg13_lv_nmos": tuple(round(0.1 * step, 3) for step in range(7)),
     "sg13_lv_pmos": tuple(round(-0.4 + 0.1 * step, 3) for step in range(11)),
 }
 SIGN = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}

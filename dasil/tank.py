@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------
 import functools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.integrate import trapezoid
@@ -225,9 +225,14 @@ class Core:
     corner: str
     nmos: Device
     pmos: Device
-    tail: Device
+    ptail: Device
+    preference: Device
+    ntail: Device
+    nreference: Device
     coupling: float
     fixed: float
+    diodes: dict = field(default_factory=dict)
+    nsides: dict = field(default_factory=dict)
 
     @property
     def supply(self):
@@ -268,21 +273,139 @@ def core_at(block, name, mos, temperature, cap_corner, folder="build/tables"):
     return Core(block=block, corner=name,
                 nmos=device(nmos_table, transistors["M1"], 1),
                 pmos=device(pmos_table, transistors["M3"], -1),
-                tail=device(pmos_table, transistors["M5"], -1),
+                ptail=device(pmos_table, transistors["M5"], -1),
+                preference=device(pmos_table, transistors["M6"], -1),
+                ntail=device(nmos_table, transistors["M7"], 1),
+                nreference=device(nmos_table, transistors["M8"], 1),
                 coupling=plate("C1"), fixed=plate("C3"))
 
 
-def nmos_side(core, swing, exact=False):
-    """NMOS pair with its tank node one choke drop below the supply under the swing.
+# ---------------------------------------------------------------- current mirrors
+def diode_voltage(core, reference, current):
+    """|VGS| of a diode-connected reference that carries the current, from its table at VDS = VGS."""
+    key = (id(reference), current)
+    if key not in core.diodes:
+        axes = reference.table.axes
+        where = f"{core.block.name} {core.corner}: reference of {current * 1e6:.4g} uA"
+        if not current > 0:
+            raise TankError(f"{where}: the reference current must be positive")
 
-    The drop is a few millivolts, so three passes settle it to 1e-6 of
-    itself, and eight to the last digit for the DC point.
+        def excess(vgs):
+            return reference.width * reference.table.at("ID", reference.length, vgs, vgs, 0.0,
+                                                        reference.fingers) - current
+
+        low, high = max(axes["VGS"][0], axes["VDS"][0]), min(axes["VGS"][-1], axes["VDS"][-1])
+        if excess(high) < 0:
+            raise TankError(f"{where}: the reference carries less even at {high:.3g} V, the edge of the tables")
+        core.diodes[key] = brentq(excess, low, high, xtol=1e-9)
+    return core.diodes[key]
+
+
+def tail_current(core, tail, gate, drain):
+    """Drain current of a tail at |VGS| gate and |VDS| drain, read at the drain voltage of its own."""
+    return tail.width * tail.table.at("ID", tail.length, gate, np.maximum(drain, tail.table.axes["VDS"][0]),
+                                      0.0, tail.fingers)
+
+
+@dataclass
+class Saturation:
+    """VDS - (VGS - VT) of each tail and reference, with the model's own VT at the device's bias."""
+    margins: dict
+
+    @property
+    def least(self):
+        return min(self.margins.items(), key=lambda item: item[1])
+
+
+def edge(unit, gate, drain):
+    """VGS - VT of a device at |VGS| gate and |VDS| drain: the long-channel edge of saturation.
+
+    A short device leaves the triode region below this, so the edge is the
+    cautious one.
     """
-    ntank = core.supply
-    for _ in range(EXACT_PASSES if exact else 3):
-        values = pair_cycle(core.nmos, ntank, swing, 0.0)
-        ntank = core.supply - values.average_current * core.choke_resistance
-    return ntank, values
+    vt = unit.table.at("VT", unit.length, gate, max(drain, unit.table.axes["VDS"][0]), 0.0, unit.fingers)
+    return float(gate - vt)
+
+
+def saturation(core, nsrc, psrc, ibias_p):
+    """Room of each mirror device above the edge of saturation at its DC point."""
+    margins = {}
+    for tail, reference, gate_current, drain in (
+            ("M7", "M8", core.block.ibias_n, nsrc),
+            ("M5", "M6", ibias_p, core.supply - psrc)):
+        unit = core.ntail if tail == "M7" else core.ptail
+        diode = core.nreference if tail == "M7" else core.preference
+        gate = diode_voltage(core, diode, gate_current)
+        margins[tail] = drain - edge(unit, gate, drain)
+        margins[reference] = gate - edge(diode, gate, gate)
+    return Saturation(margins)
+
+
+# ---------------------------------------------------------------- pairs on their tails
+def nmos_side(core, swing, exact=False):
+    """NMOS pair with nsrc where the average pair current meets the tail under the swing.
+
+    The tank node sits one choke drop below the supply. As for the PMOS
+    side, the balance is read on a grid of nsrc and the crossing is
+    interpolated, and for the DC point (exact) it is refined by brentq.
+    Returns the tank node, nsrc and the pair's describing functions. The
+    NMOS side does not depend on the controls, so each swing is solved once
+    for a core.
+    """
+    key = (float(swing), exact)
+    if key not in core.nsides:
+        core.nsides[key] = solve_nmos_side(core, swing, exact)
+    return core.nsides[key]
+
+
+def solve_nmos_side(core, swing, exact):
+    tail = core.ntail
+    axes = core.nmos.table.axes
+    gate = diode_voltage(core, core.nreference, core.block.ibias_n)
+    where = f"{core.block.name} {core.corner} nsrc at {swing:.3g} V"
+    lowest = axes["VSB"][0] + 1e-4
+    highest = min(axes["VSB"][-1], core.supply - swing / 2 - axes["VGS"][0] - 1e-3)
+    if lowest >= highest:
+        raise TankError(f"{where}: no room for nsrc inside the tables")
+    nsrc = np.linspace(lowest, highest, max(3, int((highest - lowest) / PSRC_STEP) + 1))
+
+    def balance_on(points):
+        ntank = np.full_like(points, core.supply)
+        for _ in range(2):
+            pair = average_currents(core.nmos, ntank - points, swing, points)
+            ntank = core.supply - pair * core.choke_resistance
+        return tail_current(core, tail, gate, points) - 2 * pair, ntank
+
+    def first_crossing(balance):
+        return np.nonzero((balance[:-1] < 0) & (balance[1:] >= 0))[0]
+
+    # The balance rises with nsrc (the tail's drain opens, the pair's drive
+    # falls), so a coarse grid brackets the one crossing.
+    coarse = np.unique(np.append(np.arange(0, len(nsrc), PSRC_COARSE), len(nsrc) - 1))
+    bracket = first_crossing(balance_on(nsrc[coarse])[0])
+    if not len(bracket):
+        raise TankError(f"{where}: no solution between {lowest:.4g} and {highest:.4g} V")
+    nsrc = nsrc[coarse[bracket[0]]:coarse[bracket[0] + 1] + 1]
+    balance, ntanks = balance_on(nsrc)
+    crossing = first_crossing(balance)
+    if not len(crossing):
+        raise TankError(f"{where}: no solution between {lowest:.4g} and {highest:.4g} V")
+    index = crossing[0]
+    if exact:
+        def settled(point):
+            ntank = core.supply
+            for _ in range(EXACT_PASSES):
+                current = average_currents(core.nmos, [ntank - point], swing, [point])[0]
+                ntank = core.supply - current * core.choke_resistance
+            return tail_current(core, tail, gate, point) - 2 * current, ntank
+
+        solved = brentq(lambda point: settled(point)[0], nsrc[index], nsrc[index + 1], xtol=1e-10)
+        ntank = settled(solved)[1]
+    else:
+        share = balance[index] / (balance[index] - balance[index + 1])
+        solved = nsrc[index] + share * (nsrc[index + 1] - nsrc[index])
+        ntank = ntanks[index] + share * (ntanks[index + 1] - ntanks[index])
+    return ntank, solved, pair_cycle(core.nmos, ntank - solved, swing, solved)
 
 
 def average_currents(unit, gate_sources, swing, vsbs):
@@ -298,7 +421,7 @@ def average_currents(unit, gate_sources, swing, vsbs):
     return unit.width * current.mean(axis=1)
 
 
-def pmos_side(core, swing, vwell, vbias_p, exact=False):
+def pmos_side(core, swing, vwell, ibias_p, exact=False):
     """PMOS pair with psrc where the average pair current meets the tail under the swing.
 
     The balance is evaluated on a grid of psrc, coarse and then fine inside
@@ -307,9 +430,11 @@ def pmos_side(core, swing, vwell, vbias_p, exact=False):
     few millivolts, so two passes settle it. For the DC point (exact) the crossing is refined by brentq and
     the drop settled to the last digit.
     """
-    tail = core.tail
+    tail = core.ptail
     axes = core.pmos.table.axes
-    where = f"{core.block.name} {core.corner} psrc at {swing:.3g} V, vwell {vwell:g} V, vbias_p {vbias_p:g} V"
+    gate = diode_voltage(core, core.preference, ibias_p)
+    where = (f"{core.block.name} {core.corner} psrc at {swing:.3g} V, vwell {vwell:g} V, "
+             f"ibias_p {ibias_p * 1e6:.4g} uA")
     lowest = max(1e-3, vwell - axes["VSB"][-1])
     highest = min(core.supply - 1e-3, vwell - axes["VSB"][0], axes["VGS"][-1] - swing / 2)
     if lowest >= highest:
@@ -317,13 +442,11 @@ def pmos_side(core, swing, vwell, vbias_p, exact=False):
     psrc = np.linspace(lowest, highest, max(3, int((highest - lowest) / PSRC_STEP) + 1))
 
     def balance_on(points):
-        tail_current = tail.width * tail.table.at("ID", tail.length, core.supply - vbias_p, core.supply - points,
-                                                  0.0, tail.fingers)
         drop = np.zeros_like(points)
         for _ in range(2):
             pair = average_currents(core.pmos, points - drop, swing, vwell - points)
             drop = pair * core.choke_resistance
-        return tail_current - 2 * pair, drop
+        return tail_current(core, tail, gate, core.supply - points) - 2 * pair, drop
 
     def first_crossing(balance):
         return np.nonzero((balance[:-1] > 0) & (balance[1:] <= 0))[0]
@@ -348,9 +471,7 @@ def pmos_side(core, swing, vwell, vbias_p, exact=False):
             for _ in range(EXACT_PASSES):
                 current = average_currents(core.pmos, [point - drop], swing, [vwell - point])[0]
                 drop = current * core.choke_resistance
-            tail_at = tail.width * tail.table.at("ID", tail.length, core.supply - vbias_p, core.supply - point,
-                                                 0.0, tail.fingers)
-            return tail_at - 2 * current, drop
+            return tail_current(core, tail, gate, core.supply - point) - 2 * current, drop
 
         solved = brentq(lambda point: settled(point)[0], psrc[index], psrc[index + 1], xtol=1e-10)
         drop = settled(solved)[1]
@@ -373,6 +494,7 @@ class Oscillation:
     tank_capacitance: float
     lossy_frequency: float
     psrc: float
+    nsrc: float
     current: float
 
 
@@ -413,21 +535,22 @@ class Balance:
     nmos: PairCycle
     pmos: PairCycle
     psrc: float
+    nsrc: float
 
 
-def balance_at(core, swing, vwell, vbias_p, guess):
+def balance_at(core, swing, vwell, ibias_p, guess):
     """Frequency, PMOS-tank swing and residual conductance at one NMOS-tank swing."""
-    _, nmos = nmos_side(core, swing)
+    _, nsrc, nmos = nmos_side(core, swing)
     pmos_swing, frequency = swing, guess
     for _ in range(6):
-        psrc, _, pmos = pmos_side(core, pmos_swing, vwell, vbias_p)
+        psrc, _, pmos = pmos_side(core, pmos_swing, vwell, ibias_p)
         frequency = resonance(core, nmos, pmos, frequency)
         total, ratio = admittance(core, 2 * math.pi * frequency, nmos, pmos)
         settled = abs(ratio * swing - pmos_swing) < 1e-4
         pmos_swing = ratio * swing
         if settled:
             break
-    return Balance(frequency, pmos_swing, total.real, nmos, pmos, psrc)
+    return Balance(frequency, pmos_swing, total.real, nmos, pmos, psrc, nsrc)
 
 
 def swing_limit(core):
@@ -436,15 +559,19 @@ def swing_limit(core):
     return 2 * min(axes["VDS"][-1] - core.supply, core.supply - axes["VGS"][0]) - 1e-3
 
 
-def oscillate(core, vwell, vbias_p):
-    """fo and swing where the describing-function conductance of both pairs meets the tank loss."""
-    where = f"{core.block.name} {core.corner} vwell {vwell:g} V, vbias_p {vbias_p:g} V"
-    guess = small_signal_frequency(core, vwell, vbias_p)
+def oscillate(core, vwell, ibias_p):
+    """fo and swing where the describing-function conductance of both pairs meets the tank loss.
+
+    The current is the block's whole draw: both pairs and both reference
+    branches, as the bench's vdd source counts it.
+    """
+    where = f"{core.block.name} {core.corner} vwell {vwell:g} V, ibias_p {ibias_p * 1e6:.4g} uA"
+    guess = small_signal_frequency(core, vwell, ibias_p)
     found = {}
 
     def real(swing):
         if swing not in found:
-            found[swing] = balance_at(core, swing, vwell, vbias_p, guess)
+            found[swing] = balance_at(core, swing, vwell, ibias_p, guess)
         return found[swing].real
 
     if real(SMALLEST_SWING) >= 0:
@@ -465,7 +592,7 @@ def oscillate(core, vwell, vbias_p):
         raise TankError(f"{where}: the swing runs past {swing_limit(core):.3f} V, the edge of the tables")
 
     swing = brentq(real, low, high, xtol=1e-4)
-    result = found[swing] if swing in found else balance_at(core, swing, vwell, vbias_p, guess)
+    result = found[swing] if swing in found else balance_at(core, swing, vwell, ibias_p, guess)
     omega = 2 * math.pi * result.frequency
     # The lossy form takes the coupling capacitors as shorts, as Eq. 1 does,
     # where the network above carries them and both tanks' inductors.
@@ -475,13 +602,15 @@ def oscillate(core, vwell, vbias_p):
                        nmos=result.nmos, pmos=result.pmos, loss=2 * side_admittance(core.block, omega).real,
                        tank_capacitance=capacitance,
                        lossy_frequency=lossy_frequency(inductance, capacitance, resistance), psrc=result.psrc,
-                       current=2 * result.nmos.average_current + 2 * result.pmos.average_current)
+                       nsrc=result.nsrc,
+                       current=2 * result.nmos.average_current + 2 * result.pmos.average_current
+                       + ibias_p + core.block.ibias_n)
 
 
-def small_signal_frequency(core, vwell, vbias_p):
+def small_signal_frequency(core, vwell, ibias_p):
     """Lossy-form fo at the DC point, with the inductors of both tanks as one series branch."""
-    _, nmos = nmos_side(core, SMALLEST_SWING)
-    _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, vbias_p)
+    _, _, nmos = nmos_side(core, SMALLEST_SWING)
+    _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, ibias_p)
     capacitance = nmos.capacitance + core.fixed + series(core.coupling / 2, pmos.capacitance)
     if not capacitance > 0:
         raise TankError(f"{core.block.name} {core.corner}: the tank capacitance comes to {capacitance:.4g} F")
@@ -498,25 +627,25 @@ class Conductance:
     core: float
 
 
-def core_conductance(core, vwell, vbias_p):
+def core_conductance(core, vwell, ibias_p):
     """Re(Y) at the NMOS tank at the operating point, where Im(Y) turns capacitive.
 
     total holds every inductor, core leaves out those of the NMOS tank, so
     it is the core with its PMOS tank as the NMOS tank sees them.
     """
-    _, nmos = nmos_side(core, SMALLEST_SWING)
-    _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, vbias_p)
-    frequency = resonance(core, nmos, pmos, small_signal_frequency(core, vwell, vbias_p))
+    _, _, nmos = nmos_side(core, SMALLEST_SWING)
+    _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, ibias_p)
+    frequency = resonance(core, nmos, pmos, small_signal_frequency(core, vwell, ibias_p))
     omega = 2 * math.pi * frequency
     total, _ = admittance(core, omega, nmos, pmos)
     return Conductance(frequency, total.real, total.real - side_admittance(core.block, omega).real)
 
 
-def start_up(core, vwell, vbias_p):
+def start_up(core, vwell, ibias_p):
     """Negative conductance of both pairs at the DC point against the tank loss at fo."""
-    _, nmos = nmos_side(core, SMALLEST_SWING)
-    _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, vbias_p)
-    frequency = small_signal_frequency(core, vwell, vbias_p)
+    _, _, nmos = nmos_side(core, SMALLEST_SWING)
+    _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, ibias_p)
+    frequency = small_signal_frequency(core, vwell, ibias_p)
     loss = 2 * side_admittance(core.block, 2 * math.pi * frequency).real
     return {"nmos": -nmos.conductance, "pmos": -pmos.conductance, "loss": loss,
             "loop_gain": -(nmos.conductance + pmos.conductance) / loss, "frequency": frequency}
@@ -546,11 +675,11 @@ def band(block, corner, folder="build/tables", limits=tables.LIMITS):
     state = core(block, corner, folder, limits)
     points = {}
     for vwell in block.grid["vwell"]:
-        for vbias_p in block.grid["vbias_p"]:
-            points[(vwell, vbias_p)] = oscillate(state, vwell, vbias_p)
+        for ibias_p in block.grid["ibias_p"]:
+            points[(vwell, ibias_p)] = oscillate(state, vwell, ibias_p)
     return Band(corner, points)
 
 
 def weakest(block, corner, folder="build/tables", limits=tables.LIMITS):
     state = core(block, corner, folder, limits)
-    return oscillate(state, block.weakest["vwell"], block.weakest["vbias_p"])
+    return oscillate(state, block.weakest["vwell"], block.weakest["ibias_p"])

@@ -1,10 +1,13 @@
 * ---------------------------------------------------------------- supplies and controls
-vdd   vdd     0 {vdd}
-vwell vwell   0 {vwell_v}
-vbias vbias_p 0 {vbias_v}
+* Both reference currents are drawn from vdd, so i(vdd) counts them with
+* the core.
+vdd    vdd     0       {vdd}
+vwell  vwell   0       {vwell_v}
+iref_p ibias_p 0       dc {ibias_p_a}
+iref_n vdd     ibias_n dc {{ si(block.ibias_n) }}
 
 * ---------------------------------------------------------------- core
-xdut vdd 0 ntank_p ntank_n ptank_p ptank_n vwell vbias_p {{ block.name }}
+xdut vdd 0 ntank_p ntank_n ptank_p ptank_n vwell ibias_p ibias_n {{ block.name }}
 
 * ---------------------------------------------------------------- tank and chokes
 xtank_n  ntank_p ntank_n lumped_inductor l={{ si(block.tank_inductor) }} q={{ si(block.inductor_q) }} fo={{ si(block.centre) }} rdc_per_nh={{ si(block.dc_resistance * 1e-9) }}

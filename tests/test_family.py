@@ -69,8 +69,25 @@ def volts(value):
     return f'"{value * 1e3:.6g} mV"'
 
 
-def pair(low, high):
-    return f"[{volts(low)}, {volts(high)}]"
+def microamps(value):
+    return f'"{value * 1e6:.6g} uA"'
+
+
+def written(control, value):
+    return microamps(value) if control == "ibias_p" else volts(value)
+
+
+def pair(low, high, control="vwell"):
+    return f"[{written(control, low)}, {written(control, high)}]"
+
+
+def drop_section(text, section):
+    """Copy of text without [section] and its keys."""
+    header = f"[{section}]\n"
+    assert text.count(header) == 1, f"[{section}] not found once in {FAMILY}"
+    start = text.index(header)
+    end = text.find("\n[", start + len(header))
+    return text[:start] + (text[end + 1:] if end >= 0 else "")
 
 
 @pytest.fixture
@@ -134,7 +151,9 @@ def test_missing_block(tmp_path, text):
     (BLOCK, "tank_inductor"),
     (BLOCK, "inductor_q"),
     (f"{BLOCK}.M1", "ng"),
-    (f"{BLOCK}.grid", "vbias_p"),
+    (f"{BLOCK}.grid", "ibias_p"),
+    (BLOCK, "pmos_ratio"),
+    (BLOCK, "ibias_n"),
     (f"{BLOCK}.weakest", "vwell"),
 ])
 def test_missing_key(tmp_path, text, section, key):
@@ -181,31 +200,32 @@ def test_value_not_positive_or_finite(tmp_path, text, key, value):
 
 
 # ---------------------------------------------------------------- control limits
-# Every bad case moves one value 1 mV past an edge of its control range.
-MILLIVOLT = 1e-3
-CONTROLS  = ("vwell", "vbias_p")
+# Every bad case moves one value one step (1 mV or 1 uA) past an edge of its control range.
+CONTROLS = ("vwell", "ibias_p")
+STEPS    = {"vwell": 1e-3, "ibias_p": 1e-6}
 
 OUTSIDE = [
     pytest.param("grid", "vwell", "low", id="grid-vwell-low"),
     pytest.param("grid", "vwell", "high", id="grid-vwell-high"),
-    pytest.param("grid", "vbias_p", "low", id="grid-vbias-low"),
-    pytest.param("grid", "vbias_p", "high", id="grid-vbias-high"),
+    pytest.param("grid", "ibias_p", "low", id="grid-ibias-low"),
+    pytest.param("grid", "ibias_p", "high", id="grid-ibias-high"),
     pytest.param("weakest", "vwell", "low", id="weakest-vwell-low"),
-    pytest.param("weakest", "vbias_p", "high", id="weakest-vbias-high"),
+    pytest.param("weakest", "ibias_p", "low", id="weakest-ibias-low"),
+    pytest.param("weakest", "ibias_p", "high", id="weakest-ibias-high"),
 ]
 
 
 def grid_value(table, control, span, point):
     if table == "weakest":
-        return volts(point)
+        return written(control, point)
     inner = [value for value in span if value != span[0 if point < span[0] else 1]]
-    return pair(*sorted([point] + inner))
+    return pair(*sorted([point] + inner), control=control)
 
 
 @pytest.mark.parametrize("table, control, side", OUTSIDE)
 def test_point_past_control_range(tmp_path, text, real, table, control, side):
     span = real.controls[control]
-    point = span[0] - MILLIVOLT if side == "low" else span[1] + MILLIVOLT
+    point = span[0] - STEPS[control] if side == "low" else span[1] + STEPS[control]
     edited = set_key(text, f"{BLOCK}.{table}", control, grid_value(table, control, span, point))
     rejects(tmp_path, edited, f"{table}.{control}", "outside")
 
@@ -214,7 +234,7 @@ def test_point_past_control_range(tmp_path, text, real, table, control, side):
 def test_grid_on_control_edges(tmp_path, text, real, control):
     span = real.controls[control]
     path = tmp_path / "family.toml"
-    path.write_text(set_key(text, f"{BLOCK}.grid", control, pair(*span)))
+    path.write_text(set_key(text, f"{BLOCK}.grid", control, pair(*span, control=control)))
     assert family.block(path, BLOCK).grid[control] == pytest.approx(span, abs=1e-12)
 
 
@@ -223,20 +243,27 @@ def test_grid_on_control_edges(tmp_path, text, real, control):
 def test_weakest_on_control_edge(tmp_path, text, real, control, side):
     point = real.controls[control][side]
     path = tmp_path / "family.toml"
-    path.write_text(set_key(text, f"{BLOCK}.weakest", control, volts(point)))
+    path.write_text(set_key(text, f"{BLOCK}.weakest", control, written(control, point)))
     assert family.block(path, BLOCK).weakest[control] == pytest.approx(point, abs=1e-12)
 
 
-@pytest.mark.parametrize("control", CONTROLS)
-@pytest.mark.parametrize("side", ["low", "high"])
-def test_control_past_rails(tmp_path, text, real, control, side):
+# The well stays between the rails, and the reference current has no rail but zero.
+@pytest.mark.parametrize("control, side, word", [
+    pytest.param("vwell", "low", "supply", id="vwell-low"),
+    pytest.param("vwell", "high", "supply", id="vwell-high"),
+    pytest.param("ibias_p", "low", "positive", id="ibias-negative"),
+    pytest.param("ibias_p", "zero", "positive", id="ibias-zero"),
+])
+def test_control_past_rails(tmp_path, text, real, control, side, word):
     low, high = real.controls[control]
     if side == "low":
-        low = -MILLIVOLT
+        low = -STEPS[control]
+    elif side == "zero":
+        low = 0.0
     else:
-        high = real.supply + MILLIVOLT
-    rejects(tmp_path, set_key(text, f"{BLOCK}.controls", control, pair(low, high)),
-            f"controls.{control}")
+        high = real.supply + STEPS[control]
+    rejects(tmp_path, set_key(text, f"{BLOCK}.controls", control, pair(low, high, control=control)),
+            f"controls.{control}", word)
 
 
 def test_control_on_rails(tmp_path, text, real):
@@ -246,10 +273,64 @@ def test_control_on_rails(tmp_path, text, real):
     assert family.block(path, BLOCK).controls["vwell"] == pytest.approx([0.0, real.supply])
 
 
-def test_control_span_reversed(tmp_path, text, real):
-    span = real.controls["vbias_p"]
-    rejects(tmp_path, set_key(text, f"{BLOCK}.controls", "vbias_p", pair(span[1], span[0])),
-            "controls.vbias_p")
+@pytest.mark.parametrize("control", CONTROLS)
+def test_control_span_reversed(tmp_path, text, real, control):
+    span = real.controls[control]
+    message = rejects(tmp_path, set_key(text, f"{BLOCK}.controls", control, pair(span[1], span[0], control)),
+                      f"controls.{control}")
+    assert "low under high" in message
+
+
+def test_reversed_current_range_names_its_values(tmp_path, text):
+    edited = set_key(text, f"{BLOCK}.controls", "ibias_p", '["240 uA", "175 uA"]')
+    message = rejects(tmp_path, edited, "controls.ibias_p", "expected [low, high] with low under high")
+    assert "240 uA" in message and "175 uA" in message
+
+
+# ---------------------------------------------------------------- current mirrors
+def test_tails_repeat_their_references(real):
+    for tail, reference in (("M5", "M6"), ("M7", "M8")):
+        assert real.transistors[tail].w == pytest.approx(16 * real.transistors[reference].w)
+        assert real.transistors[tail].l == real.transistors[reference].l
+        assert real.transistors[tail].ng == 16 * real.transistors[reference].ng
+    assert real.transistors["M5"].w == pytest.approx(40e-6)
+    assert real.ibias_n == pytest.approx(125e-6)
+    assert real.controls["ibias_p"] == pytest.approx([175e-6, 240e-6])
+
+
+@pytest.mark.parametrize("reference, tail", [("M6", "M5"), ("M8", "M7")])
+def test_missing_reference_is_named(tmp_path, text, reference, tail):
+    message = rejects(tmp_path, drop_section(text, f"{BLOCK}.{reference}"), f"{BLOCK}.{reference}")
+    assert message.endswith(f"{reference}: missing key, the diode-connected reference of the tail {tail}")
+
+
+@pytest.mark.parametrize("tail, reference, ratio", [("M5", "M6", "pmos_ratio"), ("M7", "M8", "nmos_ratio")])
+def test_written_tail_is_refused(tmp_path, text, tail, reference, ratio):
+    edited = text + f'\n[{BLOCK}.{tail}]\nw  = "40 um"\nl  = "0.13 um"\nng = 32\n'
+    message = rejects(tmp_path, edited, f"{BLOCK}.{tail}")
+    assert f"the tail is not written, it is {ratio} times {reference}" in message
+
+
+# M6 of first_cut.toml has 2 fingers, so a ratio of 50 puts M5 on the
+# kit's 100-finger limit and 51 puts it two fingers past.
+def test_ratio_past_finger_limit(tmp_path, text, limits):
+    greatest = limits["pmos"]["ng"].greatest
+    ratio = greatest // 2 + 1
+    message = rejects(tmp_path, set_key(text, BLOCK, "pmos_ratio", ratio), "pmos_ratio")
+    assert f"{ratio} times the 2 fingers of M6 gives M5 {2 * ratio} fingers" in message
+    assert f"past the kit's {greatest} (pmos_maxNG)" in message
+
+
+def test_ratio_on_finger_limit(tmp_path, text, limits):
+    greatest = limits["pmos"]["ng"].greatest
+    path = tmp_path / "family.toml"
+    path.write_text(set_key(text, BLOCK, "pmos_ratio", greatest // 2))
+    assert family.block(path, BLOCK).transistors["M5"].ng == greatest
+
+
+@pytest.mark.parametrize("value", ["0", "-16", "16.0", '"16"'])
+def test_ratio_not_a_positive_count(tmp_path, text, value):
+    rejects(tmp_path, set_key(text, BLOCK, "nmos_ratio", value), "nmos_ratio")
 
 
 # ---------------------------------------------------------------- command line

@@ -13,7 +13,7 @@ from laygo2.object.database import Design
 from dasil import family
 from dasil.layout import tech as technology
 
-PORTS = ("vdd", "vss", "ntank_p", "ntank_n", "ptank_p", "ptank_n", "vwell", "vbias_p")
+PORTS = ("vdd", "vss", "ntank_p", "ntank_n", "ptank_p", "ptank_n", "vwell", "ibias_p", "ibias_n")
 PAIRS = (("M1", "M2"), ("M3", "M4"), ("C1", "C2"))
 MIRRORED = {"R0": "MY", "MX": "R180", "MY": "R0", "R180": "MX"}
 RECORDS = "design/sized"
@@ -86,7 +86,7 @@ class Generator:
         low = boxes[:, 0, :].min(axis=0) - self.tech.ring_clearance
         high = boxes[:, 1, :].max(axis=0) + self.tech.ring_clearance
         entry = {"kind": kind, "net": net, "well": well, "width": self.tech.ring_width * self.tech.pitch,
-                 "inner": (np.array([low, high]) * self.tech.pitch).astype(int).tolist()}
+                 "devices": list(names), "inner": (np.array([low, high]) * self.tech.pitch).astype(int).tolist()}
         self.rings.append(entry)
         width = self.tech.ring_width
         return np.array([low - width, high + width]), np.array([low - width // 2, high + width // 2])
@@ -166,6 +166,53 @@ class Generator:
             ends = sorted([source[side][0], ring_centre[side][0]])
             self.stack("Metal2", "Metal2", [[ends[0], source[0][1]], [ends[1], source[1][1]]])
 
+    # ------------------------------------------------------------ mirrors
+    def stack_above(self, name, below, gap, transform):
+        # Place a device centred on the axis, its box one gap above another
+        self.place(name, [0, 0], transform)
+        bottom = self.box(self.devices[below])[1][1] + gap
+        self.move(name, [0, bottom - self.box(self.devices[name])[0][1]])
+        self.centre_on_axis(name)
+
+    def stack_below(self, name, above, gap, transform):
+        self.place(name, [0, 0], transform)
+        top = self.box(self.devices[above])[0][1] - gap
+        self.move(name, [0, top - self.box(self.devices[name])[1][1]])
+        self.centre_on_axis(name)
+
+    def join_gates(self, first, second):
+        # The gate bars of a mirror face each other across the gap
+        first_gate, second_gate = self.box(self.pin(first, "G")), self.box(self.pin(second, "G"))
+        lower, upper = sorted((first_gate, second_gate), key=lambda box: box[0][1])
+        low_x, high_x = max(lower[0][0], upper[0][0]), min(lower[1][0], upper[1][0])
+        if high_x <= low_x:
+            raise RuntimeError(f"gate bars of {first} and {second} do not overlap")
+        self.stack("Metal2", "Metal2", [[low_x, lower[1][1]], [high_x, upper[0][1]]])
+
+    def diode(self, name, reach):
+        # The drain reaches the gate bar on Metal3, over the source bus,
+        # landing on each with Via2 within reach of the gate's middle.
+        drain, gate = self.box(self.pin(name, "D")), self.box(self.pin(name, "G"))
+        middle = (gate[0][0] + gate[1][0]) // 2
+        lands = []
+        for bus in (drain, gate):
+            low_x, high_x = max(bus[0][0], middle - reach), min(bus[1][0], middle + reach)
+            if high_x <= low_x:
+                raise RuntimeError(f"{name}: the drain bus lies out of reach of the gate")
+            lands.append([[low_x, bus[0][1]], [high_x, bus[1][1]]])
+            self.stack("Metal2", "Metal3", lands[-1])
+        low_x = min(land[0][0] for land in lands)
+        high_x = max(land[1][0] for land in lands)
+        low_y = min(drain[0][1], gate[0][1])
+        high_y = max(drain[1][1], gate[1][1])
+        self.stack("Metal3", "Metal3", [[low_x, low_y], [high_x, high_y]])
+
+    def join_rings(self, first, second, width):
+        # A Metal2 bar on the axis ties two rings of the same net
+        lower, upper = sorted((np.asarray(first), np.asarray(second)), key=lambda box: box[0][1])
+        half = width // 2
+        self.stack("Metal2", "Metal2", [[-half, lower[1][1] - width], [half, upper[0][1] + width]])
+
     # ------------------------------------------------------------ build
     def build(self):
         tech = self.tech
@@ -181,7 +228,16 @@ class Generator:
         self.place("M1", [0, 0])
         self.move("M1", [-edge - self.box(self.devices["M1"])[1][0], 0])
         self.mirror("M1", "M2")
-        nmos_outer, nmos_centre = self.ring("ptap", "vss", ("M1", "M2"))
+        nmos_outer, _ = self.ring("ptap", "vss", ("M1", "M2"))
+
+        # NMOS mirror below the pair in its own ring, tail drain facing up
+        gap = tech.ring_clearance
+        sink_top = nmos_outer[0][1] - gap - tech.ring_width - tech.ring_clearance
+        self.place("M7", [0, 0])
+        self.move("M7", [0, sink_top - self.box(self.devices["M7"])[1][1]])
+        self.centre_on_axis("M7")
+        self.stack_below("M8", "M7", gap, "MX")
+        sink_outer, sink_centre = self.ring("ptap", "vss", ("M7", "M8"))
 
         # capacitors
         cap_bottom = nmos_outer[1][1] + tech.ring_clearance
@@ -219,7 +275,8 @@ class Generator:
         self.place("M5", [0, 0], "MX")
         self.move("M5", [0, tail_bottom - self.box(self.devices["M5"])[0][1]])
         self.centre_on_axis("M5")
-        _, tail_centre = self.ring("ntap", "vdd", ("M5",), well=True)
+        self.stack_above("M6", "M5", gap, "R0")
+        _, tail_centre = self.ring("ntap", "vdd", ("M5", "M6"), well=True)
 
         # cross-coupling of both pairs
         for left, right in (("M1", "M2"), ("M3", "M4")):
@@ -231,6 +288,7 @@ class Generator:
         # The pad is held one space above the gate row. Short fingers put the
         # drain low, and a pad centred on it would reach the other drain's joint.
         half = (top + 1) // 2
+        pads = []
         for name, sign, net in (("M1", -1, "ntank_p"), ("M2", 1, "ntank_n")):
             drain = self.box(self.pin(name, "D"))
             gate = self.box(self.pin(name, "G"))
@@ -239,10 +297,9 @@ class Generator:
             near = drain[0][0] if sign < 0 else drain[1][0]
             self.stack("Metal3", "Metal4", [[sign * land_x, drain[0][1]], [near, drain[1][1]]], cuts=False)
             self.stack("Metal3", "TopMetal1", pad)
+            pads.append(pad)
             self.stack("TopMetal1", "TopMetal1", [[sign * land_x - half, middle], [sign * land_x + half, strap_y]])
             self.label(net, "TopMetal1", [sign * land_x, strap_y], top // 2)
-        self.source_to_ring("M1", nmos_centre, (0,))
-        self.source_to_ring("M2", nmos_centre, (1,))
 
         # TopMetal1 straps to the plates
         self.route("strap", [[c1_plus[1][0] - top, strap_y], [-land_x, strap_y]])
@@ -283,19 +340,58 @@ class Generator:
             self.stack("Metal2", "Metal4", end)
             self.stack("Metal4", "Metal5", self.shrink(end, toward, shrink))
             inner.append(end)
+        # The tail's source stays on Metal2, so its drain rises whole. Short
+        # tail fingers leave no room for Via4 in a pulled-back bus.
         self.bus("M5", "D")
-        tail_drain = self.lift("M5", "D", shrink)
+        tail_drain = self.lift("M5", "D", 0)
         self.stack("Metal5", "Metal5", [[inner[0][0][0], inner[0][0][1] + shrink],
-                                        [inner[1][1][0], tail_drain[1][1] - shrink]])
+                                        [inner[1][1][0], tail_drain[1][1]]])
 
-        # tail supply, bias and well labels
-        self.source_to_ring("M5", tail_centre)
-        gate = self.centre(self.pin("M5", "G"))
-        self.label("vbias_p", "Metal2", gate, tech.steps(tech.wire("thin")) // 2)
-        for entry, net in zip(self.rings, ("vss", "vwell", "vdd")):
+        # NMOS pair sources down to the tail drain on Metal5
+        # Each source bus rises to Metal5 at its inner end, and the drop runs
+        # over the gate bar, whose joint holds Metal2 to Metal4. The drop is
+        # kept one space clear of the drain pad where the two share a height.
+        sink_drain = self.box(self.pin("M7", "D"))
+        self.stack("Metal2", "Metal5", sink_drain)
+        wide_space = tech.steps(tech.rule("Mn_e"))
+        drops = []
+        for name, pad in zip(("M1", "M2"), pads):
+            source = self.box(self.pin(name, "S"))
+            if source[0][0] < 0:
+                low_x, high_x = max(source[1][0] - 2 * track, source[0][0]), source[1][0]
+                if pad[0][1] < source[1][1] + wide_space:
+                    low_x = max(low_x, pad[1][0] + wide_space)
+            else:
+                low_x, high_x = source[0][0], min(source[0][0] + 2 * track, source[1][0])
+                if pad[0][1] < source[1][1] + wide_space:
+                    high_x = min(high_x, pad[0][0] - wide_space)
+            self.stack("Metal2", "Metal5", [[low_x, source[0][1]], [high_x, source[1][1]]])
+            self.stack("Metal5", "Metal5", [[low_x, sink_drain[0][1]], [high_x, source[1][1]]])
+            drops.append((low_x, high_x))
+        self.stack("Metal5", "Metal5", [[min(drops[0][0], sink_drain[0][0]), sink_drain[0][1]],
+                                        [max(drops[1][1], sink_drain[1][0]), sink_drain[1][1]]])
+
+        # mirror gates, diodes and supplies
+        reach = track // 2
+        for tail, reference, centre in (("M5", "M6", tail_centre), ("M7", "M8", sink_centre)):
+            self.join_gates(tail, reference)
+            self.diode(reference, reach)
+            self.source_to_ring(tail, centre)
+            self.source_to_ring(reference, centre)
+        self.join_rings(nmos_outer, sink_outer, tech.ring_width)
+
+        # bias and ring labels
+        thin = tech.steps(tech.wire("thin")) // 2
+        self.label("ibias_p", "Metal2", self.centre(self.pin("M6", "G")), thin)
+        self.label("ibias_n", "Metal2", self.centre(self.pin("M8", "G")), thin)
+        labelled = set()
+        for entry in self.rings:
+            if entry["net"] in labelled:
+                continue
+            labelled.add(entry["net"])
             inner = np.asarray(entry["inner"]) // tech.pitch
             point = [inner[0][0] - tech.ring_width // 2, (inner[0][1] + inner[1][1]) // 2]
-            self.label(net, "Metal1", point, tech.ring_width // 2)
+            self.label(entry["net"], "Metal1", point, tech.ring_width // 2)
         missing = set(PORTS) - {entry["net"] for entry in self.labels}
         if missing:
             raise RuntimeError(f"ports without a label: {sorted(missing)}")

@@ -207,6 +207,11 @@ class Builder:
                     cell.shapes(self.layer("Via1")).insert(pya.Box(column.left, y, column.right, y + r("V1_a")))
                 left = column.left - r("Mn_c1") if left is None else left
                 right = column.right + r("Mn_c1")
+            # A bus on a single strip of short fingers is widened to the Metal2 area
+            least_width = self.snap_up(r("Mn_d") * 1000 / (top - bottom))
+            if right - left < least_width:
+                middle = (left + right) // 2
+                left, right = self.snap_down(middle - least_width // 2), self.snap_up(middle + least_width // 2)
             bus = pya.Box(left, bottom, right, top)
             cell.shapes(self.layer("Metal2")).insert(bus)
             pins[net] = self.pin("Metal2", bus)
@@ -282,9 +287,8 @@ class Builder:
 def main(block_name, family_path, out_dir):
     devices = read_block(family_path, block_name)
     builder = Builder()
-    for name in ("M1", "M2", "M3", "M4", "M5"):
-        kind = "nmos" if name in ("M1", "M2") else "pmos"
-        builder.transistor(name, kind, devices[name])
+    for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"):
+        builder.transistor(name, family_reader.DEVICE_KINDS[name], devices[name])
     for name in ("C1", "C2", "C3"):
         if name in devices:
             builder.capacitor(name, devices[name])

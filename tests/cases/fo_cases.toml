@@ -19,6 +19,11 @@ name   = "long_pmos"
 family = "tests/cases/fo_long_pmos.toml"
 about  = "a long PMOS pair near cut-off at the weakest setting"
 
+[[case]]
+name   = "probe_250"
+family = "tests/cases/probe_250.toml"
+about  = "the schematic probe's 250 um PMOS pair on mirrored tails, without C3"
+
 # ---------------------------------------------------------------- listed misses
 # The span is predicted narrower than the tune bench gives wherever the
 # swing is large (tt and ff_cold), and the predicted fo of the strongest

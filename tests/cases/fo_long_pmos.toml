@@ -19,18 +19,21 @@ choke_inductor     = "6 nH"
 inductor_q         = 4
 dc_resistance      = "0.5 ohm/nH"
 coupling_capacitor = "2.5 pF"
+pmos_ratio         = 16
+nmos_ratio         = 16
+ibias_n            = "200 uA"
 
 [coupled_vco_8g7.controls]
 vwell   = ["0.5 V", "1.0 V"]
-vbias_p = ["0.0 V", "0.45 V"]
+ibias_p = ["11 uA", "144 uA"]
 
 [coupled_vco_8g7.grid]
 vwell   = ["0.5 V", "1.0 V"]
-vbias_p = ["0.0 V", "0.225 V", "0.45 V"]
+ibias_p = ["11 uA", "78 uA", "144 uA"]
 
 [coupled_vco_8g7.weakest]
 vwell   = "1.0 V"
-vbias_p = "0.45 V"
+ibias_p = "11 uA"
 
 [coupled_vco_8g7.M1]
 w  = "18 um"
@@ -52,10 +55,15 @@ w  = "40 um"
 l  = "0.45 um"
 ng = 8
 
-[coupled_vco_8g7.M5]
-w  = "24 um"
+[coupled_vco_8g7.M6]
+w  = "1.5 um"
 l  = "0.13 um"
-ng = 12
+ng = 2
+
+[coupled_vco_8g7.M8]
+w  = "2.5 um"
+l  = "0.13 um"
+ng = 2
 
 [coupled_vco_8g7.C1]
 w = "40.8 um"

@@ -13,18 +13,21 @@ choke_inductor     = "3.5 nH"
 inductor_q         = 4
 dc_resistance      = "0.5 ohm/nH"
 coupling_capacitor = "2.5 pF"
+pmos_ratio         = 2
+nmos_ratio         = 4
+ibias_n            = "125 uA"
 
 [coupled_vco_8g7.controls]
 vwell   = ["0.3 V", "1.0 V"]
-vbias_p = ["0.0 V", "0.1 V"]
+ibias_p = ["160 uA", "300 uA"]
 
 [coupled_vco_8g7.grid]
 vwell   = ["0.3 V", "1.0 V"]
-vbias_p = ["0.0 V", "0.05 V", "0.1 V"]
+ibias_p = ["160 uA", "230 uA", "300 uA"]
 
 [coupled_vco_8g7.weakest]
 vwell   = "0.3 V"
-vbias_p = "0.1 V"
+ibias_p = "160 uA"
 
 [coupled_vco_8g7.M1]
 w  = "4 um"
@@ -46,10 +49,15 @@ w  = "20 um"
 l  = "0.13 um"
 ng = 4
 
-[coupled_vco_8g7.M5]
-w  = "10 um"
+[coupled_vco_8g7.M6]
+w  = "5 um"
 l  = "0.13 um"
-ng = 4
+ng = 2
+
+[coupled_vco_8g7.M8]
+w  = "1 um"
+l  = "0.13 um"
+ng = 2
 
 [coupled_vco_8g7.C1]
 w = "40.8 um"

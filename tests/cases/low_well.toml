@@ -15,18 +15,21 @@ choke_inductor     = "3.5 nH"
 inductor_q         = 4
 dc_resistance      = "0.5 ohm/nH"
 coupling_capacitor = "2.5 pF"
+pmos_ratio         = 16
+nmos_ratio         = 16
+ibias_n            = "125 uA"
 
 [coupled_vco_8g7.controls]
 vwell   = ["0.0 V", "1.0 V"]
-vbias_p = ["0.0 V", "0.1 V"]
+ibias_p = ["175 uA", "240 uA"]
 
 [coupled_vco_8g7.grid]
 vwell   = ["0.0 V"]
-vbias_p = ["0.0 V"]
+ibias_p = ["240 uA"]
 
 [coupled_vco_8g7.weakest]
 vwell   = "0.3 V"
-vbias_p = "0.1 V"
+ibias_p = "175 uA"
 
 [coupled_vco_8g7.M1]
 w  = "5 um"
@@ -48,10 +51,15 @@ w  = "240 um"
 l  = "0.13 um"
 ng = 60
 
-[coupled_vco_8g7.M5]
-w  = "40 um"
+[coupled_vco_8g7.M6]
+w  = "2.5 um"
 l  = "0.13 um"
-ng = 20
+ng = 2
+
+[coupled_vco_8g7.M8]
+w  = "2.5 um"
+l  = "0.13 um"
+ng = 2
 
 [coupled_vco_8g7.C1]
 w = "40.8 um"

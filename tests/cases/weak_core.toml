@@ -19,18 +19,21 @@ choke_inductor     = "3.5 nH"
 inductor_q         = 4
 dc_resistance      = "0.5 ohm/nH"
 coupling_capacitor = "2.5 pF"
+pmos_ratio         = 16
+nmos_ratio         = 16
+ibias_n            = "60 uA"
 
 [coupled_vco_8g7.controls]
 vwell   = ["0.3 V", "1.0 V"]
-vbias_p = ["0.0 V", "0.1 V"]
+ibias_p = ["87 uA", "120 uA"]
 
 [coupled_vco_8g7.grid]
 vwell   = ["0.3 V", "1.0 V"]
-vbias_p = ["0.0 V", "0.05 V", "0.1 V"]
+ibias_p = ["87 uA", "104 uA", "120 uA"]
 
 [coupled_vco_8g7.weakest]
 vwell   = "0.3 V"
-vbias_p = "0.1 V"
+ibias_p = "87 uA"
 
 [coupled_vco_8g7.M1]
 w  = "2.5 um"
@@ -52,10 +55,15 @@ w  = "240 um"
 l  = "0.13 um"
 ng = 60
 
-[coupled_vco_8g7.M5]
-w  = "20 um"
+[coupled_vco_8g7.M6]
+w  = "1.25 um"
 l  = "0.13 um"
-ng = 10
+ng = 2
+
+[coupled_vco_8g7.M8]
+w  = "2.5 um"
+l  = "0.13 um"
+ng = 2
 
 [coupled_vco_8g7.C1]
 w = "40.8 um"
