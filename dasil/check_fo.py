@@ -34,6 +34,10 @@ AIMS = {
 }
 SWING_CORNERS = ("ss_hot",)
 
+# A corner whose benches give no figure is listed under this name alone,
+# so a listed error of the equations never hides a dead bench.
+DEAD = "bench"
+
 # Figures compared at some corners only: the swing at the weakest setting
 # at ss_hot and at the strongest at ff_cold, and the negative conductance of
 # the core at its operating point at tt and ss_hot.
@@ -42,7 +46,8 @@ FIGURE_CORNERS = {
     "strong_swing": ("ff_cold",),
     "conductance":  ("tt", "ss_hot"),
 }
-UNITS = {"fmin": "GHz", "fmax": "GHz", "span": "MHz", "swing": "V", "strong_swing": "V", "conductance": "mS"}
+UNITS = {"fmin": "GHz", "fmax": "GHz", "span": "MHz", "swing": "V", "strong_swing": "V", "conductance": "mS",
+         "bench": ""}
 
 # The benches of the simulation and what they hand to it
 CONFIG  = "signoff/coupled_vco_8g7.toml"
@@ -107,7 +112,7 @@ def read_cases(path=CASES):
             miss = Listed(entry["case"], entry["corner"], entry["figure"], entry["row"])
         except (KeyError, TypeError) as error:
             raise CheckError(f"{path}: a listed miss lacks its case, corner, figure or row") from error
-        if miss.case not in names or miss.corner not in CORNERS or miss.figure not in AIMS:
+        if miss.case not in names or miss.corner not in CORNERS or miss.figure not in (*AIMS, DEAD):
             raise CheckError(f"{path}: listed miss {miss} names no case, corner or figure of the check")
         if not miss.row.startswith("dasil:miss:"):
             raise CheckError(f"{path}: listed miss {miss} has no dasil:miss row")
@@ -304,6 +309,7 @@ def strong_swing(measured, corner, setting):
 def compare(case, predicted, notes, measured, listed, dead=None):
     lines = []
     marked = {(miss.corner, miss.figure) for miss in listed if miss.case == case.name}
+    dead = dead or {}
     for corner in CORNERS:
         for figure, aim in AIMS.items():
             if corner not in FIGURE_CORNERS.get(figure, CORNERS):
@@ -316,15 +322,18 @@ def compare(case, predicted, notes, measured, listed, dead=None):
                 truth = measured[(corner, figure)]
             error = guess / truth - 1 if math.isfinite(guess) and math.isfinite(truth) else math.nan
             met = math.isfinite(error) and abs(error) <= aim
-            expected = (corner, figure) in marked
+            expected = (corner, DEAD if corner in dead else figure) in marked
             if met:
                 verdict = "listed miss now met" if expected else "met"
             else:
                 verdict = "listed miss" if expected else "miss"
             note = notes.get((corner, figure), "")
-            if dead and corner in dead:
+            if corner in dead:
                 note = "; ".join(part for part in (note, f"no simulated figure: {dead[corner]}") if part)
             lines.append(Line(case.name, corner, figure, guess, truth, error, aim, verdict, note))
+        if (corner, DEAD) in marked and corner not in dead:
+            lines.append(Line(case.name, corner, DEAD, math.nan, math.nan, math.nan, 0.0,
+                              "listed miss now met", "the benches gave every figure"))
     return lines
 
 

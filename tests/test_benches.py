@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------
 import math
 
+import pytest
 from conftest import ROOT, figures_of, signoff_sim
 
-from dasil import family
+from dasil import family, operating
 
 FAMILY = ROOT / "tests" / "cases" / "first_cut.toml"
 WEAK = ROOT / "tests" / "cases" / "weak_core.toml"
@@ -28,6 +29,11 @@ def test_nmos_tank_sits_one_choke_dc_drop_below_vdd(bench_project):
     # The loss resistor at fo, were it not bypassed, would drop far more than 2 mV.
     loss_resistance = 2 * math.pi * block.centre * block.choke_inductor / block.inductor_q
     assert nmos_current / 2 * loss_resistance > 20e-3
+
+    # The NMOS pair carries what its tail M7 passes at the DC point of the tables
+    point = operating.coupled_point(block, "tt", block.weakest["vwell"], block.weakest["ibias_p"],
+                                    ROOT / "build" / "tables")
+    assert nmos_current == pytest.approx(point.ntail_current, rel=0.03)
 
 
 # ---------------------------------------------------------------- weak core

@@ -2,18 +2,23 @@
 # test_check_fo.py
 # Verdicts and inputs of the fo check
 # ------------------------------------------------------------------------
+import json
 import math
+import re
+from types import SimpleNamespace
 
 import pytest
 
 from conftest import ROOT
 
-from dasil import check_fo
+from dasil import check_fo, tank
 
 CASE = check_fo.Case("first_cut", ROOT / "tests" / "cases" / "first_cut.toml", "first cut")
+TWO_CASES = ROOT / "tests" / "cases" / "fo_two_cases.toml"
 
 
-STRONG = (0.3, 0.0)
+STRONG = (0.3, 240e-6)
+WEAK   = (0.3, 175e-6)
 
 
 def figures(**changes):
@@ -22,7 +27,7 @@ def figures(**changes):
         values.update({(corner, "fmin"): 9.0, (corner, "fmax"): 9.2, (corner, "span"): 200.0,
                        (corner, "swing"): 0.5, (corner, "conductance"): -5.0, (corner, "strong_swing"): 0.9,
                        (corner, "strong_setting"): STRONG,
-                       (corner, "points"): [(0.3, 0.1, 9.2, 0.6), (*STRONG, 9.0, 0.9)]})
+                       (corner, "points"): [(*WEAK, 9.2, 0.6), (*STRONG, 9.0, 0.9)]})
     values.update(changes)
     return values
 
@@ -69,14 +74,22 @@ def test_strong_swing_read_at_the_predicted_setting():
     predicted = figures()
     predicted[("ff_cold", "strong_swing")] = 0.6
     assert verdicts(predicted)[("ff_cold", "strong_swing")] == "miss"
-    predicted[("ff_cold", "strong_setting")] = (0.3, 0.1)
+    predicted[("ff_cold", "strong_setting")] = WEAK
     assert verdicts(predicted)[("ff_cold", "strong_swing")] == "met"
 
 
-def test_strong_setting_off_the_grid_is_a_miss():
+@pytest.mark.parametrize("setting", [(0.5, 240e-6), (0.3, 208e-6), (0.3, 240.1e-6)])
+def test_strong_setting_off_the_grid_is_a_miss(setting):
     predicted = figures()
-    predicted[("ff_cold", "strong_setting")] = (0.5, 0.0)
+    predicted[("ff_cold", "strong_setting")] = setting
     assert verdicts(predicted)[("ff_cold", "strong_swing")] == "miss"
+
+
+def test_strong_setting_matched_within_the_printed_digits():
+    # The note prints the current to four digits, so 240.01 uA is read as 240 uA
+    predicted = figures()
+    predicted[("ff_cold", "strong_setting")] = (0.3, 240.01e-6)
+    assert verdicts(predicted)[("ff_cold", "strong_swing")] == "met"
 
 
 def test_conductance_compared_at_tt_and_ss_hot_only():
@@ -109,6 +122,25 @@ def test_no_prediction_is_a_miss():
     assert not check_fo.passed(lines)
 
 
+# ---------------------------------------------------------------- strongest setting
+def band_of(currents):
+    points = {setting: SimpleNamespace(current=current) for setting, current in currents}
+    return tank.Band("ff_cold", points)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_strongest_setting_of_most_current_in_both_orders(reverse):
+    currents = [(WEAK, 7.9e-3), (STRONG, 8.4e-3), ((1.0, 240e-6), 8.1e-3)]
+    band = band_of(currents[::-1] if reverse else currents)
+    assert check_fo.strongest(SimpleNamespace(strongest=None), band) == STRONG
+
+
+def test_strongest_setting_of_the_record_wins():
+    band = band_of([(WEAK, 7.9e-3), (STRONG, 8.4e-3)])
+    block = SimpleNamespace(strongest={"vwell": WEAK[0], "ibias_p": WEAK[1]})
+    assert check_fo.strongest(block, band) == WEAK
+
+
 # ---------------------------------------------------------------- listed misses
 def test_listed_miss_passes_and_unlisted_fails():
     predicted = figures()
@@ -136,7 +168,7 @@ def test_listed_miss_of_another_case_does_not_cover():
 # ---------------------------------------------------------------- case list
 def test_committed_case_list_reads():
     cases, listed = check_fo.read_cases()
-    assert {case.name for case in cases} == {"first_cut", "no_c3", "long_pmos"}
+    assert {case.name for case in cases} == {"first_cut", "no_c3", "long_pmos", "probe_250"}
     assert all(case.family.is_file() for case in cases)
     assert all(miss.row.startswith("dasil:miss:") for miss in listed)
 
@@ -174,7 +206,7 @@ def test_garbled_case_list(tmp_path, text, words):
 
 
 # ---------------------------------------------------------------- bench logs
-TUNE = """* tune_0.3_0.txt: vwell 0.3 V, vbias_p 0 V, fo 8.9368 GHz, swing 0.7976 V, ptank 0.7316 V, current 6.779 mA, settled
+TUNE = """* tune_0.3_0.00024.txt: vwell 0.3 V, ibias_p 240 uA, fo 8.9368 GHz, swing 0.7976 V, ptank 0.7316 V, current 6.779 mA, settled
 fmin_ghz = 8.93677
 fmax_ghz = 9.21383
 range_mhz = 277.061
@@ -188,11 +220,12 @@ fo_ghz = 8.7517
 real_ms = -3.8248
 core_ms = -6.5534
 """
+DEAD_TUNE = "fmin_ghz = 999\nfmax_ghz = 0\nrange_mhz = 0\n"
 
 
-def write_logs(project, tune=TUNE, startup=STARTUP, admittance=ADMITTANCE):
+def write_logs(project, tune=TUNE, startup=STARTUP, admittance=ADMITTANCE, corners=check_fo.CORNERS):
     for bench, text in (("tune", tune), ("startup", startup), ("admittance", admittance)):
-        for corner in check_fo.CORNERS:
+        for corner in corners:
             path = check_fo.logs(project) / bench / corner / "post.log"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
@@ -200,45 +233,159 @@ def write_logs(project, tune=TUNE, startup=STARTUP, admittance=ADMITTANCE):
 
 def test_logs_read(tmp_path):
     write_logs(tmp_path)
-    values = check_fo.simulated(tmp_path)
+    values, dead = check_fo.simulated(tmp_path)
+    assert dead == {}
     assert values[("tt", "fmin")] == pytest.approx(8.93677)
     assert values[("ss_hot", "swing")] == pytest.approx(0.659837)
-    assert values[("tt", "points")] == [(0.3, 0.0, 8.9368, 0.7976)]
+    assert values[("tt", "points")] == [pytest.approx((0.3, 240e-6, 8.9368, 0.7976), rel=1e-12)]
     assert values[("ss_hot", "conductance")] == pytest.approx(-6.5534)
+
+
+def test_note_in_the_old_voltage_form_is_not_read(tmp_path):
+    old = "* tune_0.3_0.txt: vwell 0.3 V, vbias_p 0 V, fo 8.9368 GHz, swing 0.7976 V, settled\n"
+    write_logs(tmp_path, tune=old + TUNE)
+    _, points = check_fo.read_post(check_fo.logs(tmp_path) / "tune" / "tt" / "post.log")
+    assert len(points) == 1 and points[0][1] == pytest.approx(240e-6)
+
+
+def dead_corners(tmp_path, words):
+    """Corners that the logs left without figures, each of which must name the fault."""
+    values, dead = check_fo.simulated(tmp_path)
+    for corner, reason in dead.items():
+        assert re.search(words, reason), reason
+        assert all(math.isnan(values[(corner, figure)]) for figure in check_fo.AIMS)
+        assert values[(corner, "points")] == []
+    return values, dead
 
 
 def test_admittance_log_without_core_figure(tmp_path):
     write_logs(tmp_path, admittance=ADMITTANCE.replace("core_ms = -6.5534\n", ""))
-    with pytest.raises(check_fo.CheckError, match="core_ms"):
-        check_fo.simulated(tmp_path)
+    _, dead = dead_corners(tmp_path, "core_ms")
+    assert set(dead) == set(check_fo.CORNERS)
 
 
 def test_log_missing(tmp_path):
     write_logs(tmp_path)
     (check_fo.logs(tmp_path) / "startup" / "ff_cold" / "post.log").unlink()
-    with pytest.raises(check_fo.CheckError, match="missing"):
-        check_fo.simulated(tmp_path)
+    values, dead = dead_corners(tmp_path, "missing")
+    assert set(dead) == {"ff_cold"}
+    assert values[("tt", "swing")] == pytest.approx(0.659837)
 
 
 def test_log_with_an_unread_line(tmp_path):
     write_logs(tmp_path, tune=TUNE + "fmin_ghz: 8.9\n")
-    with pytest.raises(check_fo.CheckError, match="cannot read"):
-        check_fo.simulated(tmp_path)
+    _, dead = dead_corners(tmp_path, "cannot read")
+    assert set(dead) == set(check_fo.CORNERS)
 
 
 def test_log_without_a_figure(tmp_path):
     write_logs(tmp_path, tune=TUNE.replace("range_mhz = 277.061\n", ""))
-    with pytest.raises(check_fo.CheckError, match="range_mhz"):
-        check_fo.simulated(tmp_path)
+    _, dead = dead_corners(tmp_path, "range_mhz")
+    assert set(dead) == set(check_fo.CORNERS)
 
 
-def test_run_that_gives_no_frequency(tmp_path):
-    write_logs(tmp_path, tune="fmin_ghz = 999\nfmax_ghz = 0\nrange_mhz = 0\n")
-    with pytest.raises(check_fo.CheckError, match="no frequency"):
-        check_fo.simulated(tmp_path)
+@pytest.mark.parametrize("tune", [DEAD_TUNE, "fmin_ghz = 999\nfmax_ghz = 9.2\nrange_mhz = 0\n",
+                                  "fmin_ghz = 8.9\nfmax_ghz = 0\nrange_mhz = 0\n"])
+def test_run_that_gives_no_frequency(tmp_path, tune):
+    write_logs(tmp_path, tune=tune)
+    _, dead = dead_corners(tmp_path, "no frequency")
+    assert set(dead) == set(check_fo.CORNERS)
 
 
-def test_run_that_gives_no_swing(tmp_path):
-    write_logs(tmp_path, startup="supply_v = 1\nstartup_ns = 999\nswing_v = 0\n")
-    with pytest.raises(check_fo.CheckError, match="no swing"):
-        check_fo.simulated(tmp_path)
+@pytest.mark.parametrize("swing, dead", [("0", True), ("-0.01", True), ("0.001", False)])
+def test_run_that_gives_no_swing(tmp_path, swing, dead):
+    write_logs(tmp_path, startup=f"supply_v = 1\nstartup_ns = 999\nswing_v = {swing}\n")
+    _, found = dead_corners(tmp_path, "no swing")
+    assert set(found) == (set(check_fo.CORNERS) if dead else set())
+
+
+# ---------------------------------------------------------------- one corner without a frequency
+def one_dead_corner(project, corner="ss_hot"):
+    write_logs(project)
+    path = check_fo.logs(project) / "tune" / corner / "post.log"
+    path.write_text(DEAD_TUNE)
+
+
+def measured_like_the_logs():
+    values = figures()
+    for corner in check_fo.CORNERS:
+        values.update({(corner, "fmin"): 8.93677, (corner, "fmax"): 9.21383, (corner, "span"): 277.061,
+                       (corner, "swing"): 0.659837, (corner, "conductance"): -6.5534,
+                       (corner, "strong_swing"): 0.7976, (corner, "strong_setting"): STRONG})
+    return values
+
+
+def test_corner_without_a_frequency_is_that_corners_miss(tmp_path):
+    one_dead_corner(tmp_path)
+    measured, dead = check_fo.simulated(tmp_path)
+    assert set(dead) == {"ss_hot"} and "no frequency" in dead["ss_hot"]
+    assert measured[("tt", "fmin")] == pytest.approx(8.93677)
+    assert measured[("ff_cold", "span")] == pytest.approx(277.061)
+
+    lines = check_fo.compare(CASE, measured_like_the_logs(), {}, measured, [], dead)
+    for line in lines:
+        if line.corner == "ss_hot":
+            assert line.verdict == "miss" and math.isnan(line.simulated)
+            assert "no simulated figure" in line.note and "no frequency" in line.note
+        else:
+            assert line.verdict == "met" and line.note == ""
+    assert {line.corner for line in lines} == set(check_fo.CORNERS)
+    assert not check_fo.passed(lines)
+
+
+def test_dead_corner_keeps_the_prediction_note(tmp_path):
+    one_dead_corner(tmp_path)
+    measured, dead = check_fo.simulated(tmp_path)
+    notes = {("ss_hot", "span"): "no start-up"}
+    lines = check_fo.compare(CASE, measured_like_the_logs(), notes, measured, [], dead)
+    line = next(line for line in lines if (line.corner, line.figure) == ("ss_hot", "span"))
+    assert line.note.startswith("no start-up; no simulated figure: ")
+
+
+def test_dead_corner_fails_even_where_its_misses_are_listed(tmp_path):
+    write_logs(tmp_path)
+    (check_fo.logs(tmp_path) / "startup" / "ff_cold" / "post.log").unlink()
+    measured, dead = check_fo.simulated(tmp_path)
+    listed = [check_fo.Listed("first_cut", "ff_cold", figure, "dasil:miss:fo_beyond_tables")
+              for figure in ("fmin", "fmax", "span", "strong_swing")]
+    lines = check_fo.compare(CASE, measured_like_the_logs(), {}, measured, listed, dead)
+    assert not check_fo.passed(lines)
+
+
+def test_dead_corner_listed_as_bench_passes(tmp_path):
+    write_logs(tmp_path)
+    (check_fo.logs(tmp_path) / "startup" / "ff_cold" / "post.log").unlink()
+    measured, dead = check_fo.simulated(tmp_path)
+    listed = [check_fo.Listed("first_cut", "ff_cold", check_fo.DEAD, "dasil:miss:fo_beyond_tables")]
+    lines = check_fo.compare(CASE, measured_like_the_logs(), {}, measured, listed, dead)
+    assert check_fo.passed(lines)
+    assert {line.verdict for line in lines if line.corner == "ff_cold"} == {"listed miss"}
+
+
+def test_bench_listing_of_a_live_corner_fails(tmp_path):
+    write_logs(tmp_path)
+    measured, dead = check_fo.simulated(tmp_path)
+    listed = [check_fo.Listed("first_cut", "ff_cold", check_fo.DEAD, "dasil:miss:fo_beyond_tables")]
+    lines = check_fo.compare(CASE, measured_like_the_logs(), {}, measured, listed, dead)
+    assert not check_fo.passed(lines)
+    assert [line.verdict for line in lines if line.figure == check_fo.DEAD] == ["listed miss now met"]
+
+
+def test_check_goes_on_past_a_dead_corner(tmp_path, monkeypatch, capsys):
+    # The first case loses ss_hot and the second is whole; both are reported
+    # and the check fails on the first one alone.
+    projects = {"first_cut": tmp_path / "first_cut", "probe_250": tmp_path / "probe_250"}
+    one_dead_corner(projects["first_cut"])
+    write_logs(projects["probe_250"])
+    monkeypatch.setattr(check_fo, "predict", lambda block, folder: (measured_like_the_logs(), {}))
+    monkeypatch.setattr(check_fo, "simulate", lambda case, work: projects[case.name])
+    work = tmp_path / "work"
+    assert check_fo.main(["--cases", str(TWO_CASES), "--work", str(work), "--label", "two"]) == 1
+
+    lines = json.loads((work / "two.json").read_text())
+    verdicts = {(line["case"], line["corner"], line["figure"]): line["verdict"] for line in lines}
+    assert {case for case, _, _ in verdicts} == {"first_cut", "probe_250"}
+    missed = {key for key, verdict in verdicts.items() if verdict != "met"}
+    assert missed == {key for key in verdicts if key[:2] == ("first_cut", "ss_hot")}
+    printed = capsys.readouterr().out
+    assert "two: FAIL, 5 unlisted miss(es)" in printed

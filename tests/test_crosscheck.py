@@ -21,7 +21,7 @@ QUANTITIES = ("CGG", "CGD", "GM")
 
 
 def find(rows, device, quantity):
-    found = [row for row in rows if row.device.startswith(device) and row.quantity == quantity]
+    found = [row for row in rows if row.device.split()[0] == device and row.quantity == quantity]
     assert len(found) == 1, f"{len(found)} rows of {quantity} for {device}"
     return found[0]
 
@@ -61,7 +61,7 @@ def test_body_effect_sense(rows, quantity):
 def test_report_of_real_rows(rows, tmp_path):
     report = json.loads(crosscheck.write(rows, tmp_path / "crosscheck.json").read_text())
     assert report["passed"] is True
-    assert len(report["rows"]) == 3 * len(QUANTITIES) + 2
+    assert len(report["rows"]) == len(BIASES) * len(QUANTITIES) + 2
 
 
 # ---------------------------------------------------------------- signs of the .ac deck

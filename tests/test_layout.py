@@ -11,19 +11,39 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dasil import family
 from dasil.layout import generator
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = "coupled_vco_8g7"
 FAMILY = ROOT / "tests" / "cases" / "first_cut.toml"
 
-# Smallest devices with the largest C3, 1 um NMOS fingers on the smallest pairs, and the
-# committed record of the block
+# Smallest devices with the largest C3, 1 um NMOS fingers on the smallest pairs, the
+# current-biased probe with its 76-finger PMOS pair, a single-finger NMOS pair whose
+# source bus lies under the drain pad, and the committed record of the block
 CASES = {
-    "layout_d": ROOT / "tests" / "cases" / "layout_d.toml",
-    "layout_h": ROOT / "tests" / "cases" / "layout_h.toml",
-    "sized":    ROOT / "design" / "sized" / f"{BLOCK}.toml",
+    "layout_d":  ROOT / "tests" / "cases" / "layout_d.toml",
+    "layout_h":  ROOT / "tests" / "cases" / "layout_h.toml",
+    "probe_250": ROOT / "tests" / "cases" / "probe_250.toml",
+    "weak_core": ROOT / "tests" / "cases" / "weak_core.toml",
+    "sized":     ROOT / "design" / "sized" / f"{BLOCK}.toml",
 }
+
+# The committed record still holds the voltage-biased core, with M5 written
+# out and no M6 to M8, so the reader refuses it until the block is sized again.
+STALE_RECORD = pytest.mark.xfail(
+    strict=True, raises=family.FamilyError,
+    reason="dasil:miss:stale_sized_record: design/sized/coupled_vco_8g7.toml predates the mirrored core")
+CASE_PARAMS = [pytest.param(name, marks=STALE_RECORD) if name == "sized" else name for name in CASES]
+
+# devices on the symmetry axis, and the devices each ring encloses
+AXIS = ("M5", "M6", "M7", "M8")
+RINGS = (
+    ("vss",   ("M1", "M2")),
+    ("vss",   ("M7", "M8")),
+    ("vwell", ("M3", "M4")),
+    ("vdd",   ("M5", "M6")),
+)
 
 
 # ---------------------------------------------------------------- helpers
@@ -44,6 +64,8 @@ def klayout(script, **values):
 
 
 def build(folder, family_path):
+    # The record is read here first, so a refused one fails with the reader's error
+    family.block(family_path, BLOCK)
     klayout("templates.py", block=BLOCK, family=family_path, out=folder / "layout")
     generated = generator.generate(BLOCK, folder / "layout" / "templates.json",
                                    folder / "layout" / f"{BLOCK}.json", family_path)
@@ -92,14 +114,26 @@ def assert_mirrored(generated):
         assert generated.devices[right].transform == generator.MIRRORED[generated.devices[left].transform]
 
 
+def assert_on_axis(generated):
+    for name in AXIS:
+        box = boxes(generated, name)
+        assert box[0][0] == -box[1][0], f"{name} is not centred on the axis"
+
+
 def assert_rings_enclose(generated):
-    groups = {"vss": ("M1", "M2"), "vwell": ("M3", "M4"), "vdd": ("M5",)}
-    assert sorted(ring["net"] for ring in generated.rings) == sorted(groups)
-    for ring in generated.rings:
-        inner = np.asarray(ring["inner"])
-        for name in groups[ring["net"]]:
+    # Each device must lie inside exactly one ring, the one of its group
+    assert len(generated.rings) == len(RINGS)
+    for net, names in RINGS:
+        for name in names:
             box = boxes(generated, name)
-            assert (box[0] > inner[0]).all() and (box[1] < inner[1]).all(), (ring["net"], name)
+            inside = []
+            for ring in generated.rings:
+                inner = np.asarray(ring["inner"])
+                if (box[0] > inner[0]).all() and (box[1] < inner[1]).all():
+                    inside.append(ring)
+            assert len(inside) == 1, f"{name} lies in {len(inside)} rings"
+            assert inside[0]["net"] == net, (name, inside[0]["net"])
+            assert sorted(inside[0]["devices"]) == sorted(names), (name, inside[0]["devices"])
 
 
 # ---------------------------------------------------------------- fixtures
@@ -108,7 +142,7 @@ def nominal(tmp_path_factory):
     return build(tmp_path_factory.mktemp("nominal"), FAMILY)
 
 
-@pytest.fixture(scope="module", params=list(CASES))
+@pytest.fixture(scope="module", params=CASE_PARAMS)
 def case(request, tmp_path_factory):
     return build(tmp_path_factory.mktemp(request.param), CASES[request.param])
 
@@ -125,16 +159,15 @@ def test_pairs_mirror_about_axis(nominal):
 
 
 def test_axis_devices_centred(nominal):
-    tail = boxes(nominal, "M5")
-    assert tail[0][0] == -tail[1][0]
+    assert_on_axis(nominal)
     mim = np.asarray(nominal.devices["C3"].pins["MIM"].xy)
     assert mim[:, 0].min() == -mim[:, 0].max()
 
 
 def test_rows_stack_upwards(nominal):
-    tops = {name: boxes(nominal, name)[1][1] for name in ("M1", "C1", "M3")}
-    bottoms = {name: boxes(nominal, name)[0][1] for name in ("C1", "M3", "M5")}
-    assert tops["M1"] < bottoms["C1"] and tops["C1"] < bottoms["M3"] and tops["M3"] < bottoms["M5"]
+    rows = ("M8", "M7", "M1", "C1", "M3", "M5", "M6")
+    for lower, upper in zip(rows, rows[1:]):
+        assert boxes(nominal, lower)[1][1] < boxes(nominal, upper)[0][1], f"{lower} reaches {upper}"
 
 
 def test_every_port_labelled_on_metal(nominal):
@@ -165,8 +198,7 @@ def test_case_keeps_mirror_rings_and_ports(case):
     assert_mirrored(case)
     assert_rings_enclose(case)
     assert {label["net"] for label in case.labels} == set(generator.PORTS)
-    tail = boxes(case, "M5")
-    assert tail[0][0] == -tail[1][0]
+    assert_on_axis(case)
     if "C3" in case.devices:
         mim = np.asarray(case.devices["C3"].pins["MIM"].xy)
         assert mim[:, 0].min() == -mim[:, 0].max()
@@ -174,7 +206,7 @@ def test_case_keeps_mirror_rings_and_ports(case):
 
 def test_case_buses_keep_their_gap(case):
     rules = case.tech.data["rules"]
-    for name in ("M1", "M3", "M5"):
+    for name in ("M1", "M3", "M5", "M6", "M7", "M8"):
         pins = case.tech.data["templates"][f"tpl_{name}"]["pins"]
         source, drain = np.asarray(pins["S"]["xy"]), np.asarray(pins["D"]["xy"])
         assert drain[0][1] - source[1][1] >= 2 * rules["Mn_e"], name
@@ -265,9 +297,11 @@ TERMINALS = {
     "ptank_p": ("M3.D", "M4.G", "C1.MINUS"),
     "ptank_n": ("M4.D", "M3.G", "C2.MINUS"),
     "psrc":    ("M3.S", "M4.S", "M5.D"),
-    "vss":     ("M1.S", "M2.S"),
-    "vdd":     ("M5.S",),
-    "vbias_p": ("M5.G",),
+    "nsrc":    ("M1.S", "M2.S", "M7.D"),
+    "vss":     ("M7.S", "M8.S"),
+    "vdd":     ("M5.S", "M6.S"),
+    "ibias_p": ("M5.G", "M6.G", "M6.D"),
+    "ibias_n": ("M7.G", "M8.G", "M8.D"),
 }
 
 

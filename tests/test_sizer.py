@@ -11,7 +11,7 @@ import pytest
 
 from conftest import ROOT
 
-from dasil import family, sizer, tables
+from dasil import family, operating, sizer, tables, tank
 
 FAMILY   = ROOT / "design" / "family.toml"
 EXPLICIT = ROOT / "tests" / "cases" / "sizer_explicit.toml"
@@ -20,8 +20,9 @@ TABLES   = ROOT / "build" / "tables"
 BLOCK    = "coupled_vco_8g7"
 
 
-def point(corner, swing=0.5, current=5e-3, vwell=0.3, vbias_p=0.1):
-    return sizer.Point(corner, vwell, vbias_p, frequency=8.7e9, swing=swing, current=current)
+def point(corner, swing=0.5, current=5e-3, vwell=0.3, ibias_p=160e-6, saturation=0.1):
+    return sizer.Point(corner, vwell, ibias_p, frequency=8.7e9, swing=swing, current=current,
+                       saturation=saturation)
 
 
 # ---------------------------------------------------------------- family file
@@ -48,7 +49,8 @@ def test_missing_budget_key_fails_and_writes_no_record(tmp_path, key):
     assert not (tmp_path / "build" / "sized").exists()
 
 
-@pytest.mark.parametrize("key", ["nmos_width", "choke_inductor", "vwell", "seed"])
+@pytest.mark.parametrize("key", ["nmos_width", "choke_inductor", "vwell", "ibias_p", "ibias_n", "ntail_width",
+                                 "ntail_finger", "seed"])
 def test_missing_search_key_fails(tmp_path, key):
     path = tmp_path / "family.toml"
     path.write_text(without(FAMILY.read_text(), key))
@@ -59,10 +61,15 @@ def test_missing_search_key_fails(tmp_path, key):
 @pytest.mark.parametrize("old, new, words", [
     ("swing_margin    = 0.45", 'swing_margin    = "a lot"', "plain number"),
     ("swing_margin    = 0.45", "swing_margin    = -0.1", "at least zero"),
-    ('nmos_width     = ["4 um", "40 um"]', 'nmos_width     = ["40 um", "4 um"]', "not a range"),
-    ('nmos_width     = ["4 um", "40 um"]', 'nmos_width     = ["4 um"]', "least, greatest"),
+    ('nmos_width     = ["6 um", "20 um"]', 'nmos_width     = ["20 um", "6 um"]', "not a range"),
+    ('nmos_width     = ["6 um", "20 um"]', 'nmos_width     = ["6 um"]', "least, greatest"),
     ('nmos_length    = "0.13 um"', 'nmos_length    = "0.13 m"', "outside the kit's range"),
     ('tail_finger    = "2 um"', 'tail_finger    = "20 um"', "outside the kit's range"),
+    ('ntail_finger   = "2 um"', 'ntail_finger   = "20 um"', "outside the kit's range"),
+    ('ibias_p        = ["100 uA", "400 uA"]', 'ibias_p        = ["400 uA", "100 uA"]', "not a range"),
+    ('ibias_p        = ["100 uA", "400 uA"]', 'ibias_p        = ["100 uV", "400 uA"]', "ibias_p"),
+    ('ibias_n        = ["60 uA", "250 uA"]', 'ibias_n        = "lots"', "ibias_n"),
+    ('saturation_margin = "0 V"', 'saturation_margin = "0 A"', "saturation_margin"),
     ("[coupled_vco_8g7.budget]", "[coupled_vco_8g7.budgets]", "unknown key"),
 ])
 def test_garbled_family_fails(tmp_path, old, new, words):
@@ -103,6 +110,40 @@ def test_controls_keep_a_least_span():
     assert sizer.controls_from(0.6, 0.59, (0.0, 0.6)) == [0.55, 0.6]
 
 
+def test_current_controls_keep_a_least_span():
+    step, span = sizer.CURRENT_STEP, sizer.LEAST_CURRENT_SPAN
+    assert sizer.controls_from(190.4e-6, 180.2e-6, (100e-6, 400e-6), step, span) == [180e-6, 200e-6]
+    assert sizer.controls_from(150e-6, 170e-6, (100e-6, 400e-6), step, span) == [150e-6, 170e-6]
+    assert sizer.controls_from(399e-6, 395e-6, (100e-6, 400e-6), step, span) == [380e-6, 400e-6]
+
+
+@pytest.mark.parametrize("high, middle", [(177e-6, 176e-6), (240e-6, 208e-6), (241e-6, 208e-6)])
+def test_control_grid_takes_the_middle_current(high, middle):
+    grid = sizer.control_grid({"vwell": [0.3, 1.0], "ibias_p": [175e-6, high]})
+    assert grid["vwell"] == [0.3, 1.0]
+    assert grid["ibias_p"] == [175e-6, pytest.approx(middle, abs=1e-12), high]
+
+
+def test_control_grid_without_a_middle_current_fails():
+    # 1 uA apart, the middle lands on an end of the range
+    with pytest.raises(sizer.SizerError, match="holds no middle point"):
+        sizer.control_grid({"vwell": [0.3, 1.0], "ibias_p": [175e-6, 176e-6]})
+
+
+@pytest.mark.parametrize("name", ["M6", "M8"])
+def test_mirror_reference_just_inside_the_kit(name):
+    # 223 um over 16 is 6 fingers of about 2 um, so the tail has 96
+    reference = sizer.mirror(name, 223e-6, 16, 0.13e-6, 2e-6)
+    assert reference.ng * 16 <= 100
+
+
+@pytest.mark.parametrize("name", ["M6", "M8"])
+def test_mirror_tail_past_the_kit_fails(name):
+    # 225 um over 16 rounds to 8 fingers, so the tail would have 128
+    with pytest.raises(sizer.SizerError, match="past the kit's 100"):
+        sizer.mirror(name, 225e-6, 16, 0.13e-6, 2e-6)
+
+
 def test_lengths_at_table_points():
     assert sizer.allowed_lengths(0.13e-6, 0.45e-6) == [0.13e-6, 0.18e-6, 0.25e-6, 0.35e-6, 0.45e-6]
     with pytest.raises(sizer.SizerError, match="no table length"):
@@ -137,19 +178,45 @@ def test_score_below_zero_only_when_every_budget_is_met():
 
 # ---------------------------------------------------------------- worst picks
 def test_least_swing_picked_in_both_orders():
-    weak, strong = point("ss_hot", swing=0.45, vbias_p=0.5), point("ss_hot", swing=0.62, vbias_p=0.1)
+    weak, strong = point("ss_hot", swing=0.45, ibias_p=175e-6), point("ss_hot", swing=0.62, ibias_p=240e-6)
     assert sizer.least([weak, strong], "swing") is weak
     assert sizer.least([strong, weak], "swing") is weak
 
 
 def test_greatest_current_picked_in_both_orders():
-    low, high = point("ff_cold", current=7e-3, vbias_p=0.5), point("ff_cold", current=8.9e-3, vbias_p=0.1)
+    low, high = point("ff_cold", current=7e-3, ibias_p=175e-6), point("ff_cold", current=8.9e-3, ibias_p=240e-6)
     assert sizer.greatest([low, high], "current") is high
     assert sizer.greatest([high, low], "current") is high
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_saturation_picked_in_both_orders(reverse):
+    points = [point("tt", saturation=0.12, ibias_p=175e-6), point("ff_cold", saturation=-0.03, ibias_p=240e-6),
+              point("ss_hot", saturation=0.02, ibias_p=208e-6)]
+    points = points[::-1] if reverse else points
+    assert sizer.least(points, "saturation").corner == "ff_cold"
+
+
+@pytest.mark.parametrize("order", [("M5", "M6", "M7", "M8"), ("M8", "M7", "M6", "M5")])
+def test_least_room_of_the_mirrors_in_both_orders(order):
+    rooms = {"M5": 0.08, "M6": 0.31, "M7": -0.02, "M8": 0.27}
+    assert tank.Saturation({name: rooms[name] for name in order}).least == ("M7", -0.02)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_weakest_and_strongest_settings_in_both_orders(reverse):
+    # The weakest swing and the most current fall on different settings
+    points = [point("ss_hot", swing=0.52, current=6.1e-3, vwell=0.3, ibias_p=175e-6),
+              point("ss_hot", swing=0.61, current=7.4e-3, vwell=1.0, ibias_p=240e-6),
+              point("ss_hot", swing=0.49, current=6.6e-3, vwell=1.0, ibias_p=175e-6)]
+    points = points[::-1] if reverse else points
+    weakest, strongest = sizer.least(points, "swing"), sizer.greatest(points, "current")
+    assert (weakest.vwell, weakest.ibias_p) == (1.0, 175e-6)
+    assert (strongest.vwell, strongest.ibias_p) == (1.0, 240e-6)
+
+
 def test_failed_points_not_picked():
-    failed = sizer.Point("ss_hot", 0.3, 0.3, failure="no start-up")
+    failed = sizer.Point("ss_hot", 0.3, 175e-6, failure="no start-up")
     good = point("ss_hot", swing=0.7)
     assert sizer.least([failed, good], "swing") is good
     assert sizer.least([good, failed], "swing") is good
@@ -186,12 +253,16 @@ def explicit_record(tmp_path_factory):
 
 def test_explicit_sizes_override_and_are_recorded(explicit_record):
     data = tomllib.loads(explicit_record.read_text())[BLOCK]
-    assert set(data["sizer"]["explicit"]) == {"M1", "M2", "M3", "M4", "M5", "C1", "C2", "C3", "choke_inductor",
-                                              "controls"}
+    assert set(data["sizer"]["explicit"]) == {"M1", "M2", "M3", "M4", "M6", "M8", "C1", "C2", "C3",
+                                              "choke_inductor", "ibias_n", "controls"}
     assert data["sizer"]["searched"] == []
     block = family.block(explicit_record, BLOCK)
     assert block.transistors["M3"].w == pytest.approx(240e-6) and block.capacitors["C3"].w == pytest.approx(7.3e-6)
     assert block.choke_inductor == pytest.approx(3.5e-9)
+    assert block.ibias_n == pytest.approx(125e-6)
+    assert block.transistors["M5"].ng == 16 * block.transistors["M6"].ng
+    assert block.transistors["M7"].w == pytest.approx(16 * block.transistors["M8"].w)
+    assert block.grid["ibias_p"] == pytest.approx([175e-6, 208e-6, 240e-6], abs=1e-12)
 
 
 def test_record_names_the_first_cut_misses(explicit_record):
@@ -228,10 +299,12 @@ def tank_device():
     return "sg13_lv_nmos"
 
 
+@pytest.mark.xfail(strict=True, reason="dasil:miss:record_not_resized: design/sized/coupled_vco_8g7.toml still "
+                                       "holds vbias_p and M5 and no longer reads")
 def test_committed_record_reads():
     block = family.block(RECORD, BLOCK)
     assert block.strongest is not None
-    for name in ("M1", "M3", "M5"):
+    for name in ("M1", "M3", "M5", "M6", "M7", "M8"):
         device = block.transistors[name]
         assert device.ng % 2 == 0
         assert device.l in tables.LENGTHS
@@ -257,22 +330,24 @@ def test_c3_places_the_ff_cold_top_end(tmp_path):
     assert 2e-6 < side < 12e-6
     target = 8.7e9 * 1.035 * 1.005
     state = sizer.corner_state(placed, spec, "ff_cold", str(TABLES))
-    after = [sizer.point(state, "ff_cold", vwell, vbias_p) for vwell, vbias_p in sizer.settings(placed, every=False)]
+    after = [sizer.point(state, "ff_cold", vwell, ibias_p) for vwell, ibias_p in sizer.settings(placed, every=False)]
     assert max(entry.frequency for entry in after) == pytest.approx(target, rel=0.003)
     assert max(entry.frequency for entry in before) > target
 
 
 # ---------------------------------------------------------------- high supply
-def test_dc_current_rise_at_high_supply_matches_the_review():
-    # The design review's DC model of the first cut at ff, -40 C, strongest
-    # setting: 8.42 mA at 1.00 V and 9.89 mA at 1.05 V (+17.5%).
+def test_dc_current_holds_both_references_and_rises_at_high_supply():
+    # The DC draw of the first cut at ff_cold and the strongest setting, as
+    # the DC point reads it through the PMOS tail and the sizer through the
+    # PMOS pair. Both count the two reference currents.
     spec = sizer.read_spec(EXPLICIT, BLOCK)
     block = family.block(ROOT / "tests" / "cases" / "first_cut.toml", BLOCK)
-    block = replace(block, strongest={"vwell": 0.3, "vbias_p": 0.0})
+    block = replace(block, strongest={"vwell": 0.3, "ibias_p": 240e-6})
     nominal, high = sizer.dc_currents(spec, block, str(TABLES))
-    assert nominal == pytest.approx(8.42e-3, rel=0.015)
-    assert high == pytest.approx(9.89e-3, rel=0.015)
-    assert high / nominal == pytest.approx(1.175, abs=0.01)
+    dc = operating.coupled_point(block, "ff_cold", 0.3, 240e-6, str(TABLES))
+    assert nominal == pytest.approx(dc.supply_current, rel=1e-6)
+    assert nominal - 2 * dc.nmos.current - 2 * dc.pmos.current == pytest.approx(365e-6, rel=1e-6)
+    assert 1.0 < high / nominal < 1.3
 
 
 # ---------------------------------------------------------------- kit limits

@@ -170,16 +170,27 @@ def test_unknown_quantity():
 # ---------------------------------------------------------------- bounds
 # Each case asks 1 mV (or 1 nm) past one edge of the grid.
 EDGES = [
-    ("L", 0.13e-6 - 1e-9, "below"), ("L", 1.0e-6 + 1e-9, "above"),
-    ("VGS", -0.25 - 1e-3, "below"), ("VGS", 1.65 + 1e-3, "above"),
-    ("VDS", -1e-3, "below"), ("VDS", 1.65 + 1e-3, "above"),
-    ("VSB", -0.4 - 1e-3, "below"), ("VSB", 0.6 + 1e-3, "above"),
+    (PMOS, "L", 0.13e-6 - 1e-9, "below"), (PMOS, "L", 1.0e-6 + 1e-9, "above"),
+    (PMOS, "VGS", -0.25 - 1e-3, "below"), (PMOS, "VGS", 2.0 + 1e-3, "above"),
+    (PMOS, "VDS", -1e-3, "below"), (PMOS, "VDS", 2.0 + 1e-3, "above"),
+    (PMOS, "VSB", -0.4 - 1e-3, "below"), (PMOS, "VSB", 0.6 + 1e-3, "above"),
+    (NMOS, "VGS", 2.0 + 1e-3, "above"), (NMOS, "VDS", 2.0 + 1e-3, "above"),
+    (NMOS, "VSB", -1e-3, "below"), (NMOS, "VSB", 0.6 + 1e-3, "above"),
 ]
 
 
-@pytest.mark.parametrize("axis, value, side", EDGES)
-def test_lookup_past_the_grid(axis, value, side):
-    table = tables.load(PMOS, "mos_tt", 27, built())
+def test_axes_of_the_built_tables():
+    nmos, pmos = (tables.load(device, "mos_tt", 27, built()).axes for device in (NMOS, PMOS))
+    assert nmos["VSB"] == pytest.approx([0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6])
+    assert pmos["VSB"][0] == pytest.approx(-0.4) and pmos["VSB"][-1] == pytest.approx(0.6)
+    for axes in (nmos, pmos):
+        assert axes["VGS"][0] == pytest.approx(-0.25) and axes["VGS"][-1] == pytest.approx(2.0)
+        assert axes["VDS"][0] == pytest.approx(0.0) and axes["VDS"][-1] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("device, axis, value, side", EDGES)
+def test_lookup_past_the_grid(device, axis, value, side):
+    table = tables.load(device, "mos_tt", 27, built())
     point = {"L": 0.13e-6, "VGS": 0.6, "VDS": 0.6, "VSB": 0.0, axis: value}
     with pytest.raises(tables.TableError, match=rf"CGG asked at {axis} = .*{side} the table's"):
         table.at("CGG", **point)
@@ -187,18 +198,21 @@ def test_lookup_past_the_grid(axis, value, side):
         table.grid("GM_ID", **point)
 
 
-@pytest.mark.parametrize("axis, value", [("L", 1.0e-6), ("VGS", -0.25), ("VGS", 1.5), ("VDS", 0.0), ("VSB", -0.4)])
-def test_lookup_on_the_grid_edge(axis, value):
-    table = tables.load(PMOS, "mos_tt", 27, built())
+@pytest.mark.parametrize("device, axis, value", [
+    (PMOS, "L", 1.0e-6), (PMOS, "VGS", -0.25), (PMOS, "VGS", 2.0), (PMOS, "VDS", 0.0), (PMOS, "VDS", 2.0),
+    (PMOS, "VSB", -0.4), (NMOS, "VSB", 0.0), (NMOS, "VSB", 0.6), (NMOS, "VGS", 2.0),
+])
+def test_lookup_on_the_grid_edge(device, axis, value):
+    table = tables.load(device, "mos_tt", 27, built())
     point = {"L": 0.13e-6, "VGS": 0.6, "VDS": 0.6, "VSB": 0.0, axis: value}
     assert np.isfinite(table.at("CGG", **point))
 
 
 def test_lookup_along_a_trajectory_one_bad_point():
     table = tables.load(NMOS, "mos_tt", 27, built())
-    vgs = np.linspace(0.5, 1.7, 13)
-    with pytest.raises(tables.TableError, match="VGS = 1.7"):
-        table.at("GM", 0.13e-6, vgs, 1.0 - (vgs - 1.0), 0.0)
+    vgs = np.linspace(0.5, 2.1, 17)
+    with pytest.raises(tables.TableError, match="VGS = 2.1"):
+        table.at("GM", 0.13e-6, vgs, 2.1 - vgs, 0.0)
 
 
 def test_pygmid_and_point_lookups_agree():
@@ -323,36 +337,73 @@ def test_build_stops_on_a_failed_run(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- corner check
 # Negative conductance (gm - gds)/2 of each pair and DC supply current at
-# the weakest setting, from the op run of the first-cut netlist (coupled_vco_8g7
-# first cut sizing, section 3). The tables must give each within 3%.
-FIRST_CUT = {
-    "tt":      {"nmos": 1.89e-3, "pmos": 8.31e-3,  "current": 5.35e-3},
-    "ss_hot":  {"nmos": 1.41e-3, "pmos": 6.31e-3,  "current": 4.05e-3},
-    "ff_cold": {"nmos": 2.43e-3, "pmos": 11.29e-3, "current": 7.03e-3},
-}
+# the weakest setting, from an op run of the first-cut netlist with the
+# bench's inductors and references at each corner's MOS, MIM and
+# temperature. The tables must give each within 3%.
+FIRST_CUT = ROOT / "tests" / "cases" / "first_cut.toml"
 CORNER_TOLERANCE = 0.03
+OP_CORNERS = {"tt": ("mos_tt", 27, "cap_typ"), "ss_hot": ("mos_ss", 85, "cap_wcs"),
+              "ff_cold": ("mos_ff", -40, "cap_bcs")}
+PRINTED_OP = ("xm1_gm", "xm1_gds", "xm3_gm", "xm3_gds", "supply")
+
+
+def first_cut_block():
+    from dasil import family
+    return family.block(FIRST_CUT, "coupled_vco_8g7")
+
+
+def op_deck(block, corner):
+    from dasil import netlist
+    mos, temperature, cap = OP_CORNERS[corner]
+    load = netlist.environment().get_template("bench_load.sp.j2").render(block=block, si=netlist.si, kick=None)
+    lines = [f"* {block.name} first cut DC point at {corner}",
+             f".lib cornerMOSlv.lib {mos}", f".lib cornerCAP.lib {cap}",
+             f".include {ROOT / 'models' / 'lumped_inductor.sp'}", f".temp {temperature}",
+             f".param vdd = {block.supply}", f".param vwell_v = {block.weakest['vwell']}",
+             f".param ibias_p_a = {block.weakest['ibias_p']}", netlist.core(block), load, ".control", "op"]
+    for device, kind in (("xm1", "nmos"), ("xm3", "pmos")):
+        for name in ("gm", "gds"):
+            lines.append(f"let {device}_{name} = @n.xdut.{device}.nsg13_lv_{kind}[{name}]")
+    lines += ["let supply = -i(vdd)", f"print {' '.join(PRINTED_OP)} > op.txt", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def simulated_first_cut(tmp_path_factory):
+    block = first_cut_block()
+    folder = tmp_path_factory.mktemp("first_cut_op")
+    jobs = [spice.Job(folder / corner, op_deck(block, corner), ("op.txt",)) for corner in OP_CORNERS]
+    figures = {}
+    for corner, (path,) in zip(OP_CORNERS, spice.run_all(jobs, processes=1)):
+        values = {}
+        for line in path.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            values[name.strip()] = float(value)
+        assert set(values) == set(PRINTED_OP), path.read_text()
+        figures[corner] = {"nmos": (values["xm1_gm"] - values["xm1_gds"]) / 2,
+                           "pmos": (values["xm3_gm"] - values["xm3_gds"]) / 2, "current": values["supply"]}
+    return figures
 
 
 def first_cut_figures(limits=tables.LIMITS):
-    from dasil import family
-    block = family.block(ROOT / "tests" / "cases" / "first_cut.toml", "coupled_vco_8g7")
+    block = first_cut_block()
     figures = {}
-    for corner in FIRST_CUT:
-        point = operating.coupled_point(block, corner, block.weakest["vwell"], block.weakest["vbias_p"],
+    for corner in OP_CORNERS:
+        point = operating.coupled_point(block, corner, block.weakest["vwell"], block.weakest["ibias_p"],
                                         built(), limits)
         figures[corner] = {"nmos": point.nmos.negative_conductance, "pmos": point.pmos.negative_conductance,
                            "current": point.supply_current}
     return figures
 
 
-def misses(figures):
-    return [(corner, name, value, FIRST_CUT[corner][name])
+def misses(figures, simulated):
+    return [(corner, name, value, simulated[corner][name])
             for corner, values in figures.items() for name, value in values.items()
-            if abs(value / FIRST_CUT[corner][name] - 1) > CORNER_TOLERANCE]
+            if abs(value / simulated[corner][name] - 1) > CORNER_TOLERANCE]
 
 
-def test_first_cut_dc_point_from_the_tables():
-    assert misses(first_cut_figures()) == []
+def test_first_cut_dc_point_from_the_tables(simulated_first_cut):
+    assert misses(first_cut_figures(), simulated_first_cut) == []
 
 
 def swapped_limits(tmp_path, edit):
@@ -362,37 +413,49 @@ def swapped_limits(tmp_path, edit):
     return path
 
 
-def test_swapped_temperature_is_caught(tmp_path):
+def test_swapped_temperature_is_caught(tmp_path, simulated_first_cut):
     path = swapped_limits(tmp_path, lambda text: text.replace("temp    = 85", "temp    = -40"))
     assert tables.corner_conditions(path)["ss_hot"] == ("mos_ss", -40)
-    found = misses(first_cut_figures(path))
+    found = misses(first_cut_figures(path), simulated_first_cut)
     assert any(corner == "ss_hot" for corner, *_ in found)
 
 
-def test_swapped_corner_is_caught(tmp_path):
+def test_swapped_corner_is_caught(tmp_path, simulated_first_cut):
     def swap(text):
         return text.replace('process = "ss"', 'process = "xx"').replace(
             'process = "ff"', 'process = "ss"').replace('process = "xx"', 'process = "ff"')
 
     path = swapped_limits(tmp_path, swap)
-    found = {corner for corner, *_ in misses(first_cut_figures(path))}
+    found = {corner for corner, *_ in misses(first_cut_figures(path), simulated_first_cut)}
     assert found == {"ss_hot", "ff_cold"}
 
 
 def test_dc_point_current_balances():
-    from dasil import family
-    block = family.block(ROOT / "tests" / "cases" / "first_cut.toml", "coupled_vco_8g7")
-    point = operating.coupled_point(block, "tt", 0.3, 0.1, built())
+    block = first_cut_block()
+    point = operating.coupled_point(block, "tt", 0.3, 175e-6, built())
     choke = block.dc_resistance * block.choke_inductor
     assert block.supply - point.ntank == pytest.approx(point.nmos.current * choke, rel=1e-6)
     assert point.ptank == pytest.approx(point.pmos.current * choke, rel=1e-6)
     assert point.tail_current == pytest.approx(2 * point.pmos.current, rel=1e-6)
+    assert point.ntail_current == pytest.approx(2 * point.nmos.current, rel=1e-6)
+    assert point.supply_current == pytest.approx(2 * point.nmos.current + 2 * point.pmos.current + 175e-6 + 125e-6,
+                                                 rel=1e-6)
+
+
+def test_dc_point_nsrc_inside_the_nmos_tables():
+    # The NMOS tail lifts nsrc about 0.14 V at tt, inside the 0 to 0.6 V of VSB
+    point = operating.coupled_point(first_cut_block(), "tt", 0.3, 175e-6, built())
+    assert 0.05 < point.nsrc < 0.3
 
 
 def test_dc_point_past_the_well_range():
     # At vwell 0 V the pair's source would sit about 0.5 V above its well,
     # past the 0.4 V of forward bias that the PMOS table holds.
-    from dasil import family
-    block = family.block(ROOT / "tests" / "cases" / "first_cut.toml", "coupled_vco_8g7")
     with pytest.raises(operating.OperatingError, match="psrc"):
-        operating.coupled_point(block, "tt", 0.0, 0.1, built())
+        operating.coupled_point(first_cut_block(), "tt", 0.0, 175e-6, built())
+
+
+@pytest.mark.parametrize("current", [0.0, -10e-6])
+def test_dc_point_without_a_reference_current(current):
+    with pytest.raises(operating.OperatingError, match="must be positive"):
+        operating.coupled_point(first_cut_block(), "tt", 0.3, current, built())

@@ -166,18 +166,24 @@ def test_inductor_model_against_ngspice(tmp_path, block):
 
 
 # ---------------------------------------------------------------- devices
+# DC point of the first cut at tt and its weakest setting in an op run of
+# the netlist with the bench's inductors and references: ntank 0.9989 V,
+# nsrc 0.1420 V, psrc 0.4899 V and ptank 0.0021 V, and (gm - gds)/2 of
+# 1.460 mS for M1 at tt and 1.186 mS at ss_hot.
+NMOS_BIAS = (0.9989 - 0.1420, 0.1420)
+PMOS_BIAS = (0.4899 - 0.0021, 0.3 - 0.4899)
+
+
 def test_small_signal_conductance_of_the_first_cut(block):
-    # The NMOS pair at the first cut's DC point at tt gives 1.89 mS of
-    # negative conductance in the op run (first-cut sizing, section 3).
     table = tables.load("sg13_lv_nmos", "mos_tt", 27, built())
     unit = tank.device(table, block.transistors["M1"], 1)
-    values = tank.small_signal(unit, 0.9978, 0.0)
-    assert -values.conductance == pytest.approx(1.89e-3, rel=0.03)
+    values = tank.small_signal(unit, *NMOS_BIAS)
+    assert -values.conductance == pytest.approx(1.460e-3, rel=0.03)
 
 
 @pytest.mark.parametrize("device, sign, gate_source, vsb", [
-    ("sg13_lv_nmos", 1, 0.9978, 0.0),
-    ("sg13_lv_pmos", -1, 0.4981, -0.2006),
+    ("sg13_lv_nmos", 1, *NMOS_BIAS),
+    ("sg13_lv_pmos", -1, *PMOS_BIAS),
 ])
 def test_describing_function_at_a_small_swing(block, device, sign, gate_source, vsb):
     table = tables.load(device, "mos_tt", 27, built())
@@ -199,31 +205,33 @@ def test_negative_conductance_falls_with_swing(block):
 def test_swing_past_the_tables_is_an_error(block):
     table = tables.load("sg13_lv_nmos", "mos_tt", 27, built())
     unit = tank.device(table, block.transistors["M1"], 1)
+    tank.pair_cycle(unit, 1.0, 1.98, 0.0)
     with pytest.raises(tables.TableError, match="above the table's upper bound"):
-        tank.pair_cycle(unit, 1.0, 1.4, 0.0)
+        tank.pair_cycle(unit, 1.0, 2.2, 0.0)
 
 
 # ---------------------------------------------------------------- whole core
 def test_first_cut_weakest_setting_at_tt(block):
-    # The startup bench of the first cut settles at 0.660 V and the tune bench
-    # gives 9.063 GHz at this setting at tt (first-cut sizing, sections 3 and 5).
+    # The tune bench of the first cut at tt gives 9.114 GHz and 0.499 V at
+    # this setting (signoff sim tune --schematic --corner tt).
     result = tank.weakest(block, "tt", built())
-    assert result.frequency == pytest.approx(9.063e9, rel=0.05)
-    assert result.swing == pytest.approx(0.660, rel=0.10)
+    assert result.frequency == pytest.approx(9.114e9, rel=0.05)
+    assert result.swing == pytest.approx(0.499, rel=0.10)
     assert result.frequency == pytest.approx(result.lossy_frequency, rel=0.10)
 
 
 def test_start_up_of_the_first_cut(block):
     state = tank.core(block, "ss_hot", built())
-    values = tank.start_up(state, block.weakest["vwell"], block.weakest["vbias_p"])
+    values = tank.start_up(state, block.weakest["vwell"], block.weakest["ibias_p"])
     assert values["loop_gain"] > 1
-    assert values["nmos"] == pytest.approx(1.41e-3, rel=0.05)
+    assert values["nmos"] == pytest.approx(1.186e-3, rel=0.05)
 
 
 def test_core_without_start_up(block, tmp_path):
-    # NMOS pair of 1 um and a tail of 4 um
-    text = FAMILY.read_text().replace('w  = "5 um"', 'w  = "1 um"').replace('w  = "40 um"', 'w  = "4 um"')
-    text = text.replace("ng = 20", "ng = 2")
+    # NMOS pair of 1 um, and each tail the size of its own reference
+    text = FAMILY.read_text().replace('w  = "5 um"', 'w  = "1 um"')
+    text = text.replace("pmos_ratio         = 16", "pmos_ratio         = 1")
+    text = text.replace("nmos_ratio         = 16", "nmos_ratio         = 1")
     path = tmp_path / "family.toml"
     path.write_text(text)
     weak = family.block(path, BLOCK)
@@ -235,7 +243,42 @@ def test_tail_past_the_well_range(block):
     # At vwell 0 V psrc would sit more than 0.4 V above the well, past the tables
     state = tank.core(block, "tt", built())
     with pytest.raises(tank.TankError, match="psrc"):
-        tank.oscillate(state, 0.0, 0.1)
+        tank.oscillate(state, 0.0, 175e-6)
+
+
+# ---------------------------------------------------------------- mirrors
+@pytest.mark.parametrize("current", [0.0, -1e-6])
+def test_reference_without_current_fails(block, current):
+    state = tank.core(block, "tt", built())
+    with pytest.raises(tank.TankError, match="must be positive"):
+        tank.diode_voltage(state, state.preference, current)
+
+
+def test_reference_past_the_tables_fails(block):
+    # 2.5 um of M8 carries far less than 50 mA even at 2 V
+    state = tank.core(block, "tt", built())
+    with pytest.raises(tank.TankError, match="edge of the tables"):
+        tank.diode_voltage(state, state.nreference, 50e-3)
+
+
+@pytest.mark.parametrize("reference", ["preference", "nreference"])
+def test_reference_voltage_rises_with_current(block, reference):
+    state = tank.core(block, "tt", built())
+    unit = getattr(state, reference)
+    low, high = (tank.diode_voltage(state, unit, current) for current in (100e-6, 200e-6))
+    assert 0.2 < low < high < 1.0
+
+
+def test_mirror_rooms_of_the_first_cut(block):
+    # A diode-connected reference keeps its VT of room. The first cut's NMOS
+    # tail sits in triode, its drain at about 0.14 V under a 0.24 V overdrive.
+    state = tank.core(block, "tt", built())
+    _, nsrc, _ = tank.nmos_side(state, 0.0, exact=True)
+    psrc, _, _ = tank.pmos_side(state, 0.0, block.weakest["vwell"], block.weakest["ibias_p"], exact=True)
+    room = tank.saturation(state, nsrc, psrc, block.weakest["ibias_p"])
+    assert set(room.margins) == {"M5", "M6", "M7", "M8"}
+    assert room.margins["M6"] > 0.2 and room.margins["M8"] > 0.2
+    assert room.least[0] == "M7" and room.least[1] < 0
 
 
 @pytest.mark.parametrize("frequencies, low, high", [

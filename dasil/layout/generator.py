@@ -207,6 +207,23 @@ class Generator:
         high_y = max(drain[1][1], gate[1][1])
         self.stack("Metal3", "Metal3", [[low_x, low_y], [high_x, high_y]])
 
+    def source_drop(self, name, pad, track):
+        # Span of the inner end of an NMOS source bus that rises to Metal5.
+        # The span is kept one space clear of the drain pad where the two
+        # share a height.
+        wide_space = self.tech.steps(self.tech.rule("Mn_e"))
+        source = self.box(self.pin(name, "S"))
+        clear = pad[0][1] < source[1][1] + wide_space
+        if source[0][0] < 0:
+            low_x, high_x = max(source[1][0] - 2 * track, source[0][0]), source[1][0]
+            if clear:
+                low_x = max(low_x, pad[1][0] + wide_space)
+        else:
+            low_x, high_x = source[0][0], min(source[0][0] + 2 * track, source[1][0])
+            if clear:
+                high_x = min(high_x, pad[0][0] - wide_space)
+        return low_x, high_x
+
     def join_rings(self, first, second, width):
         # A Metal2 bar on the axis ties two rings of the same net
         lower, upper = sorted((np.asarray(first), np.asarray(second)), key=lambda box: box[0][1])
@@ -287,13 +304,21 @@ class Generator:
         # NMOS drains up to TopMetal1 beside the pair
         # The pad is held one space above the gate row. Short fingers put the
         # drain low, and a pad centred on it would reach the other drain's joint.
+        # A single source strip can lie wholly under the pad, which is then
+        # raised one space above the source bus to leave room for its drop.
         half = (top + 1) // 2
+        least_drop = tech.steps(tech.rule("Vn_a") + 2 * tech.rule("Mn_c1"))
+        wide_space = tech.steps(tech.rule("Mn_e"))
         pads = []
         for name, sign, net in (("M1", -1, "ntank_p"), ("M2", 1, "ntank_n")):
             drain = self.box(self.pin(name, "D"))
             gate = self.box(self.pin(name, "G"))
             middle = max((drain[0][1] + drain[1][1]) // 2, gate[1][1] + space + half)
             pad = [[sign * land_x - half, middle - half], [sign * land_x + half, middle + half]]
+            low_x, high_x = self.source_drop(name, pad, track)
+            if high_x - low_x < least_drop:
+                middle = self.box(self.pin(name, "S"))[1][1] + wide_space + half
+                pad = [[sign * land_x - half, middle - half], [sign * land_x + half, middle + half]]
             near = drain[0][0] if sign < 0 else drain[1][0]
             self.stack("Metal3", "Metal4", [[sign * land_x, drain[0][1]], [near, drain[1][1]]], cuts=False)
             self.stack("Metal3", "TopMetal1", pad)
@@ -349,22 +374,13 @@ class Generator:
 
         # NMOS pair sources down to the tail drain on Metal5
         # Each source bus rises to Metal5 at its inner end, and the drop runs
-        # over the gate bar, whose joint holds Metal2 to Metal4. The drop is
-        # kept one space clear of the drain pad where the two share a height.
+        # over the gate bar, whose joint holds Metal2 to Metal4.
         sink_drain = self.box(self.pin("M7", "D"))
         self.stack("Metal2", "Metal5", sink_drain)
-        wide_space = tech.steps(tech.rule("Mn_e"))
         drops = []
         for name, pad in zip(("M1", "M2"), pads):
             source = self.box(self.pin(name, "S"))
-            if source[0][0] < 0:
-                low_x, high_x = max(source[1][0] - 2 * track, source[0][0]), source[1][0]
-                if pad[0][1] < source[1][1] + wide_space:
-                    low_x = max(low_x, pad[1][0] + wide_space)
-            else:
-                low_x, high_x = source[0][0], min(source[0][0] + 2 * track, source[1][0])
-                if pad[0][1] < source[1][1] + wide_space:
-                    high_x = min(high_x, pad[0][0] - wide_space)
+            low_x, high_x = self.source_drop(name, pad, track)
             self.stack("Metal2", "Metal5", [[low_x, source[0][1]], [high_x, source[1][1]]])
             self.stack("Metal5", "Metal5", [[low_x, sink_drain[0][1]], [high_x, source[1][1]]])
             drops.append((low_x, high_x))

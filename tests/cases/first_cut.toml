@@ -6,6 +6,8 @@
 # ---------------------------------------------------------------- coupled_vco_8g7
 # First cut, sized by hand (doc/first_cut.rst), kept as a fixed-size case
 # of the tank equations and of the tests after the sizer took the block over.
+# Its 40 um PMOS tail is now 16 times the 2.5 um reference M6, and the NMOS
+# pair sits on a tail of 16 times the 2.5 um M8 at 125 uA.
 [coupled_vco_8g7]
 topology           = "coupled"
 supply             = "1.0 V"

@@ -53,8 +53,8 @@ corner = "ss_hot"
 figure = "span"
 row    = "dasil:miss:fo_span"
 
-# The swing of the strongest settings runs past 1.3 V, where the NMOS
-# drain passes the 1.65 V edge of the tables, so the equations give no figure.
+# The swing of the strongest settings takes the NMOS drain past the edge
+# of the tables, so the equations give no figure.
 [[miss]]
 case   = "no_c3"
 corner = "ff_cold"

@@ -5,11 +5,10 @@
 
 # ---------------------------------------------------------------- coupled_vco_8g7
 # A PMOS pair of 40 um by 0.45 um, whose tail runs down to near cut-off at
-# vbias_p 0.45 V, where the gate-to-well capacitance of the pair is about as
-# large as its gate-source capacitance. An 18 um NMOS pair carries the start
-# at ss_hot, so the swing at tt and ff_cold runs past 1.3 V, the edge of the
-# tables. 6 nH chokes and a 10 um C3, after the schematic probe of the
-# sizer issue.
+# an ibias_p of 11 uA, where the gate-to-well capacitance of the pair is
+# about as large as its gate-source capacitance. An 18 um NMOS pair on a
+# 200 uA reference carries the start at ss_hot. 6 nH chokes and a 10 um
+# C3, after the schematic probe of the sizer issue.
 [coupled_vco_8g7]
 topology           = "coupled"
 supply             = "1.0 V"

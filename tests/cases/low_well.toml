@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- coupled_vco_8g7
-# vwell at 0 V with the strongest vbias_p forward-biases the sources of
-# M3 and M4 by about 0.48 V at tt. One grid point keeps the run short.
+# vwell at 0 V with the strongest ibias_p (240 uA) forward-biases the
+# sources of M3 and M4 past the 0.4 V row at tt. One grid point keeps the
+# run short.
 [coupled_vco_8g7]
 topology           = "coupled"
 supply             = "1.0 V"

@@ -25,6 +25,7 @@ high_margin     = 0.035
 balance_margin  = 0.05
 stress_margin   = 0.05
 forward_margin  = 0.10
+saturation_margin = "0 V"
 
 [coupled_vco_8g7.search]
 seed        = 1

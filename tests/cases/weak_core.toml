@@ -4,12 +4,10 @@
 # ------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- coupled_vco_8g7
-# The controls are those of the first cut in tests/cases/first_cut.toml. The NMOS
-# pair is halved to 2.5 um and the tail M5 to 20 um, so at tt the core
-# settles at 0.185 V, below 0.4 V (signoff sim startup --schematic
-# --corner tt --samples 0 on this file). With the NMOS pair cut alone
-# (2, 1 and 0.5 um, tail at 40 um) the same run settled at 0.489, 0.432
-# and 0.406 V, because the PMOS pair carries most of the loss.
+# The first cut of tests/cases/first_cut.toml with the NMOS pair halved to
+# 2.5 um on a 60 uA reference, and the PMOS tail halved by a 1.25 um M6 on
+# 87 to 120 uA. At tt the core does not start (signoff sim startup
+# --schematic --corner tt --samples 0 on this file prints a swing of 0 V).
 [coupled_vco_8g7]
 topology           = "coupled"
 supply             = "1.0 V"
