@@ -66,6 +66,7 @@ class Case:
     name: str
     family: Path
     about: str
+    patch: Path = None
 
 
 @dataclass(frozen=True)
@@ -101,9 +102,12 @@ def read_cases(path=CASES):
     cases, listed = [], []
     for entry in data.get("case", []):
         try:
-            cases.append(Case(entry["name"], ROOT / entry["family"], entry["about"]))
+            patch = ROOT / entry["patch"] if "patch" in entry else None
+            cases.append(Case(entry["name"], ROOT / entry["family"], entry["about"], patch))
         except (KeyError, TypeError) as error:
             raise CheckError(f"{path}: a case lacks its name, family or about") from error
+        if patch is not None and not patch.is_file():
+            raise CheckError(f"{path}: case {entry['name']}: no such patch {patch}")
     names = {case.name for case in cases}
     if not cases or len(names) != len(cases):
         raise CheckError(f"{path}: expected cases with distinct names")
@@ -158,6 +162,8 @@ def predict(block, folder="build/tables"):
                 state = tank.core(block, corner, folder)
                 found = tank.core_conductance(state, block.weakest["vwell"], block.weakest["ibias_p"])
                 figures[(corner, "conductance")] = found.core * 1e3
+                gain = tank.start_up(state, block.weakest["vwell"], block.weakest["ibias_p"])["loop_gain"]
+                notes[(corner, "conductance")] = f"predicted loop gain {gain:.3f} at the weakest setting"
             except PREDICTION_ERRORS as error:
                 unknown(corner, ("conductance",), error)
     return figures, notes
@@ -168,6 +174,28 @@ def strongest(block, band):
     if block.strongest is not None:
         return (block.strongest["vwell"], block.strongest["ibias_p"])
     return max(band.points, key=lambda setting: band.points[setting].current)
+
+
+# ---------------------------------------------------------------- planted faults
+def patched(case, work):
+    """The case with its patch applied to a copy of its family file.
+
+    A fault of tests/faults names the committed file, so the copy keeps its
+    path under a tree of its own.
+    """
+    if case.patch is None:
+        return case
+    tree = Path(work).resolve() / f"{case.name}.tree"
+    if tree.exists():
+        shutil.rmtree(tree)
+    relative = case.family.resolve().relative_to(ROOT)
+    (tree / relative).parent.mkdir(parents=True)
+    shutil.copy2(case.family, tree / relative)
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(case.patch)], cwd=tree,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CheckError(f"{case.name}: {case.patch.name} does not apply ({(result.stdout + result.stderr).strip()})")
+    return Case(case.name, tree / relative, case.about)
 
 
 # ---------------------------------------------------------------- simulation
@@ -375,6 +403,7 @@ def main(argv=None):
         for case in cases:
             if arguments.only and case.name not in arguments.only:
                 continue
+            case = patched(case, arguments.work)
             block = family.block(case.family, BLOCK)
             predicted, notes = predict(block, arguments.tables)
             measured, dead = simulated(simulate(case, arguments.work))

@@ -13,6 +13,7 @@ import numpy as np
 import scipy.io
 from pygmid import Lookup
 from scipy.interpolate import RegularGridInterpolator
+from scipy.ndimage import map_coordinates
 
 from dasil import mim, spice
 from dasil.netlist import environment, si, um
@@ -305,6 +306,9 @@ class Table:
             if name not in self.lookup:
                 raise TableError(f"{path}: the table lacks {name}")
         self.axes = {name: np.atleast_1d(self.lookup[name]).astype(float) for name in AXES}
+        self.lows = np.array([self.axes[name][0] for name in AXES])
+        self.highs = np.array([self.axes[name][-1] for name in AXES])
+        self.tolerance = 1e-9 * np.maximum(np.abs(self.lows), np.abs(self.highs))
         self.interpolators = {}
         shape = tuple(len(self.axes[name]) for name in AXES)
         for name in STORED:
@@ -370,42 +374,70 @@ class Table:
 
     def at(self, quantity, L, VGS, VDS, VSB=0.0, fingers=REFERENCE_FINGERS):
         """Point by point lookup along arrays of equal length, such as one cycle of a swing."""
-        self.check(quantity, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
         finger_share(fingers)
-        points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VGS, VDS, VSB)))
-        shape = points[0].shape
-        stacked = np.stack([point.ravel() for point in points], axis=-1)
-
-        # A point on an edge within the check's rounding is moved onto it
-        for column, name in enumerate(AXES):
-            stacked[:, column] = np.clip(stacked[:, column], self.axes[name][0], self.axes[name][-1])
-        result = self.interpolator(quantity, fingers)(stacked)
+        key = (quantity.upper(), fingers)
+        shape, stacked = self.points(quantity, L, VGS, VDS, VSB)
+        result = self.evaluate(key, lambda: self.values(quantity, fingers), stacked)
         return result.reshape(shape) if shape else float(result[0])
 
     def many(self, quantities, L, VGS, VDS, VSB=0.0, fingers=REFERENCE_FINGERS):
         """Several quantities point by point in one interpolation, as a name -> array mapping."""
-        key = (tuple(name.upper() for name in quantities), fingers)
-        self.check("/".join(key[0]), L=L, VGS=VGS, VDS=VDS, VSB=VSB)
         finger_share(fingers)
-        if key not in self.interpolators:
-            stacked = np.stack([self.values(name, fingers) for name in key[0]], axis=-1)
-            self.interpolators[key] = RegularGridInterpolator(
-                tuple(self.axes[name] for name in AXES), stacked, method="linear", bounds_error=True)
-        points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VGS, VDS, VSB)))
-        shape = points[0].shape
-        stacked = np.stack([point.ravel() for point in points], axis=-1)
-        for column, name in enumerate(AXES):
-            stacked[:, column] = np.clip(stacked[:, column], self.axes[name][0], self.axes[name][-1])
-        result = self.interpolators[key](stacked)
+        key = (tuple(name.upper() for name in quantities), fingers)
+        shape, stacked = self.points("/".join(key[0]), L, VGS, VDS, VSB)
+        result = self.evaluate(key, lambda: np.stack([self.values(name, fingers) for name in key[0]], axis=-1),
+                               stacked)
         return {name: result[:, index].reshape(shape) for index, name in enumerate(key[0])}
 
-    def interpolator(self, quantity, fingers):
-        key = (quantity.upper(), fingers)
+    def points(self, quantity, L, VGS, VDS, VSB):
+        """Lookup points as rows of (L, VGS, VDS, VSB), checked against the axes."""
+        try:
+            points = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, VGS, VDS, VSB)))
+        except ValueError:
+            self.check(quantity, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
+            raise
+        shape = points[0].shape
+        stacked = np.stack([point.ravel() for point in points], axis=-1)
+
+        # The detailed check runs only on a point that fails the quick one
+        low, high = stacked.min(axis=0), stacked.max(axis=0)
+        if not (np.all(low >= self.lows - self.tolerance) and np.all(high <= self.highs + self.tolerance)):
+            self.check(quantity, L=L, VGS=VGS, VDS=VDS, VSB=VSB)
+            raise TableError(f"{self}: {quantity} asked outside the table")
+
+        # A point on an edge within the check's rounding is moved onto it
+        return shape, np.clip(stacked, self.lows, self.highs)
+
+    def evaluate(self, key, values, stacked):
+        """Linear interpolation, on the slice of one length where every point has it.
+
+        Every device is read at a length of the table, and the other axes are
+        evenly stepped, so the slice is interpolated by ndimage on fractional
+        indices, which costs far less per call than a grid interpolator.
+        """
+        lengths = self.axes["L"]
+        match = np.flatnonzero(lengths == stacked[0, 0])
+        if match.size and np.all(stacked[:, 0] == stacked[0, 0]):
+            index = int(match[0])
+            if (key, index) not in self.interpolators:
+                data = values()[index]
+                self.interpolators[(key, index)] = [np.ascontiguousarray(data[..., part])
+                                                    for part in range(data.shape[-1])] if data.ndim == 4 else [data]
+            coordinates = np.empty((3, len(stacked)))
+            for row, name in enumerate(AXES[1:]):
+                axis = self.axes[name]
+                coordinates[row] = (stacked[:, row + 1] - axis[0]) * ((len(axis) - 1) / (axis[-1] - axis[0]))
+            parts = [map_coordinates(data, coordinates, order=1, mode="nearest")
+                     for data in self.interpolators[(key, index)]]
+            return np.stack(parts, axis=-1) if len(parts) > 1 or self.stacked(key) else parts[0]
         if key not in self.interpolators:
             self.interpolators[key] = RegularGridInterpolator(
-                tuple(self.axes[name] for name in AXES), self.values(quantity, fingers),
-                method="linear", bounds_error=True)
-        return self.interpolators[key]
+                tuple(self.axes[name] for name in AXES), values(), method="linear", bounds_error=True)
+        return self.interpolators[key](stacked)
+
+    @staticmethod
+    def stacked(key):
+        return isinstance(key[0], tuple)
 
 
 def load(device, corner, temperature, folder="build/tables"):

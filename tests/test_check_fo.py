@@ -11,7 +11,7 @@ import pytest
 
 from conftest import ROOT
 
-from dasil import check_fo, tank
+from dasil import check_fo, family, tank
 
 CASE = check_fo.Case("first_cut", ROOT / "tests" / "cases" / "first_cut.toml", "first cut")
 TWO_CASES = ROOT / "tests" / "cases" / "fo_two_cases.toml"
@@ -175,9 +175,10 @@ def test_committed_case_list_reads():
 
 def test_sizer_case_list_reads():
     cases, listed = check_fo.read_cases(ROOT / "tests" / "cases" / "sizer_cases.toml")
-    assert [case.name for case in cases] == ["sized"]
+    assert [case.name for case in cases] == ["sized", "half_nmos"]
     assert all(case.family.is_file() for case in cases)
-    assert all(miss.case == "sized" for miss in listed)
+    assert [case.patch.name for case in cases if case.patch] == ["half_nmos_width.patch"]
+    assert {miss.case for miss in listed} <= {"sized", "half_nmos"}
 
 
 def test_missing_case_list(tmp_path):
@@ -389,3 +390,32 @@ def test_check_goes_on_past_a_dead_corner(tmp_path, monkeypatch, capsys):
     assert missed == {key for key in verdicts if key[:2] == ("first_cut", "ss_hot")}
     printed = capsys.readouterr().out
     assert "two: FAIL, 5 unlisted miss(es)" in printed
+
+
+# ---------------------------------------------------------------- cases with a planted fault
+def test_patched_case_halves_the_nmos_pair(tmp_path):
+    case = check_fo.Case("half_nmos", ROOT / "design" / "sized" / "coupled_vco_8g7.toml", "fault",
+                         ROOT / "tests" / "faults" / "half_nmos_width.patch")
+    found = check_fo.patched(case, tmp_path)
+    record = family.block(case.family, check_fo.BLOCK)
+    halved = family.block(found.family, check_fo.BLOCK)
+    for name in ("M1", "M2"):
+        assert halved.transistors[name].w == pytest.approx(record.transistors[name].w / 2)
+    for name in ("M5", "M6", "M7", "M8"):
+        assert halved.transistors[name] == record.transistors[name]
+    assert found.patch is None
+
+
+def test_patch_that_does_not_apply(tmp_path):
+    case = check_fo.Case("half_probe", ROOT / "tests" / "cases" / "probe_250.toml", "fault",
+                         ROOT / "tests" / "faults" / "half_nmos_width.patch")
+    with pytest.raises(check_fo.CheckError, match="does not apply"):
+        check_fo.patched(case, tmp_path)
+
+
+def test_case_list_with_a_missing_patch(tmp_path):
+    path = tmp_path / "cases.toml"
+    path.write_text('[[case]]\nname = "lost"\nfamily = "design/sized/coupled_vco_8g7.toml"\n'
+                    'about = "a fault whose patch is gone"\npatch = "tests/faults/nokit.patch"\n')
+    with pytest.raises(check_fo.CheckError, match="no such patch"):
+        check_fo.read_cases(path)

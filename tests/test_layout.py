@@ -29,12 +29,7 @@ CASES = {
     "sized":     ROOT / "design" / "sized" / f"{BLOCK}.toml",
 }
 
-# The committed record still holds the voltage-biased core, with M5 written
-# out and no M6 to M8, so the reader refuses it until the block is sized again.
-STALE_RECORD = pytest.mark.xfail(
-    strict=True, raises=family.FamilyError,
-    reason="dasil:miss:stale_sized_record: design/sized/coupled_vco_8g7.toml predates the mirrored core")
-CASE_PARAMS = [pytest.param(name, marks=STALE_RECORD) if name == "sized" else name for name in CASES]
+CASE_PARAMS = list(CASES)
 
 # devices on the symmetry axis, and the devices each ring encloses
 AXIS = ("M5", "M6", "M7", "M8")

@@ -536,8 +536,6 @@ def test_main_tune_notes_carry_each_grid_current(tmp_path):
         (0.3, 175.0), (0.3, 208.0), (0.3, 240.0), (1.0, 175.0), (1.0, 208.0), (1.0, 240.0)]
 
 
-@pytest.mark.xfail(strict=True, reason="dasil:miss:record_not_resized: design/sized/coupled_vco_8g7.toml still "
-                                       "holds vbias_p and M5 and no longer reads")
 def test_main_tune_reads_the_committed_record(tmp_path):
     # The post reads the committed record when DASIL_FAMILY is not set
     tune_folder(tmp_path, RECORD)

@@ -299,8 +299,6 @@ def tank_device():
     return "sg13_lv_nmos"
 
 
-@pytest.mark.xfail(strict=True, reason="dasil:miss:record_not_resized: design/sized/coupled_vco_8g7.toml still "
-                                       "holds vbias_p and M5 and no longer reads")
 def test_committed_record_reads():
     block = family.block(RECORD, BLOCK)
     assert block.strongest is not None

@@ -6,6 +6,7 @@ import shutil
 
 import numpy as np
 import pytest
+from scipy.interpolate import RegularGridInterpolator
 
 from conftest import ROOT
 
@@ -221,6 +222,45 @@ def test_pygmid_and_point_lookups_agree():
     outer = table.grid("GM_ID", L=0.18e-6, VGS=vgs, VDS=0.6, VSB=0.0)
     along = table.at("GM_ID", 0.18e-6, vgs, 0.6, 0.0)
     assert np.allclose(outer, along, rtol=1e-6)
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+@pytest.mark.parametrize("length", [0.13e-6, 0.45e-6, 1.0e-6])
+def test_length_slice_against_the_grid_interpolator(device, length):
+    # Off-grid points of every other axis, and both edges of VGS and VSB
+    table = tables.load(device, "mos_ss", 85, built())
+    rng = np.random.default_rng(3)
+    axes = table.axes
+    count = 40
+    vgs = rng.uniform(axes["VGS"][0], axes["VGS"][-1], count)
+    vds = rng.uniform(axes["VDS"][0], axes["VDS"][-1], count)
+    vsb = rng.uniform(axes["VSB"][0], axes["VSB"][-1], count)
+    vgs[:2] = axes["VGS"][[0, -1]]
+    vsb[2:4] = axes["VSB"][[0, -1]]
+    grid = RegularGridInterpolator(tuple(axes[name] for name in tables.AXES),
+                                   np.stack([table.values(name) for name in ("ID", "GM", "CGG")], axis=-1))
+    expected = grid(np.stack([np.full(count, length), vgs, vds, vsb], axis=-1))
+    found = table.many(("ID", "GM", "CGG"), length, vgs, vds, vsb)
+    for index, name in enumerate(("ID", "GM", "CGG")):
+        assert np.allclose(found[name], expected[:, index], rtol=1e-9, atol=0.0)
+    single = table.at("GM", length, vgs, vds, vsb)
+    assert np.allclose(single, expected[:, 1], rtol=1e-9, atol=0.0)
+
+
+def test_length_between_the_grid_lengths():
+    # 0.15 um lies between two lengths and is read on the whole grid
+    table = tables.load(NMOS, "mos_tt", 27, built())
+    low = table.at("ID", 0.13e-6, 0.6, 0.6, 0.0)
+    high = table.at("ID", 0.18e-6, 0.6, 0.6, 0.0)
+    middle = table.at("ID", 0.15e-6, 0.6, 0.6, 0.0)
+    assert middle == pytest.approx(low + 0.4 * (high - low), rel=1e-9)
+
+
+def test_mixed_lengths_along_one_lookup():
+    table = tables.load(PMOS, "mos_tt", 27, built())
+    both = table.at("ID", np.array([0.13e-6, 0.45e-6]), 0.6, 0.6, 0.0)
+    assert both[0] == pytest.approx(table.at("ID", 0.13e-6, 0.6, 0.6, 0.0), rel=1e-12)
+    assert both[1] == pytest.approx(table.at("ID", 0.45e-6, 0.6, 0.6, 0.0), rel=1e-12)
 
 
 def test_table_holds_its_reference_device():
@@ -459,3 +499,12 @@ def test_dc_point_past_the_well_range():
 def test_dc_point_without_a_reference_current(current):
     with pytest.raises(operating.OperatingError, match="must be positive"):
         operating.coupled_point(first_cut_block(), "tt", 0.3, current, built())
+
+
+@pytest.mark.parametrize("where", ["VGS", "VSB"])
+def test_lookup_at_a_point_that_is_not_finite(where):
+    table = tables.load(NMOS, "mos_tt", 27, built())
+    voltages = {"VGS": np.array([0.5, 0.6]), "VSB": np.array([0.0, 0.1])}
+    voltages[where][1] = np.nan
+    with pytest.raises(tables.TableError, match=f"{where} = .*not finite"):
+        table.many(("ID", "GM"), 0.13e-6, voltages["VGS"], 0.6, voltages["VSB"])

@@ -9,6 +9,14 @@ name   = "sized"
 family = "design/sized/coupled_vco_8g7.toml"
 about  = "coupled_vco_8g7 as the sizer's committed record gives it"
 
+# The planted fault of signoff's [[fault]] half_nmos_width, predicted on the
+# same record with its tails and references left as they are.
+[[case]]
+name   = "half_nmos"
+family = "design/sized/coupled_vco_8g7.toml"
+patch  = "tests/faults/half_nmos_width.patch"
+about  = "coupled_vco_8g7 with M1 and M2 halved by the planted fault"
+
 # ---------------------------------------------------------------- listed misses
 # As on the fixed cases, the span is predicted narrower than the tune bench
 # gives where the swing is large (ff_cold).
