@@ -53,6 +53,7 @@ BUDGET_KEYS = {
     "forward_margin":  "",
     "saturation_margin": "V",
 }
+SIGNED_MARGINS = ("saturation_margin", "low_margin")
 RANGE_KEYS = {
     "nmos_width":     "m",
     "pmos_width":     "m",
@@ -219,8 +220,10 @@ def read_spec(path, name, signoff_folder=ROOT / "signoff"):
     if "search" not in table:
         raise SizerError(f"{where}.search: missing table")
     budget = read_table(table["budget"], BUDGET_KEYS, f"{where}.budget")
+    # Extraction only lowers fo, so the band may start above the centre on
+    # the equations: the low margin alone may be negative.
     for key, value in budget.items():
-        if isinstance(value, tuple) or (value < 0 and key != "saturation_margin"):
+        if isinstance(value, tuple) or (value < 0 and key not in SIGNED_MARGINS):
             raise SizerError(f"{where}.budget.{key}: expected one number of at least zero")
     search = read_table(table["search"], {**RANGE_KEYS, **FIXED_KEYS}, f"{where}.search", required=False)
 

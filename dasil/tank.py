@@ -473,7 +473,9 @@ def pmos_side(core, swing, vwell, ibias_p, exact=False):
                 drop = current * core.choke_resistance
             return tail_current(core, tail, gate, core.supply - point) - 2 * current, drop
 
-        solved = brentq(lambda point: settled(point)[0], psrc[index], psrc[index + 1], xtol=1e-10)
+        # The settled balance can cross a grid step away from the two-pass one
+        low, high = psrc[max(index - 1, 0)], psrc[min(index + 2, len(psrc) - 1)]
+        solved = brentq(lambda point: settled(point)[0], low, high, xtol=1e-10)
         drop = settled(solved)[1]
     else:
         share = balance[index] / (balance[index] - balance[index + 1])

@@ -196,3 +196,60 @@ kept with its failing case and the test or run that covers it.
      - The sizer's band budgets at ss, 85 C with MIM bcs and ff, -40 C with MIM wcs
        (doc/sizer.rst, section 3). The crossings study is not run yet (dasil:crossings).
 
+4. Findings on the move to mirrored current bias
+================================================
+
+The findings below come from the review of the move of both pairs to mirrored current bias,
+which came after the first sized record. They are kept in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R16
+     - The NMOS tables held VSB of 0 V and 0.2 V only, while nsrc sits about 0.17 V to 0.22 V
+       above ground at DC and rises under swing.
+     - high
+     - The NMOS tables sweep VSB from 0 V to 0.6 V in 0.1 V, and M1 and M2 are read at
+       VSB = v(nsrc) along the cycle.
+     - `make check-tables` holds the point M1_tail (VSB 0.3 V) against an .ac and DC run of the
+       device within 0.001% (doc/tables.rst, section 6.1). That point lies on a node of the VSB
+       grid, so the interpolation between VSB steps is not tested there. `make check-sizer` holds
+       the sized record within 1.1% in fmin and fmax, 0.8% in the core's negative conductance and
+       8.3% in the ss_hot swing (doc/sizer.rst, section 4).
+   * - R17
+     - Capacitance alone cost 11.5% of the ss_hot swing of the first sized record, and the NMOS
+       drains reached ntank_p through 7.5 ohm and 14.8 ohm.
+     - high
+     - A budget per net and per side, and an own check of each extracted net against the
+       sizer's estimate.
+     - Not built yet (dasil:miss:tank_wiring).
+   * - R18
+     - The NMOS tail holds the pair current when M1 and M2 are halved, so half_nmos_width may
+       go uncaught.
+     - medium
+     - check-sizer predicts the patched record at ss_hot and the weakest setting, and an
+       uncaught fault is listed with its figures.
+     - The case half_nmos of tests/cases/sizer_cases.toml and the [[fault]] half_nmos_width of
+       signoff/coupled_vco_8g7.toml. check-sizer predicts a loop gain of 1.970 at ss_hot and the
+       weakest setting (2.091 unpatched) and a swing of 0.700 V there (0.659 V on the schematic),
+       so start-up is not expected to fail. The signoff run's verdict is given in
+       doc/sizer.rst, section 5.
+   * - R19
+     - The own measurements of LU.b and the wide-metal spacing and the cut_spacing fault were
+       dropped.
+     - high
+     - Both measurements and the cut_spacing [[fault]] are restored.
+     - Not built yet (dasil:layout_checks, dasil:fault:cut_spacing).
+   * - R20
+     - The revision allowed 90 minutes of CI on 2 cores.
+     - high
+     - 60 minutes on 2 cores with all three blocks, at most 2 minutes of sizing and 14 minutes of
+       signoff per block and 10 minutes for the rest.
+     - The stage times that .ci/run prints, measured under taskset on 2 cores (doc/sizer.rst,
+       section 7).

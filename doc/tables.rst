@@ -28,7 +28,9 @@ quantity is an array over L, VGS, VDS and VSB, so pygmid's ``Lookup`` reads a fi
 The grid is stated once, in dasil/tables.py, and is listed below. Voltages of the PMOS are
 magnitudes (VGS is VSG, VDS is VSD), and its VSB is the well voltage less the source voltage, so a
 negative VSB is a forward-biased source junction. The tank swing takes the pairs well past the
-1.0 V supply, so VGS and VDS run to 1.65 V, the limit of the gate-stress row. VGS starts at
+1.0 V supply, so VGS and VDS run to 2.0 V, past the 1.65 V limit of the gate-stress row. The
+tank equations then give a figure for a sizing whose swing passes 1.3 V, and the gate-stress budget
+of the sizer, not the edge of a table, rejects it. VGS starts at
 -0.25 V, because a pair near cut-off swings its gate past its source. VDS starts at zero, because
 PSP reports a reversed device (drain below source) in its own swapped frame, with a positive current
 and the gate-source and gate-drain capacitances exchanged, so such a point is not taken into a table.
@@ -43,20 +45,20 @@ and the gate-source and gate-drain capacitances exchanged, so such a point is no
      - 7
      - 0.13, 0.18, 0.25, 0.35, 0.45, 0.7 and 1.0 um
    * - VGS
-     - 77
-     - -0.25 V to 1.65 V in 25 mV
+     - 91
+     - -0.25 V to 2.0 V in 25 mV
    * - VDS
-     - 34
-     - 0 V to 1.65 V in 50 mV
+     - 41
+     - 0 V to 2.0 V in 50 mV
    * - VSB, sg13_lv_nmos
-     - 2
-     - 0 and 0.2 V
+     - 7
+     - 0 V to 0.6 V in 0.1 V
    * - VSB, sg13_lv_pmos
      - 11
      - -0.4 V (forward) to 0.6 V in 0.1 V
 
 Each device is swept at the five MOS corners of cornerMOSlv.lib (mos_tt, mos_ss, mos_ff, mos_sf
-and mos_fs), each at -40 C, 27 C and 85 C. That is 30 tables from 210 decks, with 3.57 million
+and mos_fs), each at -40 C, 27 C and 85 C. That is 30 tables from 210 decks, with 7.05 million
 operating points. The specification's corners map onto them as tt at mos_tt and 27 C, ss_hot at
 mos_ss and 85 C, and ff_cold at mos_ff and -40 C, read from the corner table of the limits file so
 that a table can never be taken at the wrong temperature. A step of 25 mV in VGS is needed near
@@ -202,6 +204,14 @@ tests/test_crosscheck.py.
      - 1.40997, 1.41111 nF/m (-0.081%)
      - 479.481, 479.466 pF/m (+0.003%)
      - 266.08, 266.10 S/m (-0.005%)
+   * - M1 over its tail, sg13_lv_nmos, VSB = 0.3 V
+     - 1.4510, 1.4510 nF/m (+0.000%)
+     - 510.78, 510.78 pF/m (-0.000%)
+     - 316.98, 316.98 S/m (+0.000%)
+
+The last point stands for the NMOS pair above its tail M7, whose source nsrc sits some tenths of a
+volt above ground. It lies on a node of the VSB grid, so it holds the tables' VSB sweep against a
+second simulation but does not test the interpolation between two VSB steps.
 
 The sense of the body effect was checked on the PMOS table at mos_tt, 27 C, L = 0.13 um and
 VSG = VSD = 0.6 V. More reverse well bias raises VT and lowers ID at every step of the VSB grid,
@@ -247,13 +257,14 @@ the kit's technology file (sides of 1.14 um to 1 mm, areas of 1.3 um2 to 5625 um
 6.3 Corners
 -----------
 
-The DC point of the first cut at the weakest setting (vwell 0.3 V, vbias_p 0.1 V) was solved from
+The DC point of the first cut at the weakest setting (vwell 0.3 V, ibias_p 175 uA) was solved from
 the tables alone, with the chokes' DC resistance in series with each drain
-(``operating.coupled_point``, the DC sides of the tank equations at no swing, with psrc refined
-by scipy's brentq), and the negative
-conductance (gm - gds)/2 of each pair and the supply current were held against the values of the
-op run in the first-cut sizing, section 3. The limit is 3%. The figures below come from
-test_first_cut_dc_point_from_the_tables on the tables of this release.
+(``operating.coupled_point``, the DC sides of the tank equations at no swing, with psrc and nsrc
+solved by scipy's brentq and each tail read at its own VDS), and the negative conductance
+(gm - gds)/2 of each pair and the supply current were held against an op run of the first-cut
+netlist with the bench's inductors and reference currents at each corner. The limit is 3%. The
+figures below were printed from test_first_cut_dc_point_from_the_tables's functions on the tables
+of this release.
 
 .. list-table::
    :header-rows: 1
@@ -263,19 +274,19 @@ test_first_cut_dc_point_from_the_tables on the tables of this release.
      - PMOS pair, tables and op
      - Supply current, tables and op
    * - tt
-     - 1.865, 1.89 mS (-1.3%)
-     - 8.321, 8.31 mS (+0.1%)
-     - 5.298, 5.35 mA (-1.0%)
+     - 1.442, 1.460 mS (-1.2%)
+     - 7.465, 7.493 mS (-0.4%)
+     - 4.025, 4.041 mA (-0.4%)
    * - ss_hot
-     - 1.393, 1.41 mS (-1.2%)
-     - 6.308, 6.31 mS (-0.0%)
-     - 4.003, 4.05 mA (-1.2%)
+     - 1.171, 1.186 mS (-1.3%)
+     - 6.717, 6.729 mS (-0.2%)
+     - 3.793, 3.813 mA (-0.5%)
    * - ff_cold
-     - 2.392, 2.43 mS (-1.6%)
-     - 11.279, 11.29 mS (-0.1%)
-     - 6.961, 7.03 mA (-1.0%)
+     - 1.693, 1.710 mS (-1.0%)
+     - 8.498, 8.554 mS (-0.7%)
+     - 4.227, 4.234 mA (-0.2%)
 
-The NMOS pair reads 1.2% to 1.6% low because M1 has fingers of 2.5 um (section 4). With the
+The NMOS pair reads 1.0% to 1.3% low because M1 has fingers of 2.5 um (section 4). With the
 temperature of ss_hot changed to -40 C, or with the MOS corners of ss_hot and ff_cold exchanged,
 the same check fails at the corners concerned (test_swapped_temperature_is_caught and
 test_swapped_corner_is_caught).

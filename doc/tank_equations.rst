@@ -72,16 +72,20 @@ C_eff = (1/pi) times the integral over a period of C(t) sin^2 t, 64 points a cyc
 of the drain current, integrated by parts, is the same sin^2 average of gm - gds, so the pair's
 conductance is G(A) = -(1/2) times that average. The tables' own gm and gds are read, because the
 slope of a linear interpolation of ID between grid points is off by up to 9% near threshold. The DC
-point moves with the swing: the NMOS tank sits one choke drop below the supply, and psrc settles
-where the average current of the PMOS pair meets the tail current of M5. psrc is held constant over
-the cycle, although the benches show it ripple by about 0.04 V at twice fo. Where a swing would take a
+point moves with the swing: the NMOS tank sits one choke drop below the supply, psrc settles
+where the average current of the PMOS pair meets the tail current of M5, and nsrc where the
+average current of the NMOS pair meets the tail current of M7. Each tail is read at its own VDS
+(vdd - psrc for M5, nsrc for M7) with its gate at the diode voltage of its reference, M6 or M8,
+at the reference current, and M1 and M2 are read at VSB = nsrc. psrc and nsrc are held constant
+over the cycle, although the benches show psrc ripple by about 0.04 V at twice fo. Where a swing would take a
 device past VDS = 0 or below VGS = -0.25 V, it is read at the table's edge, and the excursion is
 kept with the result.
 
 The swing is found by stepping A in 0.1 V until the pairs no longer cover the loss and then by
 brentq. At each A the PMOS-tank swing follows from the coupling divider and the frequency from the
 nearest parallel resonance, because the coupled tanks also have a second mode. A swing whose NMOS
-drain passes 1.65 V, the edge of the tables, has no prediction.
+drain passes 2.0 V, the edge of the tables, has no prediction. The gate-stress budget of the sizer
+rejects such a sizing long before, at 1.65 V less its margin.
 
 2. Worked numbers
 =================
@@ -170,14 +174,18 @@ The cases are listed below.
    * - long_pmos
      - tests/cases/fo_long_pmos.toml
      - an 18 um NMOS pair and a 40 um by 0.45 um PMOS pair whose tail runs to near cut-off at
-       vbias_p 0.45 V (R12)
+       an ibias_p of 11 uA (R12)
+   * - probe_250
+     - tests/cases/probe_250.toml
+     - the schematic probe's 250 um by 0.18 um PMOS pair on mirrored tails, without C3
 
 5. Predicted against simulated
 ==============================
 
-The figures below come from `make check-fo` on commit 558b074 (the same on 80cb327)
-(build/check-fo/report.json).
-fmin and fmax are in GHz, the span in MHz and the swing in V.
+The figures below come from a `make check-sizer` run on the current-biased core before the commit
+that holds this page (build/check-fo/check-sizer.json), which runs the fixed cases of `make check-fo`
+as well. fmin and fmax are in GHz, the span in MHz and the swing in V. The swing is the one at the
+weakest setting at ss_hot and at the strongest setting at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -188,54 +196,74 @@ fmin and fmax are in GHz, the span in MHz and the swing in V.
      - span
      - swing
    * - first_cut, tt
-     - 8.904, 8.937 (-0.4%)
-     - 9.122, 9.214 (-1.0%)
-     - 217.4, 277.1 (-21.5%, listed)
-     -
+     - 8.977, 9.072 (-1.0%)
+     - 9.126, 9.226 (-1.1%)
+     - 148.8, 154.1 (-3.4%)
+     - 
    * - first_cut, ss_hot
-     - 8.983, 9.071 (-1.0%)
-     - 9.114, 9.206 (-1.0%)
-     - 131.0, 134.7 (-2.7%)
-     - 0.4425, 0.4251 (+4.1%)
+     - 8.977, 9.065 (-1.0%)
+     - 9.099, 9.195 (-1.1%)
+     - 121.3, 130.6 (-7.2%)
+     - 0.4503, 0.4279 (+5.2%)
    * - first_cut, ff_cold
-     - 8.803, 8.705 (+1.1%)
-     - 9.005, 9.036 (-0.3%)
-     - 202.6, 331.3 (-38.8%, listed)
-     -
+     - 8.955, 9.047 (-1.0%)
+     - 9.132, 9.244 (-1.2%)
+     - 176.8, 196.9 (-10.2%, listed)
+     - 0.7142, 0.6649 (+7.4%), strongest
    * - no_c3, tt
-     - 10.15, 10.04 (+1.0%)
-     - 10.45, 10.46 (-0.1%)
-     - 297.6, 415.7 (-28.4%, listed)
-     -
+     - 10.27, 10.30 (-0.3%)
+     - 10.57, 10.66 (-0.8%)
+     - 302.3, 357.4 (-15.4%, listed)
+     - 
    * - no_c3, ss_hot
-     - 10.41, 10.43 (-0.2%)
-     - 10.75, 10.82 (-0.6%)
-     - 341.2, 381.3 (-10.5%, listed)
-     - 0.7199, 0.7001 (+2.8%)
+     - 10.43, 10.48 (-0.5%)
+     - 10.74, 10.83 (-0.8%)
+     - 311.3, 341.7 (-8.9%)
+     - 0.7036, 0.6784 (+3.7%)
    * - no_c3, ff_cold
-     - none, 9.646 (listed)
-     - none, 10.05 (listed)
-     - none, 400.5 (listed)
-     -
+     - 10.10, 10.12 (-0.2%)
+     - 10.39, 10.48 (-0.9%)
+     - 289.0, 365.6 (-20.9%, listed)
+     - 0.8710, 0.8197 (+6.3%), strongest
    * - long_pmos, tt
-     - none, 9.114 (listed)
-     - none, 9.519 (listed)
-     - none, 404.7 (listed)
-     -
+     - 9.410, none (listed)
+     - 9.715, none (listed)
+     - 305.4, none (listed)
+     - 
    * - long_pmos, ss_hot
-     - 9.121, 9.116 (+0.1%)
-     - 9.665, 9.718 (-0.5%)
-     - 543.7, 601.4 (-9.6%)
-     - 0.9747, 0.9067 (+7.5%)
+     - none, none (listed)
+     - none, none (listed)
+     - none, none (listed)
+     - none, none (listed)
    * - long_pmos, ff_cold
-     - none, 9.098 (listed)
-     - none, 9.421 (listed)
-     - none, 323.0 (listed)
-     -
+     - 9.492, 9.513 (-0.2%)
+     - 10.34, 10.22 (+1.2%)
+     - 848.7, 709.4 (+19.6%, listed)
+     - 0.6827, 0.5933 (+15.1%, listed), strongest
+   * - probe_250, tt
+     - 8.474, 8.527 (-0.6%)
+     - 8.941, 8.998 (-0.6%)
+     - 467.3, 471.0 (-0.8%)
+     - 
+   * - probe_250, ss_hot
+     - 8.578, 8.632 (-0.6%)
+     - 9.021, 9.066 (-0.5%)
+     - 442.9, 434.5 (+1.9%)
+     - 0.5602, 0.5357 (+4.6%)
+   * - probe_250, ff_cold
+     - 8.359, 8.412 (-0.6%)
+     - 8.838, 8.909 (-0.8%)
+     - 478.4, 496.6 (-3.7%)
+     - 0.8561, 0.7815 (+9.5%), strongest
 
-Every fo that the equations give lies within 1.1% of the bench, against 16% for the first cut's
-hand estimate at the DC point. The first cut at tt is now predicted within 1.0%, so that miss is
-closed.
+Every fo that both sides give lies within 1.2% of the bench. The negative conductance of the core
+at the weakest setting lies within 0.8% of the admittance bench in every case that starts. The
+tables now run to 2.0 V, so no case of the mirrored core has a swing past their edge, and no
+figure is missing for that reason.
+
+long_pmos does not start at tt or ss_hot within the benches. With its NMOS pair on a 3.2 mA tail
+and its PMOS tail at 176 uA, the equations give a loop gain of 1.059 at tt and 0.892 at ss_hot, so
+the run reaches no settled swing, and the equations give no band at ss_hot either.
 
 6. Misses
 =========
@@ -249,17 +277,19 @@ The misses of the check are listed below, each with its row in signoff/pending.
      - Cases
      - Reason
    * - dasil:miss:fo_span
-     - first_cut at tt and ff_cold, no_c3 at tt and ss_hot
-     - The span is predicted 10% to 39% narrower than the bench gives. The error of each fo grows
-       with the swing, by about 0.65% per 0.1 V on the first cut at ff_cold, so the strongest
-       settings land high and the band shrinks. At ss_hot, where the swing is smallest, the span
-       of the first cut is within 2.8%. The harmonic currents of the pairs, which a
-       fundamental-only describing function leaves out, are the likely cause. It was not shown.
-   * - dasil:miss:fo_beyond_tables
-     - no_c3 at ff_cold, long_pmos at tt and ff_cold
-     - The swing passes 1.3 V at some setting, where the NMOS drain passes the 1.65 V edge of the
-       tables, so the equations give no figure. The benches show swings of 1.2 V to 1.55 V there,
-       with gate stress past the 1.65 V row.
+     - first_cut at ff_cold, no_c3 at tt and ff_cold, and the sized record at all three corners
+       (doc/sizer.rst, section 4)
+     - The span is predicted 10% to 21% narrower than the bench gives. The error of each fo grows
+       with the swing, so the strongest settings land low by about 1% and the band shrinks. The
+       harmonic currents of the pairs, which a fundamental-only describing function leaves out,
+       are the likely cause. It was not shown.
+   * - dasil:miss:long_pmos
+     - long_pmos at tt and ss_hot (no start-up) and at ff_cold (span +19.6%, swing at the
+       strongest setting +15.1%)
+     - The case was sized for an NMOS pair without a tail. On its tail the pair gives too little
+       conductance to start at tt and ss_hot, and at ff_cold the span and swing of the long PMOS
+       pair at 2.3 mA of tail current are predicted high. The cause of the ff_cold error was not
+       found.
    * - dasil:miss:finger_width
      - the long PMOS pair of tests/test_tank_pair.py
      - The tables hold one finger width, and gm per metre at 5 um fingers is 6% below that at

@@ -347,7 +347,7 @@ def test_dead_corner_fails_even_where_its_misses_are_listed(tmp_path):
     write_logs(tmp_path)
     (check_fo.logs(tmp_path) / "startup" / "ff_cold" / "post.log").unlink()
     measured, dead = check_fo.simulated(tmp_path)
-    listed = [check_fo.Listed("first_cut", "ff_cold", figure, "dasil:miss:fo_beyond_tables")
+    listed = [check_fo.Listed("first_cut", "ff_cold", figure, "dasil:miss:long_pmos")
               for figure in ("fmin", "fmax", "span", "strong_swing")]
     lines = check_fo.compare(CASE, measured_like_the_logs(), {}, measured, listed, dead)
     assert not check_fo.passed(lines)
@@ -357,7 +357,7 @@ def test_dead_corner_listed_as_bench_passes(tmp_path):
     write_logs(tmp_path)
     (check_fo.logs(tmp_path) / "startup" / "ff_cold" / "post.log").unlink()
     measured, dead = check_fo.simulated(tmp_path)
-    listed = [check_fo.Listed("first_cut", "ff_cold", check_fo.DEAD, "dasil:miss:fo_beyond_tables")]
+    listed = [check_fo.Listed("first_cut", "ff_cold", check_fo.DEAD, "dasil:miss:long_pmos")]
     lines = check_fo.compare(CASE, measured_like_the_logs(), {}, measured, listed, dead)
     assert check_fo.passed(lines)
     assert {line.verdict for line in lines if line.corner == "ff_cold"} == {"listed miss"}
@@ -366,7 +366,7 @@ def test_dead_corner_listed_as_bench_passes(tmp_path):
 def test_bench_listing_of_a_live_corner_fails(tmp_path):
     write_logs(tmp_path)
     measured, dead = check_fo.simulated(tmp_path)
-    listed = [check_fo.Listed("first_cut", "ff_cold", check_fo.DEAD, "dasil:miss:fo_beyond_tables")]
+    listed = [check_fo.Listed("first_cut", "ff_cold", check_fo.DEAD, "dasil:miss:long_pmos")]
     lines = check_fo.compare(CASE, measured_like_the_logs(), {}, measured, listed, dead)
     assert not check_fo.passed(lines)
     assert [line.verdict for line in lines if line.figure == check_fo.DEAD] == ["listed miss now met"]

@@ -61,6 +61,7 @@ def test_missing_search_key_fails(tmp_path, key):
 @pytest.mark.parametrize("old, new, words", [
     ("swing_margin    = 0.45", 'swing_margin    = "a lot"', "plain number"),
     ("swing_margin    = 0.45", "swing_margin    = -0.1", "at least zero"),
+    ("high_margin     = 0.06", "high_margin     = -0.001", "at least zero"),
     ('nmos_width     = ["6 um", "20 um"]', 'nmos_width     = ["20 um", "6 um"]', "not a range"),
     ('nmos_width     = ["6 um", "20 um"]', 'nmos_width     = ["6 um"]', "least, greatest"),
     ('nmos_length    = "0.13 um"', 'nmos_length    = "0.13 m"', "outside the kit's range"),
@@ -225,13 +226,15 @@ def test_failed_points_not_picked():
 
 def test_band_budgets_take_each_corner():
     spec = sizer.read_spec(FAMILY, BLOCK)
-    # The band high bound is 8.7 GHz x 1.035 = 9.0045 GHz
-    points = {"tt": [replace_frequency(point("tt"), 8.5e9), replace_frequency(point("tt"), 9.1e9)],
-              "ss_hot": [replace_frequency(point("ss_hot"), 8.8e9), replace_frequency(point("ss_hot"), 9.0e9)]}
+    low_bound = 8.7e9 * (1 - spec.budget["low_margin"])
+    high_bound = 8.7e9 * (1 + spec.budget["high_margin"])
+    points = {"tt": [replace_frequency(point("tt"), 8.5e9), replace_frequency(point("tt"), high_bound + 1e7)],
+              "ss_hot": [replace_frequency(point("ss_hot"), low_bound + 1e7),
+                         replace_frequency(point("ss_hot"), high_bound - 1e7)]}
     found = {budget.name: budget for budget in sizer.band_budgets(spec, points)}
-    assert found["span tt"].value == pytest.approx(600.0)
+    assert found["span tt"].value == pytest.approx((high_bound + 1e7 - 8.5e9) / 1e6)
     assert found["band low tt"].met and found["band high tt"].met
-    assert not found["band low ss_hot"].met and found["band low ss_hot"].value == pytest.approx(8.8)
+    assert not found["band low ss_hot"].met and found["band low ss_hot"].value == pytest.approx(low_bound / 1e9 + 0.01)
     assert not found["band high ss_hot"].met and not found["span ss_hot"].met
 
 
@@ -362,3 +365,21 @@ def test_width_per_finger_held_to_the_kit():
     device = sizer.transistor("M3", 1200e-6, 0.18e-6, 10e-6)
     assert device.ng == 100
     assert device.w == pytest.approx(1000e-6)
+
+
+def test_dc_point_of_the_record_at_the_high_supply():
+    # The settled PMOS balance of this point crosses one grid step away from
+    # the two-pass one, where the root search once had no bracket.
+    spec = sizer.read_spec(FAMILY, BLOCK)
+    block = family.block(RECORD, BLOCK)
+    nominal, high = sizer.dc_currents(spec, block, TABLES)
+    assert math.isfinite(nominal) and math.isfinite(high)
+    assert 1.0 < high / nominal < 1.2
+
+
+def test_negative_low_margin_loosens_the_band_low_bound():
+    spec = sizer.read_spec(FAMILY, BLOCK)
+    assert spec.budget["low_margin"] < 0
+    budgets = sizer.band_budgets(spec, {"tt": [point("tt")]})
+    low = next(entry for entry in budgets if entry.name == "band low tt")
+    assert low.bound == pytest.approx(8.7 * (1 - spec.budget["low_margin"]))

@@ -25,16 +25,9 @@ family = "tests/cases/probe_250.toml"
 about  = "the schematic probe's 250 um PMOS pair on mirrored tails, without C3"
 
 # ---------------------------------------------------------------- listed misses
-# The span is predicted narrower than the tune bench gives wherever the
-# swing is large (tt and ff_cold), and the predicted fo of the strongest
-# settings lands high by up to 1.1%. fo itself is inside its aim everywhere
-# the equations give a figure.
-[[miss]]
-case   = "first_cut"
-corner = "tt"
-figure = "span"
-row    = "dasil:miss:fo_span"
-
+# The span is predicted narrower than the tune bench gives where the swing
+# is large. fo itself is inside its aim everywhere the benches give a
+# figure.
 [[miss]]
 case   = "first_cut"
 corner = "ff_cold"
@@ -49,74 +42,33 @@ row    = "dasil:miss:fo_span"
 
 [[miss]]
 case   = "no_c3"
+corner = "ff_cold"
+figure = "span"
+row    = "dasil:miss:fo_span"
+
+# With the NMOS pair on its 3.2 mA tail, long_pmos does not start at tt or
+# ss_hot within the benches, and at ff_cold its span and its swing at the
+# strongest setting are predicted high.
+[[miss]]
+case   = "long_pmos"
+corner = "tt"
+figure = "bench"
+row    = "dasil:miss:long_pmos"
+
+[[miss]]
+case   = "long_pmos"
 corner = "ss_hot"
-figure = "span"
-row    = "dasil:miss:fo_span"
-
-# The swing of the strongest settings takes the NMOS drain past the edge
-# of the tables, so the equations give no figure.
-[[miss]]
-case   = "no_c3"
-corner = "ff_cold"
-figure = "fmin"
-row    = "dasil:miss:fo_beyond_tables"
-
-[[miss]]
-case   = "no_c3"
-corner = "ff_cold"
-figure = "fmax"
-row    = "dasil:miss:fo_beyond_tables"
-
-[[miss]]
-case   = "no_c3"
-corner = "ff_cold"
-figure = "span"
-row    = "dasil:miss:fo_beyond_tables"
-
-[[miss]]
-case   = "no_c3"
-corner = "ff_cold"
-figure = "strong_swing"
-row    = "dasil:miss:fo_beyond_tables"
-
-[[miss]]
-case   = "long_pmos"
-corner = "tt"
-figure = "fmin"
-row    = "dasil:miss:fo_beyond_tables"
-
-[[miss]]
-case   = "long_pmos"
-corner = "tt"
-figure = "fmax"
-row    = "dasil:miss:fo_beyond_tables"
-
-[[miss]]
-case   = "long_pmos"
-corner = "tt"
-figure = "span"
-row    = "dasil:miss:fo_beyond_tables"
-
-[[miss]]
-case   = "long_pmos"
-corner = "ff_cold"
-figure = "fmin"
-row    = "dasil:miss:fo_beyond_tables"
-
-[[miss]]
-case   = "long_pmos"
-corner = "ff_cold"
-figure = "fmax"
-row    = "dasil:miss:fo_beyond_tables"
+figure = "bench"
+row    = "dasil:miss:long_pmos"
 
 [[miss]]
 case   = "long_pmos"
 corner = "ff_cold"
 figure = "span"
-row    = "dasil:miss:fo_beyond_tables"
+row    = "dasil:miss:long_pmos"
 
 [[miss]]
 case   = "long_pmos"
 corner = "ff_cold"
 figure = "strong_swing"
-row    = "dasil:miss:fo_beyond_tables"
+row    = "dasil:miss:long_pmos"

@@ -6,9 +6,10 @@
 # ---------------------------------------------------------------- coupled_vco_8g7
 # A PMOS pair of 40 um by 0.45 um, whose tail runs down to near cut-off at
 # an ibias_p of 11 uA, where the gate-to-well capacitance of the pair is
-# about as large as its gate-source capacitance. An 18 um NMOS pair on a
-# 200 uA reference carries the start at ss_hot. 6 nH chokes and a 10 um
-# C3, after the schematic probe of the sizer issue.
+# about as large as its gate-source capacitance. The 18 um NMOS pair sits
+# on a 200 uA reference, and the case does not start at tt or ss_hot on
+# the schematic (listed in fo_cases.toml). 6 nH chokes and a 10 um C3,
+# after the schematic probe of the sizer issue.
 [coupled_vco_8g7]
 topology           = "coupled"
 supply             = "1.0 V"
