@@ -83,9 +83,9 @@ and its item stands in signoff/pending.
      - The PMOS pair carries part of the loss, the vbias_p span is narrow and the choke is a free
        parameter. Both budgets are checked by the sizer.
      - The sizer's start-up and current budgets (doc/sizer.rst, section 2). The sized record has a
-       loop gain of 1.757 at ss_hot and 8.41 mA at ff_cold, with a vbias_p span of 50 mV, the
-       least that the sizer writes. After extraction it draws 8.21 mA at ff_cold and settles at
-       0.394 V at ss_hot.
+       loop gain of 1.805 at ss_hot and 6.98 mA at ff_cold on the equations, over an ibias_p range
+       of 104 uA to 278 uA. After extraction it draws 6.82 mA at ff_cold and settles at 0.456 V at
+       ss_hot.
    * - R8
      - If a fixed MIM carries 70% of the tank, the MIM corners move the band by -3.3% and +3.7%,
        and it misses 8.7 GHz at both extremes.
@@ -93,7 +93,8 @@ and its item stands in signoff/pending.
      - C3 is kept small, the tank capacitance comes from the PMOS pair, and the tt range target
        holds the corner spread.
      - The tuning rows at the three corners and the sizer proof (doc/sizer.rst, sections 4 and 5).
-       The sized record has no C3, so the MIM corners move only the coupling capacitors.
+       The sized record has a C3 of 1.63 um square, so the MIM corners move mostly the coupling
+       capacitors.
    * - R9
      - With M5 saturated the back gate moves only the drain junction, about 9 MHz.
      - medium
@@ -132,7 +133,7 @@ the plan is entered below.
        well_forward_bias holds it at 0.4 V.
      - The row well_forward_bias in signoff/coupled_vco_8g7.toml, with the measurement tested in
        tests/test_measure.py. tests/test_benches.py::test_low_well_prints_failing_forward_bias runs
-       the tune bench at tt with vwell at 0 V and the strongest vbias_p and expects a figure above
+       the tune bench at tt with vwell at 0 V and the strongest ibias_p and expects a figure above
        0.4 V. The check at the crossings is not built yet (dasil:crossings).
 
 3. Findings of the review of the revised sizing plan
@@ -157,15 +158,16 @@ kept with its failing case and the test or run that covers it.
      - The swing is the A at which the describing-function conductance of both pairs meets the
        tank loss.
      - dasil/tank.py (oscillate). `make check-fo` holds the swing at ss_hot within 10% of the
-       start-up bench: +4.1% on the first cut, +2.8% on no_c3 and +7.5% on long_pmos
-       (doc/tank_equations.rst, section 5). `make check-sizer` holds the sized record at ss_hot
-       (+1.9%) and the swing at the strongest setting at ff_cold (+6.6%, and +2.2% on the first
-       cut).
+       start-up bench: +5.2% on the first cut, +3.7% on no_c3 and +4.6% on probe_250, while
+       long_pmos does not start at ss_hot (doc/tank_equations.rst, section 5). `make check-sizer`
+       holds the sized record at ss_hot (+6.7%) and the swing at the strongest setting at ff_cold
+       (+9.2%, and +7.4% on the first cut).
    * - R12
      - Leaving the gate-to-well capacitance of the PMOS pair out makes the span 87 MHz too wide.
      - high
      - The gate term of each device is CGG - CGD, which holds Cgb.
-     - The case long_pmos of `make check-fo` and tests/test_tank_pair.py, whose .ac run of a 40 um
+     - The case long_pmos of `make check-fo`, which now starts at ff_cold only
+       (dasil:miss:long_pmos), and tests/test_tank_pair.py, whose .ac run of a 40 um
        by 0.45 um pair at VSG 0.3 V gives 68.17 fF against 67.97 fF from the equations. At that
        point the tables give Cgs 30.9 fF (with 16.7 fF of overlap) and Cgb 29.9 fF per device,
        so Cgs is slightly the larger part there, where the review quoted 25.7 fF and 30.6 fF.
@@ -173,9 +175,9 @@ kept with its failing case and the test or run that covers it.
    * - R13
      - The tail-less NMOS pair alone needs 7.07 mA at ss_hot and 11.6 mA at ff_cold.
      - high
-     - The PMOS pair keeps a current floor that bounds the vbias_p span.
-     - The sizer's budget report prints the floor. For the sized record it is 1.702 mA at a
-       start-up margin of 1.6, and the pair carries 1.992 mA at the weakest setting
+     - The PMOS pair keeps a current floor that bounds the low end of its current range.
+     - The sizer's budget report prints the floor. For the sized record it is 1.203 mA at a
+       start-up margin of 1.6, and the pair carries 1.537 mA at the weakest setting
        (doc/sizer.rst, section 3). While the long_pmos case was chosen, NMOS pairs of 16 um and
        18 um with 40 um by 0.45 um PMOS pairs, a 12 um C3 and 6 nH chokes did not start at ss_hot
        on the schematic.
@@ -184,11 +186,11 @@ kept with its failing case and the test or run that covers it.
      - high
      - The sizer prints the ff_cold current at 1.05 V, and the crossings study runs the tune grid
        there.
-     - The sizer's budget report prints it. For the sized record the equations give no
-       oscillating figure at 1.05 V, as the swing runs past the tables, and the DC point rises
-       19.4%, to about 10.0 mA (dasil:miss:high_supply_current). tests/test_sizer.py holds the DC
-       rise of the first cut to the review's 8.42 mA and 9.89 mA. The crossings study is not run
-       yet (dasil:crossings).
+     - The sizer's budget report prints it. For the sized record the equations give 6.981 mA at
+       1.0 V and 7.136 mA at 1.05 V, both reference branches included, and the DC point rises
+       2.6% (doc/sizer.rst, section 3). tests/test_sizer.py holds the DC currents of the sizer
+       against the tables' DC point of the first cut and the DC point of the record at both
+       supplies. The crossings study is not run yet (dasil:crossings).
    * - R15
      - At ss, 85 C with MIM bcs the first cut's band moves up by about 2.1% and misses 8.7 GHz.
      - high
@@ -220,8 +222,8 @@ which came after the first sized record. They are kept in the same form as secti
      - `make check-tables` holds the point M1_tail (VSB 0.3 V) against an .ac and DC run of the
        device within 0.001% (doc/tables.rst, section 6.1). That point lies on a node of the VSB
        grid, so the interpolation between VSB steps is not tested there. `make check-sizer` holds
-       the sized record within 1.1% in fmin and fmax, 0.8% in the core's negative conductance and
-       8.3% in the ss_hot swing (doc/sizer.rst, section 4).
+       the sized record within 0.7% in fmin and fmax, 0.7% in the core's negative conductance and
+       6.7% in the ss_hot swing (doc/sizer.rst, section 4).
    * - R17
      - Capacitance alone cost 11.5% of the ss_hot swing of the first sized record, and the NMOS
        drains reached ntank_p through 7.5 ohm and 14.8 ohm.
@@ -236,10 +238,9 @@ which came after the first sized record. They are kept in the same form as secti
      - check-sizer predicts the patched record at ss_hot and the weakest setting, and an
        uncaught fault is listed with its figures.
      - The case half_nmos of tests/cases/sizer_cases.toml and the [[fault]] half_nmos_width of
-       signoff/coupled_vco_8g7.toml. check-sizer predicts a loop gain of 1.970 at ss_hot and the
-       weakest setting (2.091 unpatched) and a swing of 0.700 V there (0.659 V on the schematic),
-       so start-up is not expected to fail. The signoff run's verdict is given in
-       doc/sizer.rst, section 5.
+       signoff/coupled_vco_8g7.toml. check-sizer predicts a loop gain of 1.609 at ss_hot and the
+       weakest setting (1.805 unpatched) and a swing of 0.516 V there (0.500 V on the schematic).
+       The signoff run's verdict is given in doc/sizer.rst, section 5.
    * - R19
      - The own measurements of LU.b and the wide-metal spacing and the cut_spacing fault were
        dropped.

@@ -7,8 +7,11 @@
 coupled_vco_8g7 first cut sizing
 =================================
 
-The block is now sized by dasil.sizer (doc/sizer.rst). The hand-sized first cut is kept as
-tests/cases/first_cut.toml, a fixed case of `make check-fo`, and the figures below are its own.
+The block is now sized by dasil.sizer (doc/sizer.rst). The figures below belong to the
+hand-sized first cut on the voltage-biased core, with M5 driven from vbias_p and the NMOS pair's
+sources on ground. tests/cases/first_cut.toml keeps its pairs and tank on the current-biased core,
+with mirrored tails and reference currents in place of vbias_p, as a fixed case of `make check-fo`
+(doc/tank_equations.rst, section 5).
 
 1. Tank
 =======

@@ -97,10 +97,10 @@ so a limit is never copied into the sizer. The table below gives each budget.
      - band span at least 400 MHz x 1.10
      - each of the five corners
    * - band low
-     - lowest fo at most 8.7 GHz
+     - lowest fo at most 8.7 GHz x 1.026
      - each of the five corners
    * - band high
-     - highest fo at least 8.7 GHz x 1.035
+     - highest fo at least 8.7 GHz x 1.06
      - each of the five corners
    * - tank balance
      - at most the row's bound x 0.95
@@ -115,10 +115,16 @@ so a limit is never copied into the sizer. The table below gives each budget.
      - least VDS - (VGS - VT) of M5 to M8 at least 0 V
      - tt, ss_hot and ff_cold, every setting
 
-The band high margin of 3.5% covers the 1.6% to 1.9% by which extraction lowered the first cut's
-fo. The span margin covers the equations' error against the schematic benches. Extraction cut the
-swing at ss_hot by 31% on the first cut and by 57% in run S6 (section 6), so the start-up and
-swing margins were raised from 1.3 and 0.10 to 1.6 and 0.45 in run S7.
+The band margins come from extraction, which only lowers fo. On the first cut it lowered fo by
+1.6% to 1.9%, and the voltage-biased records were sized with a band high margin of 3.5% and a band
+low margin of 0. On the first current-biased record (run M1, section 5) it lowered the top end of
+the band by 5.3% to 7.4% and the bottom end by 2.6% to 4.2%, and the top end fell under 8.7 GHz
+at all three corners. From run M2 on, the band must therefore reach 6% above the centre on the
+equations, and it may start up to 2.6% above the centre, the least fall of the bottom end. The low
+margin is the only one that may be negative. The span margin covers the equations' error against
+the schematic benches. Extraction cut the swing at ss_hot by 31% on the first cut and by 57% in
+run S6 (section 6), so the start-up and swing margins were raised from 1.3 and 0.10 to 1.6 and
+0.45 in run S7.
 
 The saturation budget has no row of the specification behind it. It holds each tail and its
 reference in saturation by the long-channel edge, because a tail in triode no longer sets the pair
@@ -144,7 +150,7 @@ sizing is still written.
 ===============
 
 design/sized/coupled_vco_8g7.toml is the record that `make size` writes into build/sized, committed.
-It was sized in run M1 of section 6 (936 evaluations in 12 generations), and its sizes are listed
+It was sized in run M2 of section 6 (936 evaluations in 12 generations), and its sizes are listed
 below.
 
 .. list-table::
@@ -154,28 +160,28 @@ below.
    * - Part
      - Size
    * - M1, M2 (NMOS pair)
-     - 18.56 um by 0.13 um, 8 fingers
+     - 17.52 um by 0.13 um, 8 fingers
    * - M3, M4 (PMOS pair)
-     - 211.2 um by 0.18 um, 80 fingers of 2.64 um
+     - 217.12 um by 0.18 um, 46 fingers of 4.72 um
    * - M6 (PMOS reference) and M5 (tail)
-     - 8.16 um by 0.13 um, 4 fingers, and M5 as 16 of it (130.56 um)
+     - 6.24 um by 0.13 um, 4 fingers, and M5 as 16 of it (99.84 um)
    * - M8 (NMOS reference) and M7 (tail)
-     - 1.92 um by 0.13 um, 2 fingers, and M7 as 16 of it (30.72 um)
+     - 4.86 um by 0.13 um, 2 fingers, and M7 as 16 of it (77.76 um)
    * - C1, C2
      - 40.77 um square plates
    * - C3
-     - 1.15 um square plate, which places the ff_cold top end
+     - 1.63 um square plate, which places the ff_cold top end
    * - chokes
-     - 8.6 nH
+     - 6.2 nH
    * - vwell
-     - 0.29 V to 0.96 V
+     - 0.25 V to 0.93 V
    * - ibias_p
-     - 173 uA to 359 uA, with 266 uA in the middle of the grid
+     - 104 uA to 278 uA, with 191 uA in the middle of the grid
    * - ibias_n
-     - 122 uA
+     - 170 uA
 
-The weakest setting is vwell 0.29 V and ibias_p 173 uA, and the strongest is vwell 0.29 V and
-ibias_p 359 uA. The budgets of the record are listed below as the sizer prints them.
+The weakest setting is vwell 0.25 V and ibias_p 104 uA, and the strongest is vwell 0.25 V and
+ibias_p 278 uA. The budgets of the record are listed below as the sizer prints them.
 
 .. list-table::
    :header-rows: 1
@@ -186,66 +192,63 @@ ibias_p 359 uA. The budgets of the record are listed below as the sizer prints t
      - Bound
      - Verdict
    * - start-up, ss_hot weakest
-     - 2.091
+     - 1.805
      - 1.6
      - met
    * - swing, ss_hot weakest
-     - 0.731 V
+     - 0.635 V
      - 0.58 V
      - met
    * - current, ff_cold strongest
-     - 7.524 mA
+     - 6.981 mA
      - 8.73 mA
      - met
    * - tank balance, ff_cold strongest
-     - 1.156
+     - 1.158
      - 1.188
      - met
    * - gate stress, ff_cold
-     - 1.526 V
+     - 1.504 V
      - 1.567 V
      - met
    * - well forward, ss_hot
-     - 0.257 V
+     - 0.254 V
      - 0.36 V
      - met
-   * - saturation, M5 at ss_hot, vwell 0.96 V, 359 uA
-     - 0.022 V
+   * - saturation, M5 at ss_hot, vwell 0.93 V, 278 uA
+     - 0.060 V
      - 0 V
      - met
    * - span at tt, ss_hot, ff_cold
-     - 526, 540, 511 MHz
+     - 629, 642, 605 MHz
      - 440 MHz
      - met
    * - band low at tt, ss_hot, ff_cold
-     - 8.663, 8.776, 8.538 GHz
-     - 8.7 GHz
-     - missed at ss_hot
+     - 8.786, 8.897, 8.663 GHz
+     - 8.926 GHz
+     - met
    * - band high at tt, ss_hot, ff_cold
-     - 9.189, 9.315, 9.049 GHz
-     - 9.005 GHz
+     - 9.414, 9.540, 9.268 GHz
+     - 9.222 GHz
      - met
    * - band at ss with MIM bcs, 85 C
-     - 8.834 to 9.368 GHz, 534 MHz
+     - 8.963 to 9.600 GHz, 637 MHz
      -
-     - band low missed
+     - band low missed by 37 MHz
    * - band at ff with MIM wcs, -40 C
-     - 8.478 to 8.994 GHz, 516 MHz
+     - 8.595 to 9.208 GHz, 613 MHz
      -
-     - band high missed by 11 MHz
+     - band high missed by 14 MHz
 
-The PMOS current floor at ss_hot is 1.576 mA for the start-up margin of 1.6 (tank loss 4.000 mS,
-NMOS pair 2.602 mS, PMOS gm/ID 9.64 /V), and the pair carries 2.468 mA at the weakest setting.
-At ff_cold and the strongest setting the core draws 7.524 mA at 1.0 V and 7.690 mA at 1.05 V,
+The PMOS current floor at ss_hot is 1.203 mA for the start-up margin of 1.6 (tank loss 4.027 mS,
+NMOS pair 2.981 mS, PMOS gm/ID 11.51 /V), and the pair carries 1.537 mA at the weakest setting.
+At ff_cold and the strongest setting the core draws 6.981 mA at 1.0 V and 7.136 mA at 1.05 V,
 the reference branches included, so the tables now give the oscillating figure at the high supply
-(R14).
+(R14). The DC point rises by 2.6% from 1.0 V to 1.05 V.
 
-The mirrored bias halves the spread of the bands over the corners. The ss_hot band starts 2.8%
-above the ff_cold one (8.776 GHz against 8.538 GHz), where the voltage-biased record's started
-6.7% above it. The band low budget at ss_hot is missed by 76 MHz on the equations, which extraction
-is expected to close, as it lowered the voltage-biased record's band ends by 1.8% to 6.2%
-(section 5). The band low margin stays 0, because no extraction figure of the current-biased core
-justified another before this record was sized.
+The mirrored bias narrows the spread of the bands over the corners. The ss_hot band starts 2.7%
+above the ff_cold one (8.897 GHz against 8.663 GHz), where the voltage-biased record's started
+6.7% above it.
 
 4. Proof against the schematic
 ==============================
@@ -255,8 +258,8 @@ and on the record with the planted fault half_nmos_width applied (tests/cases/si
 and on the fixed cases of `make check-fo`. It adds the negative conductance of the core at the
 weakest setting, Re(Y) at the NMOS tank from the admittance bench (an .ac run at the operating
 point, 4 GHz to 16 GHz), at tt and ss_hot, and the swing at the strongest setting at ff_cold. The
-table below gives the sized record from a `make check-sizer` run on the committed record, before
-the commit that holds it.
+table below gives the record of run M2 from a `make check-sizer` run before the commit that holds
+it.
 
 .. list-table::
    :header-rows: 1
@@ -269,139 +272,168 @@ the commit that holds it.
      - Error
    * - tt
      - fmin, fmax
-     - 8.663, 9.189 GHz
-     - 8.664, 9.278 GHz
-     - -0.0%, -1.0%
+     - 8.786, 9.414 GHz
+     - 8.794, 9.467 GHz
+     - -0.1%, -0.6%
    * - tt
      - span
-     - 526.1 MHz
-     - 614.6 MHz
-     - -14.4%, listed miss
+     - 628.5 MHz
+     - 673.2 MHz
+     - -6.6%
    * - tt
      - conductance
-     - -6.042 mS
-     - -5.996 mS
-     - +0.8%
+     - -5.273 mS
+     - -5.238 mS
+     - +0.7%
    * - ss_hot
      - fmin, fmax
-     - 8.776, 9.315 GHz
-     - 8.790, 9.394 GHz
-     - -0.2%, -0.8%
+     - 8.897, 9.540 GHz
+     - 8.915, 9.573 GHz
+     - -0.2%, -0.3%
    * - ss_hot
      - span
-     - 539.5 MHz
-     - 603.2 MHz
-     - -10.6%, listed miss
+     - 642.4 MHz
+     - 658.0 MHz
+     - -2.4%
    * - ss_hot
      - swing, weakest
-     - 0.731 V
-     - 0.675 V
-     - +8.3%
+     - 0.635 V
+     - 0.595 V
+     - +6.7%
    * - ss_hot
      - conductance
-     - -5.364 mS
-     - -5.320 mS
-     - +0.8%
+     - -4.551 mS
+     - -4.518 mS
+     - +0.7%
    * - ff_cold
      - fmin, fmax
-     - 8.538, 9.049 GHz
-     - 8.524, 9.149 GHz
-     - +0.2%, -1.1%
+     - 8.663, 9.268 GHz
+     - 8.656, 9.337 GHz
+     - +0.1%, -0.7%
    * - ff_cold
      - span
-     - 510.7 MHz
-     - 625.4 MHz
-     - -18.3%, listed miss
+     - 605.1 MHz
+     - 681.1 MHz
+     - -11.2%, listed miss
    * - ff_cold
      - swing, strongest
-     - 1.001 V
-     - 0.918 V
-     - +9.0%
+     - 0.952 V
+     - 0.872 V
+     - +9.2%
 
-The span is predicted narrow at all three corners, because the highest fo of the strongest
-settings is predicted 0.8% to 1.1% low while the lowest fo is within 0.2% (dasil:miss:fo_span).
-The schematic therefore meets every band row that the equations miss: the ss_hot band starts at
-8.790 GHz on the schematic and the span runs from 603 MHz to 625 MHz.
+The span at ff_cold is predicted narrow, as on the fixed cases where the swing is large, because
+the highest fo of the strongest settings is predicted 0.7% low while the lowest fo is within 0.1%
+(dasil:miss:fo_span). The swing is predicted 6.7% to 9.2% high. The record of run M1 gave the same
+picture, with fo within 1.1% and spans 10.6% to 18.3% narrow.
 
 The record with M1 and M2 halved (case half_nmos) is predicted at ss_hot and the weakest setting
-with a loop gain of 1.970 (2.091 for the record) and a swing of 0.700 V, against 0.659 V on the
-schematic (+6.3%). Its negative conductance there is -4.599 mS predicted and -4.566 mS simulated.
-The NMOS tail holds the pair current, so halving the pair costs 6% of the loop gain, and start-up
-at ss_hot is not expected to fail (design review R18).
+with a loop gain of 1.609 (1.805 for the record) and a swing of 0.516 V, against 0.500 V on the
+schematic (+3.1%). Its negative conductance there is -3.562 mS predicted and -3.531 mS simulated
+(+0.9%). The NMOS tail holds the pair current, so halving the pair costs 11% of the loop gain,
+and on the schematic it still starts, with a swing 0.1 V above the 0.4 V end point of the
+start-up row (design review R18).
 
 5. The block after extraction
 =============================
 
-A whole `signoff run`, made by hand on the layout of the record of S7 before the commit, gives
-the binding rows below, beside the first cut's whole run (doc/first_cut.rst). The signoff stage of
-the clean-clone CI run on commit 8dd6eae gave the same worst figures for the four open rows. DRC
-is clean, LVS matches and the area is 7888.4 um2.
+A whole `signoff run` on eight cores, made by hand on the layout of the record of M2 before the
+commit that holds it, gives the binding rows below, beside the voltage-biased record of run S7
+(whole run on commit 8dd6eae) and the first current-biased record of run M1 (the spec check of a
+whole run on eight cores, stopped during its faults). DRC is clean and LVS matches.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 26 26 26
 
    * - Row
-     - Sized, tt / ss_hot / ff_cold
-     - First cut, tt / ss_hot / ff_cold
-     - Verdict of the sized block
+     - M2, tt / ss_hot / ff_cold
+     - S7, tt / ss_hot / ff_cold
+     - M1, tt / ss_hot / ff_cold
    * - tuning range
+     - 383.3 / 324.4 / 430.2 MHz
      - 277.3 / 168.5 / 321.1 MHz
-     - 124.7 / 118.2 / 233.7 MHz
-     - missed at all three
+     - 317.6 / 273.4 / 362.6 MHz
    * - lowest frequency
+     - 8.612 / 8.667 / 8.542 GHz
      - 8.868 / 8.971 / 8.602 GHz
-     - 8.770 / 8.682 / 8.668 GHz
-     - missed at tt and ss_hot
+     - 8.372 / 8.425 / 8.306 GHz
    * - highest frequency
+     - 8.996 / 8.992 / 8.972 GHz
      - 9.146 / 9.139 / 8.923 GHz
-     - 8.895 / 8.800 / 8.902 GHz
-     - met
+     - 8.689 / 8.699 / 8.668 GHz
    * - start-up
+     - 2.33 / 3.23 / 1.76 ns
      - 2.06 ns / no figure / 1.29 ns
-     - 1.974 ns / no figure / 1.169 ns
-     - missed at ss_hot
+     - 2.04 / 2.63 / 1.70 ns
    * - swing
+     - 0.516 / 0.456 / 0.558 V
      - 0.675 / 0.394 / 0.864 V
-     - 0.561 / 0.291 / 0.779 V
-     - missed at ss_hot
+     - 0.551 / 0.514 / 0.582 V
    * - core current
+     - 6.63 / 6.44 / 6.82 mA
      - 6.29 / 4.71 / 8.21 mA
-     - 6.56 / 4.94 / 8.61 mA
-     - met
+     - 7.09 / 6.90 / 7.28 mA
    * - tank balance, worst
+     - 1.150 at ff_cold
      - 1.174 at ff_cold
-     - 1.111
-     - met
+     - 1.153 at ff_cold
    * - gate stress, worst
+     - 1.086 V at ss_hot
      - 1.494 V at ff_cold
-     - 1.478 V
-     - met
+     - 1.016 V at ss_hot
    * - well forward bias, worst
+     - 0.314 V at ss_hot
      - 0.275 V at ff_cold
-     - 0.234 V
-     - met
+     - 0.319 V at ss_hot
    * - start-up under mismatch, 10 samples at tt
+     - at most 2.554 ns
      - at most 2.065 ns
-     - at most 1.975 ns
-     - met
+     - not read
    * - swing under mismatch, 10 samples at tt
+     - at least 0.486 V
      - at least 0.670 V
-     - at least 0.558 V
-     - met
+     - not read
 
-The stretch row power_flatness is met, with 2.46 dB at ss_hot (4.20 dB on the first cut). The
-tuning range grows 1.4 to 2.2 times. The swing at ss_hot falls from 0.600 V on the schematic to
-0.394 V after extraction, so start-up misses its 0.4 V end point by 6 mV. Extraction lowers the
-band ends by 4.3% to 6.2% at ss_hot, 1.8% to 3.1% at tt and 0.3% to 1.2% at ff_cold, against the
-schematic figures of section 4.
+tuning_low, tuning_high, start-up and swing are met at all three corners, and tuning_range at
+ff_cold only. The bottom end of the band at ss_hot lies 33 MHz under 8.7 GHz. Against the
+schematic figures of section 4, extraction lowers the bottom end of the band by 2.1%, 2.8% and 1.3%
+at tt, ss_hot and ff_cold and the top end by 5.0%, 6.1% and 3.9%, so the span falls from 658 MHz to
+324 MHz at ss_hot. The swing at ss_hot falls from 0.595 V to 0.456 V (-23%). On the record of M1
+the top end fell 5.3% to 7.4% and fell under 8.7 GHz at all three corners, which set the band
+margins of run M2 (section 2).
+
+The stretch row power_flatness is missed, with 3.43 dB to 4.86 dB (at most 3.5 dB) over the PMOS
+current range at fixed vwell. The swing follows the tail current over its 2.7 to 1 range, so the
+output power changes with the control that tunes the band.
 
 6. Runs and search cost
 =======================
 
-The runs of the sizer that led to the record are listed below. Each ran the search of section 1
-with seed 1 on the tables of build/tables. A record named "simulated" was run through the schematic
-benches at tt, ss_hot and ff_cold.
+The runs of the sizer on the current-biased core are listed below. Each ran the search of section
+1 with seed 1, a population of 6 and 12 generations (936 evaluations) on the tables of build/tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Run
+     - Settings
+     - Outcome
+   * - M1
+     - band low margin 0, band high margin 3.5%
+     - band low missed at ss_hot (8.776 GHz) on the equations. After extraction tuning_high was
+       missed at all three corners (8.668 GHz to 8.699 GHz), and tuning_range gave 273 MHz to
+       363 MHz (section 5)
+   * - M2
+     - band low margin -2.6%, band high margin 6%
+     - the record, sections 3 to 5
+
+M1 was sized on six processes, once before and once after the table lookups moved to the length
+slice (run M1b), and the two records came out equal. M2 was sized on eight processes in 9 min 27 s
+on a machine shared with other runs.
+
+The runs on the voltage-biased core, which led to its record, are listed below. A record named
+"simulated" was run through the schematic benches at tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +471,8 @@ benches at tt, ss_hot and ff_cold.
 The settings of S6 were sized a second time from design/family.toml on five processes (run S6b),
 and the record came out equal to the one of S6 on seven processes.
 
-The search-cost study (`python -m dasil.search_cost`, outside CI) counts the ngspice runs until a
+The search-cost study below was run on the voltage-biased core and is not yet repeated on the
+current-biased one. The study (`python -m dasil.search_cost`, outside CI) counts the ngspice runs until a
 sizing meets every binding row on the schematic at tt, ss_hot and ff_cold. A sizing costs six runs
 (the start-up and tune benches at three corners). The sizer's record takes its six runs, and it
 misses tuning_range and tuning_low there, so the sizer reaches no such sizing. The random search

@@ -277,7 +277,7 @@ The misses of the check are listed below, each with its row in signoff/pending.
      - Cases
      - Reason
    * - dasil:miss:fo_span
-     - first_cut at ff_cold, no_c3 at tt and ff_cold, and the sized record at all three corners
+     - first_cut at ff_cold, no_c3 at tt and ff_cold, and the sized record at ff_cold
        (doc/sizer.rst, section 4)
      - The span is predicted 10% to 21% narrower than the bench gives. The error of each fo grows
        with the swing, so the strongest settings land low by about 1% and the band shrinks. The

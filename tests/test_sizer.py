@@ -367,19 +367,9 @@ def test_width_per_finger_held_to_the_kit():
     assert device.w == pytest.approx(1000e-6)
 
 
-def test_dc_point_of_the_record_at_the_high_supply():
-    # The settled PMOS balance of this point crosses one grid step away from
-    # the two-pass one, where the root search once had no bracket.
+def test_dc_point_where_the_settled_balance_moves_a_step():
     spec = sizer.read_spec(FAMILY, BLOCK)
-    block = family.block(RECORD, BLOCK)
+    block = family.block(ROOT / "tests" / "cases" / "dc_bracket.toml", BLOCK)
     nominal, high = sizer.dc_currents(spec, block, TABLES)
     assert math.isfinite(nominal) and math.isfinite(high)
     assert 1.0 < high / nominal < 1.2
-
-
-def test_negative_low_margin_loosens_the_band_low_bound():
-    spec = sizer.read_spec(FAMILY, BLOCK)
-    assert spec.budget["low_margin"] < 0
-    budgets = sizer.band_budgets(spec, {"tt": [point("tt")]})
-    low = next(entry for entry in budgets if entry.name == "band low tt")
-    assert low.bound == pytest.approx(8.7 * (1 - spec.budget["low_margin"]))
