@@ -399,7 +399,9 @@ def solve_nmos_side(core, swing, exact):
                 ntank = core.supply - current * core.choke_resistance
             return tail_current(core, tail, gate, point) - 2 * current, ntank
 
-        solved = brentq(lambda point: settled(point)[0], nsrc[index], nsrc[index + 1], xtol=1e-10)
+        # The settled balance can cross a grid step away from the two-pass one
+        low, high = nsrc[max(index - 1, 0)], nsrc[min(index + 2, len(nsrc) - 1)]
+        solved = brentq(lambda point: settled(point)[0], low, high, xtol=1e-10)
         ntank = settled(solved)[1]
     else:
         share = balance[index] / (balance[index] - balance[index + 1])
