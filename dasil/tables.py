@@ -309,6 +309,8 @@ class Table:
         self.lows = np.array([self.axes[name][0] for name in AXES])
         self.highs = np.array([self.axes[name][-1] for name in AXES])
         self.tolerance = 1e-9 * np.maximum(np.abs(self.lows), np.abs(self.highs))
+        self.even = all(np.allclose(np.diff(self.axes[name]), np.diff(self.axes[name])[0], rtol=1e-6, atol=0.0)
+                        for name in AXES[1:])
         self.interpolators = {}
         shape = tuple(len(self.axes[name]) for name in AXES)
         for name in STORED:
@@ -417,7 +419,7 @@ class Table:
         """
         lengths = self.axes["L"]
         match = np.flatnonzero(lengths == stacked[0, 0])
-        if match.size and np.all(stacked[:, 0] == stacked[0, 0]):
+        if self.even and match.size and np.all(stacked[:, 0] == stacked[0, 0]):
             index = int(match[0])
             if (key, index) not in self.interpolators:
                 data = values()[index]

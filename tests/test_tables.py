@@ -508,3 +508,10 @@ def test_lookup_at_a_point_that_is_not_finite(where):
     voltages[where][1] = np.nan
     with pytest.raises(tables.TableError, match=f"{where} = .*not finite"):
         table.many(("ID", "GM"), 0.13e-6, voltages["VGS"], 0.6, voltages["VSB"])
+
+
+def test_uneven_axis_falls_back_to_the_grid_interpolator():
+    table = tables.load(NMOS, "mos_tt", 27, built())
+    expected = table.at("ID", 0.13e-6, 0.61, 0.63, 0.05)
+    table.even = False
+    assert table.at("ID", 0.13e-6, 0.61, 0.63, 0.05) == pytest.approx(expected, rel=1e-9)
