@@ -402,6 +402,35 @@ at tt, ss_hot and ff_cold and the top end by 5.0%, 6.1% and 3.9%, so the span fa
 the top end fell 5.3% to 7.4% and fell under 8.7 GHz at all three corners, which set the band
 margins of run M2 (section 2).
 
+The planted faults of signoff/coupled_vco_8g7.toml were run in the same signoff run, and their
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Fault
+     - Row
+     - Result
+   * - half_nmos_width
+     - startup
+     - caught: no start-up at ss_hot, where the swing settles at 0.300 V, under the 0.4 V end point
+       (3.73 ns and 0.423 V at tt, 2.40 ns and 0.503 V at ff_cold)
+   * - small_coupling_cap, tank balance
+     - tank_balance
+     - caught: 5.52 to 6.69 over the three corners
+   * - small_coupling_cap, tuning range
+     - tuning_range
+     - not counted, as the clean block already misses the row. With the fault the range is 41 MHz
+       to 78 MHz (pending as coupled_vco_8g7:faults:small_coupling_cap_range)
+   * - flipped_series_cgs
+     - `make check-fo`
+     - caught: every figure of every case misses
+
+The halved NMOS pair costs 11% of the predicted loop gain at ss_hot (section 4), because the NMOS
+tail keeps the pair current. It is caught after extraction only, where the wiring takes the swing
+at the weakest setting from 0.500 V on the schematic down to 0.300 V.
+
 The stretch row power_flatness is missed, with 3.43 dB to 4.86 dB (at most 3.5 dB) over the PMOS
 current range at fixed vwell. The swing follows the tail current over its 2.7 to 1 range, so the
 output power changes with the control that tunes the band.
