@@ -336,10 +336,11 @@ start-up row (design review R18).
 5. The block after extraction
 =============================
 
-A whole `signoff run` on eight cores, made by hand on the layout of the record of M2 before the
-commit that holds it, gives the binding rows below, beside the voltage-biased record of run S7
-(whole run on commit 8dd6eae) and the first current-biased record of run M1 (the spec check of a
-whole run on eight cores, stopped during its faults). DRC is clean and LVS matches.
+A whole `signoff run` (its spec check on eight cores and its faults on two), made by hand on the
+layout of the record of M2 before the commit that holds it, gives the binding rows below. They
+stand beside the voltage-biased record of run S7 (whole run on commit 8dd6eae) and the first
+current-biased record of run M1 (the spec check of a whole run on six cores, stopped during its
+faults). DRC is clean, LVS matches and the area is 10894 um2.
 
 .. list-table::
    :header-rows: 1
