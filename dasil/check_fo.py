@@ -15,7 +15,7 @@ import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from dasil import family, measure, tables, tank
+from dasil import family, measure, netlist, tables, tank
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "fo_cases.toml"
@@ -31,6 +31,7 @@ AIMS = {
     "swing":        0.10,
     "strong_swing": 0.10,
     "conductance":  0.10,
+    "startup":      0.25,
 }
 SWING_CORNERS = ("ss_hot",)
 
@@ -40,14 +41,16 @@ DEAD = "bench"
 
 # Figures compared at some corners only: the swing at the weakest setting
 # at ss_hot and at the strongest at ff_cold, and the negative conductance of
-# the core at its operating point at tt and ss_hot.
+# the core at its operating point at tt and ss_hot. The start-up time of the
+# weakest setting is compared at tt and ss_hot, where the start-up row binds.
 FIGURE_CORNERS = {
     "swing":        SWING_CORNERS,
     "strong_swing": ("ff_cold",),
     "conductance":  ("tt", "ss_hot"),
+    "startup":      ("tt", "ss_hot"),
 }
 UNITS = {"fmin": "GHz", "fmax": "GHz", "span": "MHz", "swing": "V", "strong_swing": "V", "conductance": "mS",
-         "bench": ""}
+         "startup": "ns", "bench": ""}
 
 # The benches of the simulation and what they hand to it
 CONFIG  = "signoff/coupled_vco_8g7.toml"
@@ -162,11 +165,31 @@ def predict(block, folder="build/tables"):
                 state = tank.core(block, corner, folder)
                 found = tank.core_conductance(state, block.weakest["vwell"], block.weakest["ibias_p"])
                 figures[(corner, "conductance")] = found.core * 1e3
-                gain = tank.start_up(state, block.weakest["vwell"], block.weakest["ibias_p"])["loop_gain"]
-                notes[(corner, "conductance")] = f"predicted loop gain {gain:.3f} at the weakest setting"
             except PREDICTION_ERRORS as error:
                 unknown(corner, ("conductance",), error)
+            else:
+                try:
+                    gain = tank.start_up(state, block.weakest["vwell"], block.weakest["ibias_p"])["loop_gain"]
+                    notes[(corner, "conductance")] = f"predicted loop gain {gain:.3f} at the weakest setting"
+                except PREDICTION_ERRORS as error:
+                    notes[(corner, "conductance")] = f"no loop gain, {type(error).__name__}: {error}"
+        if corner in FIGURE_CORNERS["startup"]:
+            try:
+                found = tank.startup_time(tank.core(block, corner, folder), block.weakest["vwell"],
+                                          block.weakest["ibias_p"], kick_charge(block),
+                                          measure.STARTUP_FRACTION, measure.STARTUP_AMPLITUDE)
+                figures[(corner, "startup")] = found.time * 1e9
+                notes[(corner, "startup")] = (f"predicted end point {found.end:.3f} V of a final {found.final:.3f} V, "
+                                              f"{found.linear * 1e9:.2f} ns of small-signal growth")
+            except PREDICTION_ERRORS as error:
+                unknown(corner, ("startup",), error)
     return figures, notes
+
+
+def kick_charge(block):
+    """Charge that the start-up bench's kick leaves on the NMOS tank."""
+    kick = netlist.kick(block)
+    return kick.current * netlist.KICK_WIDTH
 
 
 def strongest(block, band):
@@ -317,6 +340,10 @@ def corner_figures(project, corner):
     if "swing_v" not in startup or startup["swing_v"] <= measure.FAIL_LOW:
         raise CheckError(f"{project.name} {corner}: the start-up bench gave no swing")
     figures[(corner, "swing")] = startup["swing_v"]
+    if "startup_ns" not in startup:
+        raise CheckError(f"{project.name} {corner}: the start-up bench printed no startup_ns")
+    begun = startup["startup_ns"]
+    figures[(corner, "startup")] = begun if 0 < begun < measure.FAIL_HIGH else math.nan
     figures[(corner, "points")] = points
     admittance, _ = read_post(folder / "admittance" / corner / "post.log")
     if "core_ms" not in admittance or not math.isfinite(admittance["core_ms"]):

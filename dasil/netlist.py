@@ -46,7 +46,13 @@ class Kick:
     current: float
 
 
-def kick(block, volts=1e-3, width=3e-12):
+# Charge of the start-up bench's kick: a pulse of KICK_WIDTH that leaves
+# KICK_VOLTS across the nominal tank capacitance
+KICK_VOLTS = 1e-3
+KICK_WIDTH = 3e-12
+
+
+def kick(block, volts=KICK_VOLTS, width=KICK_WIDTH):
     """Current pulse that leaves volts across the nominal tank capacitance."""
     inductance = 1 / (2 / block.tank_inductor + 1 / block.choke_inductor)
     omega = 2 * math.pi * block.centre

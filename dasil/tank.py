@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.integrate import trapezoid
+from scipy.integrate import quad, trapezoid
 from scipy.optimize import brentq
 
 from dasil import mim, tables
@@ -653,6 +653,85 @@ def start_up(core, vwell, ibias_p):
     loss = 2 * side_admittance(core.block, 2 * math.pi * frequency).real
     return {"nmos": -nmos.conductance, "pmos": -pmos.conductance, "loss": loss,
             "loop_gain": -(nmos.conductance + pmos.conductance) / loss, "frequency": frequency}
+
+
+# ---------------------------------------------------------------- start-up time
+# Relative step of the derivative of Im(Y) and relative tolerance of the
+# integral over the envelope
+SLOPE_STEP      = 1e-4
+GROWTH_TOLERANCE = 1e-3
+
+
+@dataclass
+class Growth:
+    rate: float
+    frequency: float
+    capacitance: float
+
+
+def growth(core, swing, vwell, ibias_p, guess):
+    """Envelope growth rate at one NMOS-tank swing, from the describing-function admittance.
+
+    For a parallel G, L, C tank dIm(Y)/dw = 2C at resonance, and the envelope
+    of v'' + (G/C) v' + v/(LC) = 0 grows at -G / 2C. The coupled tanks take
+    Re(Y) and the slope of Im(Y) of the whole network at the NMOS tank.
+    """
+    found = balance_at(core, swing, vwell, ibias_p, guess)
+    omega = 2 * math.pi * found.frequency
+    step = omega * SLOPE_STEP
+    above = admittance(core, omega + step, found.nmos, found.pmos)[0].imag
+    below = admittance(core, omega - step, found.nmos, found.pmos)[0].imag
+    capacitance = (above - below) / (2 * step) / 2
+    if not capacitance > 0:
+        raise TankError(f"{core.block.name} {core.corner}: Im(Y) falls with frequency at a swing of {swing:.3f} V")
+    return Growth(-found.real / (2 * capacitance), found.frequency, capacitance)
+
+
+@dataclass
+class StartUp:
+    time: float
+    linear: float
+    settling: float
+    start: float
+    end: float
+    final: float
+    rate: float
+
+
+def startup_time(core, vwell, ibias_p, charge, fraction, floor):
+    """Time from a kick of charge on the NMOS tank until the envelope reaches the end point.
+
+    The end point is the start-up bench's: fraction of the final swing, and
+    at least floor. The envelope A grows as dA/dt = rate(A) A; under the
+    smallest swing of the search the rate is the small-signal one, so
+    t = ln(smallest / start) / rate(smallest) + the integral of d(ln A) / rate(A)
+    from the smallest swing to the end point. The bench counts the end of the
+    cycle that reaches the end point, so half a period is added.
+    """
+    where = f"{core.block.name} {core.corner} vwell {vwell:g} V, ibias_p {ibias_p * 1e6:.4g} uA"
+    final = oscillate(core, vwell, ibias_p)
+    end = max(fraction * final.swing, floor)
+    if end >= final.swing:
+        raise TankError(f"{where}: the swing settles at {final.swing:.3f} V, under the end point {end:.3f} V")
+    guess = small_signal_frequency(core, vwell, ibias_p)
+    first = growth(core, SMALLEST_SWING, vwell, ibias_p, guess)
+    if not first.rate > 0:
+        raise TankError(f"{where}: no start-up, the envelope does not grow")
+    start = charge / first.capacitance
+    if not 0 < start < SMALLEST_SWING:
+        raise TankError(f"{where}: the kick leaves {start:.4g} V, outside 0 to {SMALLEST_SWING} V")
+
+    def inverse(log_swing):
+        rate = growth(core, math.exp(log_swing), vwell, ibias_p, guess).rate
+        if not rate > 0:
+            raise TankError(f"{where}: the envelope stops growing at {math.exp(log_swing):.3f} V, "
+                            f"under the end point {end:.3f} V")
+        return 1 / rate
+
+    linear = math.log(SMALLEST_SWING / start) / first.rate
+    settling, _ = quad(inverse, math.log(SMALLEST_SWING), math.log(end), epsrel=GROWTH_TOLERANCE, limit=50)
+    return StartUp(time=linear + settling + 0.5 / final.frequency, linear=linear, settling=settling,
+                   start=start, end=end, final=final.swing, rate=first.rate)
 
 
 # ---------------------------------------------------------------- band

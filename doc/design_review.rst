@@ -239,8 +239,9 @@ which came after the first sized record. They are kept in the same form as secti
        uncaught fault is listed with its figures.
      - The case half_nmos of tests/cases/sizer_cases.toml and the [[fault]] half_nmos_width of
        signoff/coupled_vco_8g7.toml. check-sizer predicts a loop gain of 1.609 at ss_hot and the
-       weakest setting (1.805 unpatched) and a swing of 0.516 V there (0.500 V on the schematic).
-       The signoff run's verdict is given in doc/sizer.rst, section 5.
+       weakest setting (1.805 unpatched), a swing of 0.516 V there (0.500 V on the schematic) and
+       a start-up time of 3.06 ns (3.26 ns on the schematic). The signoff run's verdict is given in
+       doc/sizer.rst, section 5.
    * - R19
      - The own measurements of LU.b and the wide-metal spacing and the cut_spacing fault were
        dropped.

@@ -305,6 +305,16 @@ it.
      - -4.551 mS
      - -4.518 mS
      - +0.7%
+   * - tt
+     - start-up, weakest
+     - 1.596 ns
+     - 1.689 ns
+     - -5.5%
+   * - ss_hot
+     - start-up, weakest
+     - 1.988 ns
+     - 2.109 ns
+     - -5.7%
    * - ff_cold
      - fmin, fmax
      - 8.663, 9.268 GHz
@@ -326,10 +336,15 @@ the highest fo of the strongest settings is predicted 0.7% low while the lowest 
 (dasil:miss:fo_span). The swing is predicted 6.7% to 9.2% high. The record of run M1 gave the same
 picture, with fo within 1.1% and spans 10.6% to 18.3% narrow.
 
+The start-up time of the weakest setting (doc/tank_equations.rst, section 1.6) was added to the
+check after run M2, and the two rows of start-up above come from a `make check-sizer` run on the
+commit that adds it, on the same record.
+
 The record with M1 and M2 halved (case half_nmos) is predicted at ss_hot and the weakest setting
 with a loop gain of 1.609 (1.805 for the record) and a swing of 0.516 V, against 0.500 V on the
 schematic (+3.1%). Its negative conductance there is -3.562 mS predicted and -3.531 mS simulated
-(+0.9%). The NMOS tail holds the pair current, so halving the pair costs 11% of the loop gain,
+(+0.9%), and its start-up time 3.058 ns predicted and 3.262 ns simulated (-6.3%; 2.180 ns and
+2.312 ns at tt). The NMOS tail holds the pair current, so halving the pair costs 11% of the loop gain,
 and on the schematic it still starts, with a swing 0.1 V above the 0.4 V end point of the
 start-up row (design review R18).
 

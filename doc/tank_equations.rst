@@ -87,6 +87,24 @@ nearest parallel resonance, because the coupled tanks also have a second mode. A
 drain passes 2.0 V, the edge of the tables, has no prediction. The gate-stress budget of the sizer
 rejects such a sizing long before, at 1.65 V less its margin.
 
+1.6 Start-up time
+-----------------
+
+The start-up bench kicks the NMOS tank with a pulse that leaves 1 mV across the nominal tank
+capacitance and counts the end of the first cycle whose amplitude reaches 90% of the settled swing,
+and at least 0.4 V. tank.startup_time follows the envelope A of the same run. For a parallel G, L, C
+tank the envelope of v'' + (G/C) v' + v/(LC) = 0 grows at -G / 2C, and the slope of Im(Y) at
+resonance is 2C, so at each swing the growth rate is -Re(Y) over the slope of Im(Y), both read from
+the admittance of the whole coupled network at the NMOS tank at the balance of section 1.5. The
+kick's charge over that capacitance gives the starting amplitude. Under 10 mV, the smallest swing
+of the search, the rate is the small-signal one, so the time is ln(10 mV / start) over that rate,
+and from 10 mV to the end point it is the integral of d(ln A) / rate(A) (scipy's quad, relative
+tolerance 1e-3). Half a period is added for the cycle that the bench counts. The end point takes
+the predicted settled swing, not the bench's. A rate that reaches zero under the end point gives no
+figure. The figure neglects the build-up of the second mode and the settling of psrc and nsrc, which
+move with the swing on the bench. tests/test_tank.py holds the hand calculations of a constant and a
+falling rate.
+
 2. Worked numbers
 =================
 
@@ -149,11 +167,12 @@ expected failure, and the miss stands as dasil:miss:finger_width.
 ===========
 
 `make check-fo` (``python -m dasil.check_fo``) evaluates the equations on fixed sizes and compares
-them with the schematic tune bench at tt, ss_hot and ff_cold, and with the start-up bench's swing at
-ss_hot. It runs `signoff sim signoff/coupled_vco_8g7.toml startup tune --schematic --samples 0` on a
-copy of the sign-off set-up for each case, keeps the measurement logs, and skips the simulation
-while the case and the benches are unchanged. The aims are 5% in fmin and fmax and 10% in the span
-and the swing. The check passes while only the misses listed in tests/cases/fo_cases.toml miss,
+them with the schematic tune bench at tt, ss_hot and ff_cold, with the start-up bench's swing at
+ss_hot, with its start-up time at tt and ss_hot, and with the admittance bench's conductance at tt
+and ss_hot. It runs `signoff sim signoff/coupled_vco_8g7.toml startup tune admittance --schematic
+--samples 0` on a copy of the sign-off set-up for each case, keeps the measurement logs, and skips
+the simulation while the case and the benches are unchanged. The aims are 5% in fmin and fmax, 10%
+in the span, the swing and the conductance, and 25% in the start-up time. The check passes while only the misses listed in tests/cases/fo_cases.toml miss,
 and fails on any other miss, on a listed miss that is met, and on a run that gives no figure.
 
 The cases are listed below.
@@ -260,6 +279,38 @@ Every fo that both sides give lies within 1.2% of the bench. The negative conduc
 at the weakest setting lies within 0.8% of the admittance bench in every case that starts. The
 tables now run to 2.0 V, so no case of the mirrored core has a swing past their edge, and no
 figure is missing for that reason.
+
+The start-up time of the weakest setting (section 1.6) was added to the check later; its figures
+below come from a `make check-sizer` run on the commit that adds it (predicted, simulated, in ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+   * - sized record
+     - 1.596, 1.689 (-5.5%)
+     - 1.988, 2.109 (-5.7%)
+   * - half_nmos
+     - 2.180, 2.312 (-5.7%)
+     - 3.058, 3.262 (-6.3%)
+   * - first_cut
+     - 1.891, 2.031 (-6.9%)
+     - 2.508, 2.819 (-11.0%)
+   * - no_c3
+     - 1.158, 1.178 (-1.7%)
+     - 1.359, 1.449 (-6.2%)
+   * - long_pmos
+     - none, none (listed)
+     - none, none (listed)
+   * - probe_250
+     - 2.012, 2.136 (-5.8%)
+     - 2.565, 2.694 (-4.8%)
+
+Every start-up time is predicted 2% to 11% short, inside the aim of 25%, which a factor of 2 would
+still miss. The bias shared by all cases, about 6%, was not traced; the settling of psrc and nsrc,
+which the equations hold constant, is one candidate.
 
 long_pmos does not start at tt or ss_hot within the benches. With its NMOS pair on a 3.2 mA tail
 and its PMOS tail at 176 uA, the equations give a loop gain of 1.059 at tt and 0.892 at ss_hot, so

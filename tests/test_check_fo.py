@@ -26,7 +26,7 @@ def figures(**changes):
     for corner in check_fo.CORNERS:
         values.update({(corner, "fmin"): 9.0, (corner, "fmax"): 9.2, (corner, "span"): 200.0,
                        (corner, "swing"): 0.5, (corner, "conductance"): -5.0, (corner, "strong_swing"): 0.9,
-                       (corner, "strong_setting"): STRONG,
+                       (corner, "startup"): 2.0, (corner, "strong_setting"): STRONG,
                        (corner, "points"): [(*WEAK, 9.2, 0.6), (*STRONG, 9.0, 0.9)]})
     values.update(changes)
     return values
@@ -97,6 +97,22 @@ def test_conductance_compared_at_tt_and_ss_hot_only():
     assert ("tt", "conductance") in found and ("ss_hot", "conductance") in found
     assert ("ff_cold", "conductance") not in found
     assert ("ff_cold", "strong_swing") in found and ("tt", "strong_swing") not in found
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_startup_aim(corner, side):
+    predicted = figures()
+    predicted[(corner, "startup")] = 2.0 * (1 + side * 0.251)
+    assert verdicts(predicted)[(corner, "startup")] == "miss"
+    predicted[(corner, "startup")] = 2.0 * (1 + side * 0.249)
+    assert verdicts(predicted)[(corner, "startup")] == "met"
+
+
+def test_startup_compared_at_tt_and_ss_hot_only():
+    found = verdicts(figures())
+    assert ("tt", "startup") in found and ("ss_hot", "startup") in found
+    assert ("ff_cold", "startup") not in found
 
 
 def test_swing_compared_at_ss_hot_only():
@@ -293,6 +309,31 @@ def test_run_that_gives_no_frequency(tmp_path, tune):
     assert set(dead) == set(check_fo.CORNERS)
 
 
+def test_startup_time_read(tmp_path):
+    write_logs(tmp_path)
+    values, dead = check_fo.simulated(tmp_path)
+    assert dead == {} and values[("ss_hot", "startup")] == pytest.approx(1.58566)
+
+
+def test_startup_log_without_a_time(tmp_path):
+    write_logs(tmp_path, startup=STARTUP.replace("startup_ns = 1.58566\n", ""))
+    _, dead = dead_corners(tmp_path, "startup_ns")
+    assert set(dead) == set(check_fo.CORNERS)
+
+
+@pytest.mark.parametrize("text", ["startup_ns = 999\n", "startup_ns = 0\n"])
+def test_settled_run_without_a_startup_time_is_a_miss(tmp_path, text):
+    # The swing settled but no cycle reached the end point: the corner lives,
+    # and the start-up figure alone has no simulated value.
+    write_logs(tmp_path, startup=STARTUP.replace("startup_ns = 1.58566\n", text))
+    measured, dead = check_fo.simulated(tmp_path)
+    assert dead == {} and math.isnan(measured[("tt", "startup")])
+    assert measured[("tt", "swing")] == pytest.approx(0.659837)
+    lines = check_fo.compare(CASE, measured_like_the_logs(), {}, measured, [], dead)
+    missed = {(line.corner, line.figure) for line in lines if line.verdict == "miss"}
+    assert missed == {("tt", "startup"), ("ss_hot", "startup")}
+
+
 @pytest.mark.parametrize("swing, dead", [("0", True), ("-0.01", True), ("0.001", False)])
 def test_run_that_gives_no_swing(tmp_path, swing, dead):
     write_logs(tmp_path, startup=f"supply_v = 1\nstartup_ns = 999\nswing_v = {swing}\n")
@@ -312,7 +353,8 @@ def measured_like_the_logs():
     for corner in check_fo.CORNERS:
         values.update({(corner, "fmin"): 8.93677, (corner, "fmax"): 9.21383, (corner, "span"): 277.061,
                        (corner, "swing"): 0.659837, (corner, "conductance"): -6.5534,
-                       (corner, "strong_swing"): 0.7976, (corner, "strong_setting"): STRONG})
+                       (corner, "startup"): 1.58566, (corner, "strong_swing"): 0.7976,
+                       (corner, "strong_setting"): STRONG})
     return values
 
 
@@ -389,7 +431,7 @@ def test_check_goes_on_past_a_dead_corner(tmp_path, monkeypatch, capsys):
     missed = {key for key, verdict in verdicts.items() if verdict != "met"}
     assert missed == {key for key in verdicts if key[:2] == ("first_cut", "ss_hot")}
     printed = capsys.readouterr().out
-    assert "two: FAIL, 5 unlisted miss(es)" in printed
+    assert "two: FAIL, 6 unlisted miss(es)" in printed
 
 
 # ---------------------------------------------------------------- cases with a planted fault
@@ -419,3 +461,63 @@ def test_case_list_with_a_missing_patch(tmp_path):
                     'about = "a fault whose patch is gone"\npatch = "tests/faults/nokit.patch"\n')
     with pytest.raises(check_fo.CheckError, match="no such patch"):
         check_fo.read_cases(path)
+
+
+# ---------------------------------------------------------------- predictions that fail in part
+class Fake:
+    def __init__(self, **values):
+        self.__dict__.update(values)
+
+
+def fake_equations(monkeypatch, failing):
+    """Equations that give fixed figures, with the named one raising a TankError."""
+    def fail_or(name, value):
+        def call(*args, **kwargs):
+            if name in failing:
+                raise tank.TankError(f"{name} failed")
+            return value
+        return call
+
+    block = family.block(CASE.family, check_fo.BLOCK)
+    points = {(vwell, current): Fake(frequency=9.1e9, swing=0.7, current=current)
+              for vwell in block.grid["vwell"] for current in block.grid["ibias_p"]}
+    monkeypatch.setattr(tank, "band", fail_or("band", Fake(fmin=9.0e9, fmax=9.2e9, span=0.2e9, points=points)))
+    monkeypatch.setattr(tank, "weakest", fail_or("weakest", Fake(swing=0.5)))
+    monkeypatch.setattr(tank, "core", fail_or("core", "state"))
+    monkeypatch.setattr(tank, "core_conductance", fail_or("core_conductance", Fake(core=-5e-3)))
+    monkeypatch.setattr(tank, "start_up", fail_or("start_up", {"loop_gain": 1.8}))
+    monkeypatch.setattr(tank, "startup_time", fail_or("startup_time", Fake(time=2e-9, end=0.54, final=0.6,
+                                                                            linear=0.5e-9)))
+
+
+def test_prediction_of_every_figure(monkeypatch):
+    fake_equations(monkeypatch, ())
+    block = family.block(CASE.family, check_fo.BLOCK)
+    predicted, notes = check_fo.predict(block)
+    assert predicted[("ss_hot", "startup")] == pytest.approx(2.0)
+    assert predicted[("tt", "conductance")] == pytest.approx(-5.0)
+    assert "loop gain 1.800" in notes[("ss_hot", "conductance")]
+
+
+def test_loop_gain_failure_keeps_the_conductance(monkeypatch):
+    fake_equations(monkeypatch, ("start_up",))
+    block = family.block(CASE.family, check_fo.BLOCK)
+    predicted, notes = check_fo.predict(block)
+    assert predicted[("ss_hot", "conductance")] == pytest.approx(-5.0)
+    assert notes[("ss_hot", "conductance")] == "no loop gain, TankError: start_up failed"
+
+
+def test_startup_time_failure_is_that_figures_alone(monkeypatch):
+    fake_equations(monkeypatch, ("startup_time",))
+    block = family.block(CASE.family, check_fo.BLOCK)
+    predicted, notes = check_fo.predict(block)
+    assert math.isnan(predicted[("tt", "startup")]) and math.isnan(predicted[("ss_hot", "startup")])
+    assert "startup_time failed" in notes[("ss_hot", "startup")]
+    assert predicted[("ss_hot", "swing")] == pytest.approx(0.5)
+
+
+def test_kick_charge_of_the_bench():
+    # The bench's pulse of 3 ps leaves 1 mV across the nominal tank capacitance
+    block = family.block(CASE.family, check_fo.BLOCK)
+    kick = check_fo.netlist.kick(block)
+    assert check_fo.kick_charge(block) == pytest.approx(1e-3 * kick.capacitance, rel=1e-12)

@@ -293,3 +293,102 @@ def test_band_picks_the_lowest_and_highest(frequencies, low, high):
     band = tank.Band("tt", {index: Point(value) for index, value in enumerate(frequencies)})
     assert band.fmin == low and band.fmax == high
     assert band.span == pytest.approx(high - low)
+
+
+# ---------------------------------------------------------------- start-up time
+class Fixed:
+    def __init__(self, **values):
+        self.__dict__.update(values)
+
+
+def fixed_envelope(monkeypatch, final, rate=lambda swing: 4e9, capacitance=0.4e-12, frequency=9e9):
+    """Equations whose envelope grows at rate(swing) on a fixed capacitance."""
+    monkeypatch.setattr(tank, "oscillate", lambda *args: Fixed(swing=final, frequency=frequency))
+    monkeypatch.setattr(tank, "small_signal_frequency", lambda *args: frequency)
+    monkeypatch.setattr(tank, "growth", lambda core, swing, *args: tank.Growth(rate(swing), frequency,
+                                                                                capacitance))
+    return Fixed(block=Fixed(name="case"), corner="tt")
+
+
+def test_startup_time_of_a_constant_rate(monkeypatch):
+    # A kick of 0.4 fC on 0.4 pF leaves 1 mV; at 4e9 /s the envelope takes
+    # ln(0.54 / 0.001) / 4e9 = 1.5729 ns to reach 90% of 0.6 V, and the bench
+    # counts the end of that cycle, half a period of 9 GHz later.
+    core = fixed_envelope(monkeypatch, 0.6)
+    found = tank.startup_time(core, 0.3, 200e-6, 0.4e-15, 0.9, 0.4)
+    assert found.start == pytest.approx(1e-3)
+    assert found.end == pytest.approx(0.54)
+    assert found.time == pytest.approx(math.log(540) / 4e9 + 0.5 / 9e9, rel=1e-6)
+    assert found.time == pytest.approx(1.5729e-9 + 0.0556e-9, rel=1e-4)
+
+
+def test_startup_time_halves_with_twice_the_rate(monkeypatch):
+    slow = tank.startup_time(fixed_envelope(monkeypatch, 0.6, rate=lambda swing: 2e9), 0.3, 200e-6,
+                             0.4e-15, 0.9, 0.4)
+    fast = tank.startup_time(fixed_envelope(monkeypatch, 0.6, rate=lambda swing: 4e9), 0.3, 200e-6,
+                             0.4e-15, 0.9, 0.4)
+    assert slow.time - 0.5 / 9e9 == pytest.approx(2 * (fast.time - 0.5 / 9e9), rel=1e-6)
+
+
+def test_startup_time_of_a_falling_rate(monkeypatch):
+    # rate = r0 (1 - A / 0.6): the integral of dA / (A rate) from 0.01 V to
+    # 0.54 V is (ln(0.54 / 0.01) - ln(0.06 / 0.59)) / r0
+    r0 = 4e9
+    core = fixed_envelope(monkeypatch, 0.6, rate=lambda swing: r0 * (1 - swing / 0.6))
+    found = tank.startup_time(core, 0.3, 200e-6, 0.4e-15, 0.9, 0.4)
+    settling = (math.log(0.54 / 0.01) - math.log((1 - 0.54 / 0.6) / (1 - 0.01 / 0.6))) / r0
+    assert found.settling == pytest.approx(settling, rel=1e-4)
+    assert found.linear == pytest.approx(math.log(0.01 / 1e-3) / (r0 * (1 - 0.01 / 0.6)), rel=1e-9)
+
+
+@pytest.mark.parametrize("final, end", [(0.6, 0.54), (0.42, 0.4)])
+def test_startup_end_point_takes_the_larger_of_fraction_and_floor(monkeypatch, final, end):
+    found = tank.startup_time(fixed_envelope(monkeypatch, final), 0.3, 200e-6, 0.4e-15, 0.9, 0.4)
+    assert found.end == pytest.approx(end)
+
+
+@pytest.mark.parametrize("final, fails", [(0.4, True), (0.401, False)])
+def test_startup_end_point_at_the_final_swing(monkeypatch, final, fails):
+    core = fixed_envelope(monkeypatch, final)
+    if fails:
+        with pytest.raises(tank.TankError, match="under the end point"):
+            tank.startup_time(core, 0.3, 200e-6, 0.4e-15, 0.9, 0.4)
+    else:
+        assert tank.startup_time(core, 0.3, 200e-6, 0.4e-15, 0.9, 0.4).end == pytest.approx(0.4)
+
+
+def test_startup_envelope_that_stops_growing(monkeypatch):
+    core = fixed_envelope(monkeypatch, 0.6, rate=lambda swing: 4e9 if swing < 0.3 else -1e8)
+    with pytest.raises(tank.TankError, match="stops growing"):
+        tank.startup_time(core, 0.3, 200e-6, 0.4e-15, 0.9, 0.4)
+
+
+@pytest.mark.parametrize("rate", [0.0, -1e9, math.nan])
+def test_startup_without_growth(monkeypatch, rate):
+    core = fixed_envelope(monkeypatch, 0.6, rate=lambda swing: rate)
+    with pytest.raises(tank.TankError, match="does not grow"):
+        tank.startup_time(core, 0.3, 200e-6, 0.4e-15, 0.9, 0.4)
+
+
+@pytest.mark.parametrize("charge", [4e-15, 0.0])
+def test_startup_kick_outside_the_small_signal_range(monkeypatch, charge):
+    # 4 fC on 0.4 pF leaves 10 mV, the smallest swing of the search
+    core = fixed_envelope(monkeypatch, 0.6)
+    with pytest.raises(tank.TankError, match="the kick leaves"):
+        tank.startup_time(core, 0.3, 200e-6, charge, 0.9, 0.4)
+
+
+def test_growth_of_a_parallel_tank(block):
+    # For the first cut at tt the slope of Im(Y) gives a capacitance between
+    # the NMOS side alone and the sum of both sides, and the rate at the
+    # smallest swing is -Re(Y) / 2C of the same balance.
+    state = tank.core(block, "tt", built())
+    vwell, current = block.weakest["vwell"], block.weakest["ibias_p"]
+    guess = tank.small_signal_frequency(state, vwell, current)
+    found = tank.growth(state, tank.SMALLEST_SWING, vwell, current, guess)
+    balance = tank.balance_at(state, tank.SMALLEST_SWING, vwell, current, guess)
+    assert found.rate == pytest.approx(-balance.real / (2 * found.capacitance), rel=1e-12)
+    assert found.rate > 0
+    low = balance.nmos.capacitance + state.fixed
+    high = low + balance.pmos.capacitance
+    assert low < found.capacitance < 2 * high
