@@ -544,3 +544,48 @@ record of S7.
 
 Over the 97 random sizings, core_current was missed by 94, tuning_range by 95 and tuning_high by
 73.
+
+7. CI stage times
+=================
+
+Two runs of `bash .ci/run` on clean clones of main beside ../shared, each with an empty HOME and
+CI=true, ran side by side on one machine of 8 cores, so they shared its memory and disk. Run T2 ran
+under `taskset -c 0,1` on commit c14c81b, which lacks the start-up figure of check-sizer (section
+4). Run T6 ran under `taskset -c 2-7` on the commit that adds it. T6 ended with exit 0 and SIGNOFF
+OPEN, with tuning_range and the fault small_coupling_cap_range open as signoff/pending lists them;
+T2 was still in its faults when this section was written.
+The budgets are those of architecture section 10, on 2 cores and with one block here. The stage
+times of T6 are listed below, as .ci/run printed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Stage
+     - Budget on 2 cores
+     - T6, 6 cores
+     - Verdict of T6 against the 2-core budget
+   * - install, tables, check tables
+     - 10 minutes for the rest
+     - 160 s
+     -
+   * - size coupled_vco_8g7
+     - 120 s
+     - 925 s
+     - over by 7.7 times, on 6 cores
+   * - check sizer, build, tests
+     - (the rest)
+     - 407 s
+     - the rest comes to 567 s, inside 600 s
+   * - signoff coupled_vco_8g7
+     - 840 s
+     - 4016 s
+     - over by 4.8 times, on 6 cores
+
+In the signoff run of T6 the spec check took 1133 s and the faults 2882 s. The faults ran side by
+side: half_nmos_width took 10 minutes and the two small_coupling_cap faults 47 and 48 minutes, where
+each tune run of the three corners took more than 15 minutes of one core. On 2 cores (T2) the spec
+check alone took 2762 s, more than three times the whole budget of signoff; the other stage times of
+T2 were not yet printed when this section was written. The size stage is the subject of the sizer
+speed issue, and the length of the tune runs with the small coupling capacitors is not yet
+explained.
