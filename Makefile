@@ -68,10 +68,16 @@ benches: install
 	$(PYTHON) -m dasil --family $(RECORD) benches $(BLOCK)
 
 # ---------------------------------------------------------------- layout
+# The kit's PCell library writes its preprocessed modules under a fixed name
+# in the temporary folder and deletes them, so layouts built side by side
+# (the faults of one signoff run) each take a temporary folder of their own.
 layout: install
-	$(KLAYOUT) -zz -r dasil/layout/templates.py -rd block=$(BLOCK) -rd family=$(RECORD) -rd out=$(BUILD)/layout
-	$(PYTHON) -m dasil.layout.generator $(BLOCK) --family $(RECORD)
-	$(KLAYOUT) -zz -r dasil/layout/finish.py -rd block=$(BLOCK) -rd build=$(BUILD)
+	scratch=$$(mktemp -d) && \
+	TMPDIR=$$scratch $(KLAYOUT) -zz -r dasil/layout/templates.py -rd block=$(BLOCK) -rd family=$(RECORD) \
+		-rd out=$(BUILD)/layout && \
+	$(PYTHON) -m dasil.layout.generator $(BLOCK) --family $(RECORD) && \
+	TMPDIR=$$scratch $(KLAYOUT) -zz -r dasil/layout/finish.py -rd block=$(BLOCK) -rd build=$(BUILD); \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # ---------------------------------------------------------------- tests
 test: install tables netlist benches
