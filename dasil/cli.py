@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from dasil import family, mim, netlist, spice, tables
+from dasil import family, mim, netlist, plan, spice, tables
 
 RECORDS = "design/sized"
 
@@ -20,6 +20,8 @@ def block_command(arguments):
         path = arguments.family or f"{RECORDS}/{name}.toml"
         for written in writer(family.block(path, name), arguments.build):
             print(f"wrote {written}")
+    if arguments.command == "benches" and not plan.report():
+        raise plan.PlanError(f"the planned simulation of the CI run passes {plan.LIMIT_NS:.0f} ns")
 
 
 def tables_command(arguments):
@@ -55,7 +57,7 @@ def main(argv=None):
             tables_command(arguments)
         else:
             block_command(arguments)
-    except (family.FamilyError, tables.TableError, mim.MimError, spice.SpiceError) as error:
+    except (family.FamilyError, tables.TableError, mim.MimError, spice.SpiceError, plan.PlanError) as error:
         print(f"dasil: {error}", file=sys.stderr)
         return 1
     return 0

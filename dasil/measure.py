@@ -11,10 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from dasil import family
-from dasil.netlist import ROOT, RUN_LENGTH, grid_files
+from dasil.netlist import CAP, ROOT, grid_files
 
+# A run is settled when its last cycles agree with the cycles before them.
+# 2% of the period at 8.7 GHz would be 174 MHz of a 400 MHz band, so the
+# period must agree far more tightly than the amplitude.
 CYCLES = 20
-SETTLE_TOLERANCE = 0.02
+PERIOD_TOLERANCE = 0.001
+AMPLITUDE_TOLERANCE = 0.01
 MINIMUM_AMPLITUDE = 0.05
 STARTUP_FRACTION = 0.9
 STARTUP_AMPLITUDE = 0.4
@@ -87,14 +91,8 @@ def read_operating_point(path):
             "dc_nmos_ma": (values["i(l.xchoke_1.lmain)"] + values["i(l.xchoke_2.lmain)"]) * 1e3}
 
 
-def read_run(path, bench):
-    """Waveforms of one bench run, which must last the whole run length."""
-    waves = read(path)
-    length = RUN_LENGTH[bench]
-    if waves["time"][-1] < length * (1 - 1e-6):
-        raise WaveformError(f"{path}: the run ends at {waves['time'][-1] * 1e9:.3f} ns, "
-                            f"before {length * 1e9:.0f} ns")
-    return waves
+def ends_at_cap(waves, bench):
+    return waves["time"][-1] >= CAP[bench] * (1 - 1e-6)
 
 
 # ---------------------------------------------------------------- cycles
@@ -106,13 +104,27 @@ def rising_crossings(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+@dataclass(frozen=True)
+class Window:
+    start: float
+    stop: float
+    amplitude: float
+    frequency: float
+
+
 @dataclass
 class Settled:
     ok: bool
     reason: str
-    amplitude: float = 0.0
-    frequency: float = 0.0
-    window: tuple = (0.0, 0.0)
+    windows: tuple = ()
+
+    @property
+    def amplitude(self):
+        return self.windows[0].amplitude if self.windows else 0.0
+
+    @property
+    def frequency(self):
+        return self.windows[0].frequency if self.windows else 0.0
 
 
 def window_amplitude(time, signal, start, stop):
@@ -123,23 +135,23 @@ def window_amplitude(time, signal, start, stop):
 
 
 def settle(time, signal, cycles=CYCLES):
-    """Amplitude and frequency of the last cycles, checked against the cycles before them."""
+    """The last cycles and the cycles before them, and whether the two agree."""
     crossings = rising_crossings(time, signal)
     if len(crossings) < 2 * cycles + 1:
         return Settled(False, f"{len(crossings)} rising crossings, fewer than {2 * cycles + 1}")
-    last = crossings[-(cycles + 1):]
-    before = crossings[-(2 * cycles + 1):-cycles]
-    amplitude = window_amplitude(time, signal, last[0], last[-1])
-    earlier = window_amplitude(time, signal, before[0], before[-1])
-    period = (last[-1] - last[0]) / cycles
-    earlier_period = (before[-1] - before[0]) / cycles
-    result = Settled(False, "", amplitude, 1 / period, (last[0], last[-1]))
-    if amplitude < MINIMUM_AMPLITUDE:
-        result.reason = f"amplitude {amplitude * 1e3:.1f} mV is below {MINIMUM_AMPLITUDE * 1e3:.0f} mV"
-    elif abs(amplitude - earlier) > SETTLE_TOLERANCE * amplitude:
-        result.reason = f"amplitude moved from {earlier:.4f} V to {amplitude:.4f} V"
-    elif abs(period - earlier_period) > SETTLE_TOLERANCE * period:
-        result.reason = f"period moved from {earlier_period * 1e12:.2f} ps to {period * 1e12:.2f} ps"
+    windows = []
+    for edges in (crossings[-(cycles + 1):], crossings[-(2 * cycles + 1):-cycles]):
+        start, stop = edges[0], edges[-1]
+        windows.append(Window(start, stop, window_amplitude(time, signal, start, stop), cycles / (stop - start)))
+    last, before = windows
+    result = Settled(False, "", tuple(windows))
+    period, earlier_period = 1 / last.frequency, 1 / before.frequency
+    if last.amplitude < MINIMUM_AMPLITUDE:
+        result.reason = f"amplitude {last.amplitude * 1e3:.1f} mV is below {MINIMUM_AMPLITUDE * 1e3:.0f} mV"
+    elif abs(last.amplitude - before.amplitude) > AMPLITUDE_TOLERANCE * last.amplitude:
+        result.reason = f"amplitude moved from {before.amplitude:.4f} V to {last.amplitude:.4f} V"
+    elif abs(period - earlier_period) > PERIOD_TOLERANCE * period:
+        result.reason = f"period moved from {earlier_period * 1e12:.3f} ps to {period * 1e12:.3f} ps"
     else:
         result.ok = True
     return result
@@ -161,31 +173,62 @@ class Run:
     vwell: float
     ibias_p: float
     settled: Settled
-    tank_amplitude: float
-    current: float
+    tank_amplitudes: tuple
+    currents: tuple
     supply: float
     stress: float
     well_forward: float
     startup: float
+    end: float = math.nan
 
 
 def analyse(waves, ibias_p=math.nan):
-    """Figures of one run; the reference current is the bench's setting, which no column holds."""
+    """Figures of one run; the reference current is the bench's setting, which no column holds.
+
+    The PMOS tank amplitude and the supply current are taken in each of the
+    two windows of the settle check, so each row can read the worse one.
+    """
     time = waves["time"]
     ntank = waves["v(ntank_p)"] - waves["v(ntank_n)"]
     ptank = waves["v(ptank_p)"] - waves["v(ptank_n)"]
     settled = settle(time, ntank)
-    start, stop = settled.window
-    inside = (time >= start) & (time <= stop) if settled.ok else np.ones_like(time, dtype=bool)
-    tank_amplitude = window_amplitude(time, ptank, start, stop) if settled.ok else 0.0
-    current = -float(np.mean(waves["i(vdd)"][inside]))
-    supply = float(np.mean(waves["v(vdd)"]))
-    begun = startup_time(time, ntank, settled.amplitude) if settled.ok else None
+    if settled.ok:
+        spans = [(time >= window.start) & (time <= window.stop) for window in settled.windows]
+        tank_amplitudes = tuple(window_amplitude(time, ptank, window.start, window.stop)
+                                for window in settled.windows)
+    else:
+        spans, tank_amplitudes = [np.ones_like(time, dtype=bool)], ()
+    currents = tuple(-float(np.mean(waves["i(vdd)"][inside])) for inside in spans)
+    final = max(window.amplitude for window in settled.windows) if settled.ok else 0.0
+    begun = startup_time(time, ntank, final) if settled.ok else None
     return Run(vwell=float(np.median(waves["v(vwell)"])),
                ibias_p=ibias_p,
-               settled=settled, tank_amplitude=tank_amplitude, current=current,
-               supply=supply, stress=device_stress(waves), well_forward=well_forward(waves),
-               startup=begun if begun is not None else math.nan)
+               settled=settled, tank_amplitudes=tank_amplitudes, currents=currents,
+               supply=float(np.mean(waves["v(vdd)"])), stress=device_stress(waves),
+               well_forward=well_forward(waves),
+               startup=begun if begun is not None else math.nan,
+               end=float(time[-1]))
+
+
+def judged(path, bench, ibias_p=math.nan):
+    """One run read from its waveform; it may end early only where it settled."""
+    waves = read(path)
+    run = analyse(waves, ibias_p)
+    if run.settled.ok:
+        return run
+    if not ends_at_cap(waves, bench):
+        raise WaveformError(f"{path}: the run ends unsettled at {run.end * 1e9:.3f} ns, before its cap of "
+                            f"{CAP[bench] * 1e9:.0f} ns ({run.settled.reason})")
+    run.settled.reason = f"unsettled at its cap of {CAP[bench] * 1e9:.0f} ns, {run.settled.reason}"
+    return run
+
+
+def lowest(run, name):
+    return min(getattr(window, name) for window in run.settled.windows)
+
+
+def highest(run, name):
+    return max(getattr(window, name) for window in run.settled.windows)
 
 
 def device_stress(waves):
@@ -216,13 +259,18 @@ def well_forward(waves):
 
 
 # ---------------------------------------------------------------- grid figures
+# Each figure is read from the window of the settle check that is worse for
+# its row: the higher fo at the bottom of the band, the lower at the top,
+# the smaller swing, the larger current and ratio.
 def tank_ratio_max(runs):
     worst = 0.0
     for run in runs:
-        if not run.settled.ok or run.tank_amplitude <= 0 or run.settled.amplitude <= 0:
+        if not run.settled.ok or len(run.tank_amplitudes) != len(run.settled.windows):
             return FAIL_HIGH
-        ratio = run.tank_amplitude / run.settled.amplitude
-        worst = max(worst, ratio, 1 / ratio)
+        for window, tank in zip(run.settled.windows, run.tank_amplitudes):
+            if tank <= 0 or window.amplitude <= 0:
+                return FAIL_HIGH
+            worst = max(worst, tank / window.amplitude, window.amplitude / tank)
     return worst
 
 
@@ -231,10 +279,12 @@ def power_change_db(runs):
     for run in runs:
         if not run.settled.ok:
             return FAIL_HIGH
-        by_well.setdefault(round(run.vwell, 3), []).append(run.settled.amplitude)
+        by_well.setdefault(round(run.vwell, 3), []).append(run)
     worst = 0.0
-    for amplitudes in by_well.values():
-        worst = max(worst, 20 * math.log10(max(amplitudes) / min(amplitudes)))
+    for group in by_well.values():
+        largest = max(highest(run, "amplitude") for run in group)
+        smallest = min(lowest(run, "amplitude") for run in group)
+        worst = max(worst, 20 * math.log10(largest / smallest))
     return worst
 
 
@@ -242,18 +292,17 @@ def tune_figures(runs):
     if not runs:
         raise WaveformError("no tune runs")
     settled = all(run.settled.ok for run in runs)
-    frequencies = [run.settled.frequency for run in runs]
     figures = {
-        "fmin_ghz":        min(frequencies) / 1e9 if settled else FAIL_HIGH,
-        "fmax_ghz":        max(frequencies) / 1e9 if settled else FAIL_LOW,
-        "range_mhz":       (max(frequencies) - min(frequencies)) / 1e6 if settled else FAIL_LOW,
-        "core_current_ma": max(run.current for run in runs) * 1e3 if settled else FAIL_HIGH,
-        "swing_min_v":     min(run.settled.amplitude for run in runs) if settled else FAIL_LOW,
+        "fmin_ghz":        min(highest(run, "frequency") for run in runs) / 1e9 if settled else FAIL_HIGH,
+        "fmax_ghz":        max(lowest(run, "frequency") for run in runs) / 1e9 if settled else FAIL_LOW,
+        "core_current_ma": max(max(run.currents) for run in runs) * 1e3 if settled else FAIL_HIGH,
+        "swing_min_v":     min(lowest(run, "amplitude") for run in runs) if settled else FAIL_LOW,
         "vgs_peak_v":      max(run.stress for run in runs),
         "tank_ratio_max":  tank_ratio_max(runs),
         "power_change_db": power_change_db(runs),
         "well_forward_v":  max(run.well_forward for run in runs),
     }
+    figures["range_mhz"] = (figures["fmax_ghz"] - figures["fmin_ghz"]) * 1e3 if settled else FAIL_LOW
     return figures
 
 
@@ -262,7 +311,7 @@ def startup_figures(run):
     return {
         "supply_v":   run.supply,
         "startup_ns": run.startup * 1e9 if ok else FAIL_HIGH,
-        "swing_v":    run.settled.amplitude if run.settled.ok else FAIL_LOW,
+        "swing_v":    lowest(run, "amplitude") if run.settled.ok else FAIL_LOW,
     }
 
 
@@ -321,7 +370,7 @@ def admittance_figures(sweep):
 
 
 # ---------------------------------------------------------------- command
-MODES = {"startup": 1, "tune": 2, "admittance": 1}
+MODES = {"startup": 1, "tune": 2, "admittance": 1, "settle": 2}
 
 
 def report(figures, notes, stream=None):
@@ -332,18 +381,32 @@ def report(figures, notes, stream=None):
         print(f"{name} = {value:.6g}", file=stream)
 
 
+def verdict(path):
+    """Settle check of a paused run, written as the script that its deck sources."""
+    path = Path(path)
+    waves = read(path)
+    settled = settle(waves["time"], waves["v(ntank_p)"] - waves["v(ntank_n)"])
+    state = "settled" if settled.ok else settled.reason
+    script = path.with_name(path.name + ".verdict")
+    script.write_text(f"*ng_script\nlet settled = {int(settled.ok)}\n")
+    return f"{path.name} at {waves['time'][-1] * 1e9:.3f} ns: {state}"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in MODES or len(argv) != MODES[argv[0]]:
-        print("usage: python -m dasil.measure startup | tune BLOCK | admittance", file=sys.stderr)
+        print("usage: python -m dasil.measure startup | tune BLOCK | admittance | settle WAVEFORM", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     notes = []
     try:
+        if argv[0] == "settle":
+            print(f"* {verdict(argv[1])}")
+            return 0
         if argv[0] == "startup":
-            run = analyse(read_run(folder / "startup.txt", "startup"))
-            if not run.settled.ok:
-                notes.append(f"startup: {run.settled.reason}")
+            run = judged(folder / "startup.txt", "startup")
+            state = f"settled at {run.end * 1e9:.3f} ns" if run.settled.ok else run.settled.reason
+            notes.append(f"startup: {state}")
             figures = startup_figures(run)
             figures.update(read_operating_point(folder / "startup_op.txt"))
         elif argv[0] == "admittance":
@@ -357,18 +420,25 @@ def main(argv=None):
             block = family.block(os.environ.get("DASIL_FAMILY", record), argv[1])
             paths = [folder / name for name in grid_files(block)]
             currents = [ibias for _ in block.grid["vwell"] for ibias in block.grid["ibias_p"]]
-            runs = [analyse(read_run(path, "tune"), ibias) for path, ibias in zip(paths, currents)]
+            runs = [judged(path, "tune", ibias) for path, ibias in zip(paths, currents)]
             for path, run in zip(paths, runs):
-                state = "settled" if run.settled.ok else run.settled.reason
-                notes.append(f"{path.name}: vwell {run.vwell:.3g} V, ibias_p {run.ibias_p * 1e6:.4g} uA, "
-                             f"fo {run.settled.frequency / 1e9:.4f} GHz, swing {run.settled.amplitude:.4f} V, "
-                             f"ptank {run.tank_amplitude:.4f} V, current {run.current * 1e3:.3f} mA, {state}")
+                notes.append(tune_note(path, run))
             figures = tune_figures(runs)
     except (WaveformError, family.FamilyError) as error:
         print(f"dasil.measure: {error}", file=sys.stderr)
         return 1
     report(figures, notes)
     return 0
+
+
+def tune_note(path, run):
+    """One grid setting: the last window's fo, the smaller swing, and how the run ended."""
+    head = f"{path.name}: vwell {run.vwell:.3g} V, ibias_p {run.ibias_p * 1e6:.4g} uA"
+    if not run.settled.ok:
+        return f"{head}, fo {run.settled.frequency / 1e9:.4f} GHz, {run.settled.reason}"
+    return (f"{head}, fo {run.settled.frequency / 1e9:.5f} GHz, swing {lowest(run, 'amplitude'):.4f} V, "
+            f"ptank {run.tank_amplitudes[0]:.4f} V, current {max(run.currents) * 1e3:.3f} mA, "
+            f"settled at {run.end * 1e9:.3f} ns")
 
 
 if __name__ == "__main__":

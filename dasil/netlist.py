@@ -14,11 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 BENCHES = ("startup", "tune", "admittance")
 
-# The start-up run lasts twice the start-up row. A tune run only has to
-# settle and then hold 40 cycles, so it is cut to 30 ns to save time on
-# the extracted netlist, where every finger is a device.
+# Every run first lasts the same count of cycles of the centre frequency
+# and goes on in steps while it is unsettled, up to its cap: twice the
+# start-up row for the start-up run, and 30 ns for a tune setting.
 STEP = 2e-12
-RUN_LENGTH = {"startup": 40e-9, "tune": 30e-9}
+FIRST_CYCLES = 80
+STEP_CYCLES = 40
+CAP = {"startup": 40e-9, "tune": 30e-9}
 
 # The admittance sweep runs from 4 to 16 GHz in 10 MHz steps, so the
 # resonance of any sizing from 5 to 15 GHz is bracketed with room to spare.
@@ -60,11 +62,24 @@ def kick(block, volts=KICK_VOLTS, width=KICK_WIDTH):
     return Kick(capacitance, volts * capacitance / width)
 
 
+@dataclass(frozen=True)
+class Length:
+    first: float
+    step: float
+    cap: float
+
+
+def run_length(block, name):
+    """First count, step and cap of one transient bench, from the centre frequency alone."""
+    return Length(FIRST_CYCLES / block.centre, STEP_CYCLES / block.centre, CAP[name])
+
+
 def bench(block, name):
     template = environment().get_template(f"bench_{name}.sp.j2")
-    if name not in RUN_LENGTH:
+    if name not in CAP:
         return template.render(block=block, um=um, si=si, sweep=SWEEP, kick=None)
-    return template.render(block=block, um=um, si=si, step=si(STEP), stop=si(RUN_LENGTH[name]), kick=kick(block))
+    return template.render(block=block, um=um, si=si, step=si(STEP), length=run_length(block, name),
+                           first_cycles=FIRST_CYCLES, step_cycles=STEP_CYCLES, kick=kick(block))
 
 
 def grid_files(block):

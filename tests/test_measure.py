@@ -16,7 +16,7 @@ import pytest
 from scipy.optimize import brentq
 
 from dasil import check_fo, family, measure, netlist, spice, tank
-from dasil.measure import COLUMNS, FAIL_HIGH, FAIL_LOW, Run, Settled, WaveformError
+from dasil.measure import COLUMNS, FAIL_HIGH, FAIL_LOW, Run, Settled, WaveformError, Window
 from dasil.netlist import grid_files
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,10 +94,14 @@ def write_operating_point(path, ntank=(0.9, 0.9), chokes=(2.5e-3, 2.5e-3)):
 
 
 def run(amplitude=0.5, frequency=FREQUENCY, tank=None, ok=True, vwell=0.3, ibias=160e-6,
-        current=CURRENT, stress=1.0, well=-0.3):
-    settled = Settled(ok, "" if ok else "not settled", amplitude, frequency)
+        current=CURRENT, stress=1.0, well=-0.3, earlier=None):
+    """One grid run; earlier holds the amplitude, frequency, tank and current of the window before the last."""
+    last = (amplitude, frequency, amplitude if tank is None else tank, current)
+    earlier = last if earlier is None else earlier
+    windows = tuple(Window(0.0, 1.0, values[0], values[1]) for values in (last, earlier))
+    settled = Settled(ok, "" if ok else "not settled", windows)
     return Run(vwell=vwell, ibias_p=ibias, settled=settled,
-               tank_amplitude=amplitude if tank is None else tank, current=current,
+               tank_amplitudes=(last[2], earlier[2]) if ok else (), currents=(last[3], earlier[3]),
                supply=SUPPLY, stress=stress, well_forward=well, startup=5e-9)
 
 
@@ -136,7 +140,8 @@ def test_hand_calculation(tmp_path):
     assert figures["swing_min_v"] == pytest.approx(0.6, rel=2e-3)
     assert figures["core_current_ma"] == pytest.approx(5.0, rel=1e-6)
     assert figures["tank_ratio_max"] == pytest.approx(0.6 / 0.45, rel=4e-3)
-    assert figures["power_change_db"] == pytest.approx(0.0, abs=1e-9)
+    # The two windows of the settle check sample the peak at other phases
+    assert figures["power_change_db"] == pytest.approx(0.0, abs=1e-4)
 
     # The PMOS gate falls to 0.3 - 0.225 V under psrc at 0.7 V, past the NMOS
     # gate's 0.5 + 0.3 V over nsrc at 0.2 V
@@ -161,24 +166,33 @@ def test_settle_clean_sine():
 
 
 @pytest.mark.parametrize("sign", [-1, 1], ids=["growing", "shrinking"])
-@pytest.mark.parametrize("change, ok", [(0.0205, False), (0.0195, True)])
+@pytest.mark.parametrize("change, ok", [(0.0105, False), (0.0095, True)])
 def test_settle_amplitude_limit(sign, change, ok):
     last = 0.5
     earlier = last * (1 - sign * change)
     time, signal = cycles([0.1] * 10 + [earlier] * 20 + [last] * 20)
     result = measure.settle(time, signal)
     assert result.ok is ok, result.reason
+    assert [window.amplitude for window in result.windows] == pytest.approx([last, earlier], rel=1e-9)
 
 
 @pytest.mark.parametrize("sign", [-1, 1], ids=["slowing", "quickening"])
-@pytest.mark.parametrize("change, ok", [(0.0205, False), (0.0195, True)])
+@pytest.mark.parametrize("change, ok", [(0.00105, False), (0.00095, True)])
 def test_settle_period_limit(sign, change, ok):
     earlier = PERIOD * (1 - sign * change)
     periods = [earlier] * 30 + [PERIOD] * 20
     time, signal = cycles([0.5] * 50, periods)
     result = measure.settle(time, signal)
     assert result.ok is ok, result.reason
-    assert result.frequency == pytest.approx(FREQUENCY, rel=1e-6)
+    assert result.frequency == pytest.approx(FREQUENCY, rel=1e-9)
+    assert result.windows[1].frequency == pytest.approx(1 / earlier, rel=1e-9)
+
+
+def test_settle_two_percent_is_far_outside():
+    # The 2% of the general amplitude check would let a tune run read 174 MHz off at 8.7 GHz.
+    periods = [PERIOD * 1.019] * 30 + [PERIOD] * 20
+    time, signal = cycles([0.5] * 50, periods)
+    assert not measure.settle(time, signal).ok
 
 
 @pytest.mark.parametrize("amplitude, ok", [(0.049, False), (0.051, True)])
@@ -341,6 +355,36 @@ def test_tune_figures_unsettled(position):
     assert figures["core_current_ma"] == FAIL_HIGH
     assert figures["tank_ratio_max"] == FAIL_HIGH
     assert figures["power_change_db"] == FAIL_HIGH
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tune_figures_read_the_worse_window(reverse):
+    # Each run's windows differ, so a figure taken from the last window alone
+    # reads the band wider, the swing larger and the current smaller.
+    def windows(last, earlier):
+        return (earlier, last) if reverse else (last, earlier)
+
+    bottom_last, bottom_earlier = windows((0.62, 8.450e9, 0.60, 6.1e-3), (0.61, 8.458e9, 0.55, 6.3e-3))
+    top_last, top_earlier = windows((0.47, 8.950e9, 0.50, 7.3e-3), (0.48, 8.941e9, 0.45, 7.2e-3))
+    runs = [run(*bottom_last[:2], tank=bottom_last[2], current=bottom_last[3], earlier=bottom_earlier),
+            run(*top_last[:2], tank=top_last[2], current=top_last[3], earlier=top_earlier)]
+    figures = measure.tune_figures(runs)
+    assert figures["fmin_ghz"] == pytest.approx(8.458)
+    assert figures["fmax_ghz"] == pytest.approx(8.941)
+    assert figures["range_mhz"] == pytest.approx(483.0)
+    assert figures["swing_min_v"] == pytest.approx(0.47)
+    assert figures["core_current_ma"] == pytest.approx(7.3)
+    assert figures["tank_ratio_max"] == pytest.approx(0.61 / 0.55)
+    assert measure.tune_figures(runs[::-1]) == figures
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_power_change_reads_the_worse_window(reverse):
+    low = (0.40, FREQUENCY, 0.40, CURRENT)
+    high = (0.60, FREQUENCY, 0.60, CURRENT)
+    runs = [run(0.41, ibias=160e-6, earlier=low), run(0.58, ibias=240e-6, earlier=high)]
+    runs = runs[::-1] if reverse else runs
+    assert measure.power_change_db(runs) == pytest.approx(20 * math.log10(0.60 / 0.40))
 
 
 def test_tune_figures_without_runs():
@@ -568,18 +612,86 @@ def test_main_startup_missing_operating_point(tmp_path):
 
 
 # ---------------------------------------------------------------- run length
-@pytest.mark.parametrize("bench_name, stop, accepted", [
-    ("startup", 39.9e-9, False), ("startup", 40e-9, True),
-    ("tune", 29.9e-9, False), ("tune", 30e-9, True),
-])
-def test_run_length(tmp_path, bench_name, stop, accepted):
-    time, ntank = sine(lambda t: 0.6 + 0 * t, stop=stop)
+def settled_at(stop, amplitude=0.6):
+    return sine(lambda t: amplitude + 0 * t, stop=stop)
+
+
+@pytest.mark.parametrize("bench_name", ["startup", "tune"])
+@pytest.mark.parametrize("stop", [9.2e-9, 13.8e-9])
+def test_settled_run_may_end_before_its_cap(tmp_path, bench_name, stop):
+    path = write(tmp_path / "run.txt", bench(*settled_at(stop)))
+    judged = measure.judged(path, bench_name)
+    assert judged.settled.ok
+    assert judged.end == pytest.approx(stop, abs=STEP)
+
+
+@pytest.mark.parametrize("bench_name, cap", [("startup", 40e-9), ("tune", 30e-9)])
+def test_unsettled_run_before_its_cap_fails(tmp_path, bench_name, cap):
+    time, ntank = sine(lambda t: 0.2 + 0.3 * t / cap, stop=cap - STEP)
     path = write(tmp_path / "run.txt", bench(time, ntank))
-    if accepted:
-        assert measure.read_run(path, bench_name)["time"][-1] >= stop * (1 - 1e-6)
-    else:
-        with pytest.raises(WaveformError, match=f"before {round(stop * 1e9)} ns"):
-            measure.read_run(path, bench_name)
+    with pytest.raises(WaveformError, match=f"before its cap of {round(cap * 1e9)} ns"):
+        measure.judged(path, bench_name)
+
+
+@pytest.mark.parametrize("bench_name, cap", [("startup", 40e-9), ("tune", 30e-9)])
+def test_unsettled_run_at_its_cap_names_the_cap(tmp_path, bench_name, cap):
+    time, ntank = sine(lambda t: 0.2 + 0.3 * t / cap, stop=cap)
+    path = write(tmp_path / "run.txt", bench(time, ntank))
+    judged = measure.judged(path, bench_name)
+    assert not judged.settled.ok
+    assert judged.settled.reason.startswith(f"unsettled at its cap of {round(cap * 1e9)} ns, amplitude moved")
+
+
+def test_startup_unsettled_at_cap_prints_failing_figures(tmp_path):
+    time, ntank = sine(lambda t: 0.2 + 0.3 * t / 40e-9, stop=40e-9)
+    write(tmp_path / "startup.txt", bench(time, ntank))
+    write_operating_point(tmp_path / "startup_op.txt")
+    result = run_measure(["startup"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "* startup: unsettled at its cap of 40 ns" in result.stdout
+    figures = figures_of(result.stdout)
+    assert figures["startup_ns"] == FAIL_HIGH
+    assert figures["swing_v"] == FAIL_LOW
+
+
+def test_startup_threshold_from_the_larger_window(tmp_path):
+    # The swing still falls by 0.8% a window, so the 90% threshold is taken
+    # from the earlier, larger window and the swing from the last one.
+    # A cycle of 0.543 V passes 90% of the last window (0.5409 V) but not of
+    # the earlier one (0.5454 V).
+    amplitudes = [0.1, 0.2, 0.3, 0.4, 0.5, 0.543, 0.548] + [0.606] * 20 + [0.601] * 20
+    time, signal = cycles(amplitudes)
+    result = measure.analyse(bench(time, signal))
+    assert result.settled.ok, result.settled.reason
+    ends = measure.rising_crossings(time, signal)
+    assert result.startup == pytest.approx(ends[amplitudes.index(0.548)], rel=1e-9)
+    assert measure.startup_figures(result)["swing_v"] == pytest.approx(0.601, rel=1e-9)
+
+
+# ---------------------------------------------------------------- settle verdict
+@pytest.mark.parametrize("amplitudes, settled", [
+    ([0.5] * 50, 1),
+    ([0.1] * 10 + [0.49] * 20 + [0.5] * 20, 0),
+    ([0.5] * 30, 0),
+])
+def test_settle_verdict_script(tmp_path, amplitudes, settled):
+    time, signal = cycles(amplitudes)
+    path = write(tmp_path / "tune_1.txt", bench(time, signal))
+    result = run_measure(["settle", str(path)], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert " = " not in result.stdout
+    verdict = tmp_path / "tune_1.txt.verdict"
+    assert verdict.read_text() == f"*ng_script\nlet settled = {settled}\n"
+
+
+@pytest.mark.parametrize("kind", ["garbled number", "wrong header", "empty", "missing"])
+def test_settle_verdict_of_a_bad_waveform_fails(tmp_path, good_text, kind):
+    path = tmp_path / "tune_1.txt"
+    if kind != "missing":
+        path.write_text(damage(good_text, kind))
+    result = run_measure(["settle", str(path)], tmp_path)
+    assert result.returncode != 0
+    assert not (tmp_path / "tune_1.txt.verdict").exists()
 
 
 # ---------------------------------------------------------------- admittance
