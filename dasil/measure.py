@@ -418,9 +418,7 @@ def main(argv=None):
         else:
             record = ROOT / "design" / "sized" / f"{argv[1]}.toml"
             block = family.block(os.environ.get("DASIL_FAMILY", record), argv[1])
-            paths = [folder / name for name in grid_files(block)]
-            currents = [ibias for _ in block.grid["vwell"] for ibias in block.grid["ibias_p"]]
-            runs = [judged(path, "tune", ibias) for path, ibias in zip(paths, currents)]
+            paths, runs = tune_runs(folder, block)
             for path, run in zip(paths, runs):
                 notes.append(tune_note(path, run))
             figures = tune_figures(runs)
@@ -429,6 +427,13 @@ def main(argv=None):
         return 1
     report(figures, notes)
     return 0
+
+
+def tune_runs(folder, block):
+    """Waveform files of the control grid in the bench's order, and their runs."""
+    paths = [Path(folder) / name for name in grid_files(block)]
+    currents = [ibias for _ in block.grid["vwell"] for ibias in block.grid["ibias_p"]]
+    return paths, [judged(path, "tune", ibias) for path, ibias in zip(paths, currents)]
 
 
 def tune_note(path, run):

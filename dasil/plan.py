@@ -48,7 +48,8 @@ def configuration(path, root=ROOT):
     """The sign-off configuration with its included files added up, as signoff reads it."""
     data = read_toml(path)
     merged = {"corner": [], "spec": [], "bench": [], "fault": []}
-    for included in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+    includes = data.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
         for key, value in read_toml(Path(root) / included).items():
             if key in merged:
                 merged[key] += value

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from dasil import family, measure, netlist
+from dasil import family, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 TOLERANCE = 1e-6
@@ -30,13 +30,11 @@ def figures(runs, block, corner="tt"):
     found = {}
     startup = measure.judged(runs / "startup" / corner / "startup.txt", "startup")
     found.update({f"startup.{name}": value for name, value in measure.startup_figures(startup).items()})
-    names = netlist.grid_files(block)
-    currents = [ibias for _ in block.grid["vwell"] for ibias in block.grid["ibias_p"]]
-    tune = [measure.judged(runs / "tune" / corner / name, "tune", ibias) for name, ibias in zip(names, currents)]
+    paths, tune = measure.tune_runs(runs / "tune" / corner, block)
     found.update({f"tune.{name}": value for name, value in measure.tune_figures(tune).items()})
-    for name, run in zip(names, tune):
-        found[f"{name}.fo"] = run.settled.frequency
-        found[f"{name}.swing"] = run.settled.amplitude
+    for path, run in zip(paths, tune):
+        found[f"{path.name}.fo"] = run.settled.frequency
+        found[f"{path.name}.swing"] = run.settled.amplitude
     return found
 
 

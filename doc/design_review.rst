@@ -50,7 +50,7 @@ and its item stands in signoff/pending.
        about 3 ns at a smaller amplitude, and an unsettled run reports a start-up time.
      - high
      - Start-up ends at both 90% and 0.4 V, the run lasts 40 ns, and the last 20 cycles must agree
-       within 2% with the 20 before them.
+       within 2% with the 20 before them. The length and the limits were changed since (R21, R22).
      - dasil/measure.py with tests/test_measure.py, and
        tests/test_benches.py::test_weak_core_prints_failing_startup. On the first cut the PMOS
        pair carries most of the loss, and with the NMOS pair cut alone to 2 um the schematic start-up
@@ -255,3 +255,62 @@ which came after the first sized record. They are kept in the same form as secti
        signoff per block and 10 minutes for the rest.
      - The stage times that .ci/run prints, measured under taskset on 2 cores (doc/sizer.rst,
        section 7).
+
+5. Findings of the review of the benches sized by count
+========================================================
+
+The findings below come from the review of the move to benches sized by count and of the solver
+change, which worked cases at the limits and against the budgets without simulating. They are kept
+in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R21
+     - A settle count of twice the predicted start-up time checks the 20 ns row as if it were about
+       6 ns, and a patched record that predicts no start-up gets no count at all.
+     - high
+     - Every run first lasts 80 cycles of the centre frequency and goes on in steps of 40 cycles
+       while unsettled, up to 30 ns for a tune setting and 40 ns for the start-up run. No count
+       comes from the record.
+     - dasil/netlist.py and templates/bench_run.sp.j2, with tests/test_bench_count.py (a run that
+       settles at its first count, one that needs a step, one unsettled at its cap of 40 ns, and
+       tune settings unsettled at their 30 ns cap) and the cap tests of tests/test_measure.py.
+       The fault half_nmos_width runs on the same benches in every signoff run.
+   * - R22
+     - A 2% settle window reads fo up to about 100 MHz off at the weak end of the band, so a range
+       of 380 MHz can print 420 MHz.
+     - high
+     - Tune runs settle within 0.1% in period and 1% in amplitude, and each figure is read from
+       the worse window for its row.
+     - tests/test_measure.py (one step either side of each limit, the worse window in both
+       orders) and the comparison of runs L1 and S1 at three corners, every figure within 0.05%
+       (doc/benches.rst, section 2).
+   * - R23
+     - By the plan's own lengths one block needed 876 ns to 986 ns of extracted simulation, with
+       nothing left for the fixed costs or a phase-noise bench.
+     - high
+     - 42 minutes of signoff on 2 cores for the three blocks together, about 2900 ns, printed by
+       the bench writer, which fails past it.
+     - dasil/plan.py with tests/test_plan.py, and the sum that .ci/run prints, 1485.1 ns with one
+       block (doc/benches.rst, section 4). The phase-noise bench is not built yet, so it is not
+       timed or counted (dasil:phase_noise).
+   * - R24
+     - A KLU comparison on every extracted bench in CI costs about 11 minutes on 2 cores for one
+       block, and `[spice]` options reach every bench of a configuration.
+     - high
+     - KLU for every bench of the block, compared once outside CI on the extracted startup and
+       tune benches at tt, and in CI on the schematic at tt.
+     - Runs S1 and D1 agree within 1.1e-9 (doc/benches.rst, section 3), and
+       tests/test_solvers.py repeats the comparison on the schematic netlist at tt.
+   * - R25
+     - 1% of fo would pass a reversed vwell sense or half the current gain in the Verilog-A model.
+     - medium
+     - The comparison points lie in the outer cells, and the fo differences agree within 10%.
+     - Not built yet (dasil:views:verilog_a).

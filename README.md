@@ -67,10 +67,14 @@ PDK=ihp-sg13g2 signoff run signoff/coupled_vco_8g7.toml
 ```
 
 with the virtual environment on `PATH`, because the benches reduce their waveforms with
-`python3 -m dasil.measure`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed stands in signoff/pending, the list of rows, cells and faults that are
-not met or not built yet. `bash .ci/run` builds everything from source, runs the tests and the
-whole sign-off of every built block, and prints that list.
+`python3 -m dasil.measure`, and the transient benches call it at each pause to decide whether the
+run goes on (doc/benches.rst). `make benches` prints the planned simulated time of every block's
+sign-off run and fails when the whole CI run would pass 2900 ns.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in signoff/pending, the list of rows, cells and faults that are not met or not built yet.
+`bash .ci/run` builds everything from source, runs the tests and the whole sign-off of every built
+block, and prints that list with the stage times and the planned simulation.
 
 ## 4. Layout of the tree
 
@@ -83,7 +87,7 @@ The folders are listed below.
 | templates/ | Jinja2 templates of the cores and testbenches |
 | models/ | lumped_inductor.sp, the stand-in for the spiral inductors |
 | signoff/ | sign-off configurations, the locked limits and pending |
-| doc/ | design review table, the first-cut hand calculation, the tables, the tank equations and the sizer |
+| doc/ | design review table, the first-cut hand calculation, the tables, the tank equations, the sizer and the benches |
 | tests/ | pytest tests, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 
 The tank and choke inductors are lumped models with a series loss set by a stated Q, because no
