@@ -86,6 +86,11 @@ Each figure is read from the window of the two that is worse for its row, as lis
    * - startup.startup_ns
      - 90% of the larger amplitude as the threshold
 
+ngspice 45 reports the first pause of each transient with the words "Too many iterations without
+convergence" and every later one as "pause requested". The run goes on from the pause in both
+cases, and tests/test_bench_count.py holds a run that pauses at every step to its cap against one
+uninterrupted run of the same length: the same swing within 1e-5 and fo within 5e-5.
+
 tests/test_measure.py holds the settle check one step either side of each limit, the window that
 each figure reads with unequal windows in both orders, the run that ends early, the run unsettled
 at its cap, and missing and garbled waveforms for the verdict. tests/test_bench_count.py runs the
@@ -93,7 +98,9 @@ rendered start-up and tune benches in ngspice around a stand-in core (a cubic ne
 and a tank capacitor, never part of a signed-off block): one run settles at its first count, one
 needs one step after its drive changes at 6 ns, one keeps growing and fails at its cap of 40 ns,
 and in one tune bench the three settings at the high vwell keep growing to their 30 ns cap while
-the other three stop at their first count.
+the other three stop at their first count. On the schematic at tt, the start-up run of the
+committed record forced through every pause to 40 ns gave fo within 4e-7 and the swing within
+3e-6 of an uninterrupted run (a run by hand, not a test).
 
 2. Long runs against short
 ==========================

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from dasil import family, netlist, spice
+from dasil import family, measure, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "design" / "sized" / "coupled_vco_8g7.toml"
@@ -97,6 +97,30 @@ def test_unsettled_at_its_cap_fails(tmp_path, monkeypatch):
     values = figures(output)
     assert values["startup_ns"] == 999
     assert values["swing_v"] == 0
+
+
+def test_pauses_leave_the_waveform_unchanged(tmp_path, monkeypatch):
+    # Every verdict says unsettled, so the run pauses at each step up to its
+    # cap, and it must give the figures of one uninterrupted run of 40 ns.
+    monkeypatch.setenv("PATH", f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
+    text = deck("startup", STEADY)
+    check = "shell python3 -m dasil.measure settle startup.txt"
+    assert check in text
+    paused = text.replace(check, "shell echo let settled = 0 > startup.txt.verdict")
+    loop = text[text.index("delete all\nstop when"):text.index("end\ndelete all\n") + len("end\ndelete all\n")]
+    write = next(line.strip() for line in loop.splitlines() if line.strip().startswith("wrdata startup.txt"))
+    whole = text.replace(loop, f"tran 2e-12 4e-08 0 2e-12\n{write}\n")
+    runs = {}
+    for name, body in (("paused", paused), ("whole", whole)):
+        [path] = spice.run(spice.Job(tmp_path / name, body, ("startup.txt",)))
+        runs[name] = measure.analyse(measure.read(path))
+    assert "condition met" in (tmp_path / "paused" / "deck.out").read_text()
+    assert runs["paused"].end == pytest.approx(40e-9) and runs["whole"].end == pytest.approx(40e-9)
+    # The time steps after each resume differ a little, so fo is held to a
+    # tenth of the 0.05% that the long and short benches must agree within.
+    assert runs["paused"].settled.amplitude == pytest.approx(runs["whole"].settled.amplitude, rel=1e-5)
+    assert runs["paused"].settled.frequency == pytest.approx(runs["whole"].settled.frequency, rel=5e-5)
+    assert runs["paused"].startup == pytest.approx(runs["whole"].startup, rel=1e-4)
 
 
 # ---------------------------------------------------------------- tune bench
