@@ -140,8 +140,11 @@ def test_hand_calculation(tmp_path):
     assert figures["swing_min_v"] == pytest.approx(0.6, rel=2e-3)
     assert figures["core_current_ma"] == pytest.approx(5.0, rel=1e-6)
     assert figures["tank_ratio_max"] == pytest.approx(0.6 / 0.45, rel=4e-3)
-    # The two windows of the settle check sample the peak at other phases
-    assert figures["power_change_db"] == pytest.approx(0.0, abs=1e-4)
+    # The two windows of the settle check sample the peak at other phases,
+    # and the figure is the larger over the smaller.
+    amplitudes = [window.amplitude for window in result.settled.windows]
+    assert figures["power_change_db"] == pytest.approx(20 * math.log10(max(amplitudes) / min(amplitudes)), abs=1e-9)
+    assert figures["power_change_db"] < 1e-4
 
     # The PMOS gate falls to 0.3 - 0.225 V under psrc at 0.7 V, past the NMOS
     # gate's 0.5 + 0.3 V over nsrc at 0.2 V
