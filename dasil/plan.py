@@ -108,9 +108,10 @@ def block_plan(name, root=ROOT):
         fails = fault.get("fails", "")
         if not fails.startswith("spec:"):
             continue
-        if fails[len("spec:"):] not in rows:
+        row = rows.get(fails[len("spec:"):])
+        if row is None:
             raise PlanError(f"{where}: fault {fault.get('name')} fails {fails}, which no row names")
-        bench, at, count = row_runs(rows[fails[len("spec:"):]], corners, where)
+        bench, at, count = row_runs(row, corners, where)
         if bench in benches:
             items.append(Item(f"fault {fault.get('name')} ({fails}) at the cap",
                               (len(at) + count) * runs_per_deck(block, bench), netlist.CAP[bench]))

@@ -29,8 +29,13 @@ def figures(runs, block, corner="tt"):
         raise SolverError(f"{runs}: no such run folder")
     found = {}
     startup = measure.judged(runs / "startup" / corner / "startup.txt", "startup")
-    found.update({f"startup.{name}": value for name, value in measure.startup_figures(startup).items()})
     paths, tune = measure.tune_runs(runs / "tune" / corner, block)
+
+    # Two runs that both fail print the same failing figures, which is no agreement
+    for path, run in zip([runs / "startup" / corner / "startup.txt", *paths], [startup, *tune]):
+        if not run.settled.ok:
+            raise SolverError(f"{path}: {run.settled.reason}, so it has no figures to compare")
+    found.update({f"startup.{name}": value for name, value in measure.startup_figures(startup).items()})
     found.update({f"tune.{name}": value for name, value in measure.tune_figures(tune).items()})
     for path, run in zip(paths, tune):
         found[f"{path.name}.fo"] = run.settled.frequency

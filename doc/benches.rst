@@ -100,7 +100,7 @@ needs one step after its drive changes at 6 ns, one keeps growing and fails at i
 and in one tune bench the three settings at the high vwell keep growing to their 30 ns cap while
 the other three stop at their first count. On the schematic at tt, the start-up run of the
 committed record forced through every pause to 40 ns gave fo within 4e-7 and the swing within
-3e-6 of an uninterrupted run (a run by hand, not a test).
+3e-6 of an uninterrupted run (run P1, not a test).
 
 2. Long runs against short
 ==========================
@@ -186,7 +186,8 @@ with the default solver (run D1) and compared with S1 by `python -m dasil.solver
 both run folders and recomputes every figure and each setting's fo and swing at full precision.
 The largest difference was 1.1e-9 relative (startup_ns), against the tolerance of 1e-6, and every
 fo agreed within 1e-11. tests/test_solvers.py repeats the comparison on the schematic netlist at tt
-in CI, and holds the tolerance one step either side in both orders.
+in CI, and holds the tolerance one step either side in both orders. It refuses to compare a run
+that is unsettled, since two failing runs print the same failing figures.
 
 4. Planned simulation
 =====================
@@ -195,7 +196,7 @@ in CI, and holds the tolerance one step either side in both orders.
 block's whole signoff run and of the whole CI run, and fail when the whole passes 2900 ns. A spec
 run is counted at its first count, and each rerun of a planted fault at its cap, because a fault
 may never settle. The rows that read one bench share its run at each corner and its mismatch
-samples. The plan of the one block configured today is listed below, as the command printed it.
+samples. The plan of the one block configured today is listed below, as run T6 printed it.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +294,11 @@ extracted with R and C.
    * - D1
      - the benches of S1 with the default solver, at tt
      - a copy of the main checkout, under `taskset -c 2-4`
+   * - P1
+     - the new start-up deck on the schematic at tt, run twice with `ngspice -b` outside signoff:
+       once with every verdict replaced by `let settled = 0`, so it paused at each step to 40 ns,
+       and once as one `tran` of 40 ns, default solver
+     - copies of the run folder of a `signoff sim --schematic` run, on one core
    * - T6
      - `bash .ci/run` whole, on a clean clone of commit 2df867a beside ../shared, with an empty HOME
      - under `taskset -c 2-7`, exit 0, SIGNOFF OPEN as signoff/pending lists it

@@ -192,7 +192,7 @@ def test_settle_period_limit(sign, change, ok):
 
 
 def test_settle_two_percent_is_far_outside():
-    # The 2% of the general amplitude check would let a tune run read 174 MHz off at 8.7 GHz.
+    # A period 1.9% off passed the earlier 2% check, 165 MHz at 8.7 GHz.
     periods = [PERIOD * 1.019] * 30 + [PERIOD] * 20
     time, signal = cycles([0.5] * 50, periods)
     assert not measure.settle(time, signal).ok

@@ -7,8 +7,9 @@ import sys
 
 import pytest
 from conftest import ROOT, signoff_sim
+from test_measure import bench, sine, write
 
-from dasil import check_fo, solvers
+from dasil import check_fo, family, netlist, solvers
 
 RECORD = ROOT / "design" / "sized" / "coupled_vco_8g7.toml"
 CONFIG = "signoff/coupled_vco_8g7.toml"
@@ -37,6 +38,19 @@ def test_differences_of_other_figures_fail():
 def test_differences_not_finite_fail():
     with pytest.raises(solvers.SolverError, match="not finite"):
         solvers.differences({"tune.fmin_ghz": float("nan")}, {"tune.fmin_ghz": 8.6})
+
+
+def test_unsettled_runs_are_not_compared(tmp_path):
+    # A run that keeps growing to its cap prints failing figures, and two such
+    # runs would agree on them.
+    block = family.block(RECORD, "coupled_vco_8g7")
+    runs = [("startup", "startup.txt", 40e-9)] + [("tune", name, 30e-9) for name in netlist.grid_files(block)]
+    for folder, name, cap in runs:
+        time, ntank = sine(lambda t: 0.2 + 0.3 * t / cap, stop=cap)
+        (tmp_path / folder / "tt").mkdir(parents=True, exist_ok=True)
+        write(tmp_path / folder / "tt" / name, bench(time, ntank))
+    with pytest.raises(solvers.SolverError, match="no figures to compare"):
+        solvers.figures(tmp_path, block)
 
 
 def test_missing_run_folder_fails(tmp_path):
