@@ -16,7 +16,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TABLE_SOURCES := dasil/tables.py dasil/spice.py dasil/mim.py dasil/charts.py dasil/netlist.py \
                  templates/tables_sweep.sp.j2 templates/tables_cmim.sp.j2
 
-SIZER_SOURCES := design/family.toml dasil/sizer.py dasil/tank.py dasil/family.py dasil/mim.py dasil/tables.py \
+SIZER_SOURCES := design/family.toml dasil/sizer.py dasil/sweep.py dasil/tank.py dasil/family.py dasil/mim.py dasil/tables.py \
                  dasil/netlist.py templates/sized_record.toml.j2 signoff/$(BLOCK).limits.toml signoff/$(BLOCK).toml
 
 .PHONY: all install tables size check-tables check-fo check-sizer netlist benches layout test clean

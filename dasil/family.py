@@ -2,6 +2,8 @@
 # family.py
 # Reader of the family parameter file
 # ------------------------------------------------------------------------
+import copy
+import functools
 import json
 import math
 import re
@@ -192,6 +194,14 @@ def kit_limits():
     path = tech_file()
     if not path.is_file():
         raise FamilyError(f"{path}: the kit's technology file is missing (set PDK_ROOT)")
+    status = path.stat()
+    return copy.deepcopy(read_kit_limits(str(path), status.st_mtime_ns, status.st_size))
+
+
+@functools.lru_cache(maxsize=8)
+def read_kit_limits(name, modified, size):
+    """kit_limits of one version of the technology file, read once."""
+    path = Path(name)
     try:
         data = json.loads(path.read_text(encoding="utf-8"))
     except (json.JSONDecodeError, UnicodeDecodeError) as error:

@@ -3,6 +3,7 @@
 # Area and perimeter capacitance of cap_cmim
 # ------------------------------------------------------------------------
 import ast
+import functools
 import json
 import math
 import operator
@@ -512,9 +513,23 @@ def load(folder=FOLDER, models=None):
     return {corner: corners[corner] for corner in CORNERS}
 
 
+@functools.lru_cache(maxsize=8)
+def load_stamped(folder, stamp):
+    return load(folder)
+
+
+def load_once(folder=FOLDER):
+    """load, read again only where the file has changed since."""
+    path = Path(folder) / RESULT
+    if not path.is_file():
+        return load(folder)
+    status = path.stat()
+    return load_stamped(str(path.resolve().parent), (status.st_mtime_ns, status.st_size))
+
+
 def capacitance(w, l, corner, folder=FOLDER):
     """Ca * w * l + Cp * 2 * (w + l) of one plate at a cap corner, in F."""
     check_corner(corner)
     check_plate(w, l)
-    entry = load(folder)[corner]
+    entry = load_once(folder)[corner]
     return entry["Ca"] * w * l + entry["Cp"] * 2 * (w + l)

@@ -6,6 +6,7 @@ import argparse
 import functools
 import math
 import multiprocessing
+import os
 import sys
 import tomllib
 from dataclasses import dataclass, field, replace
@@ -14,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, differential_evolution
 
-from dasil import family, mim, netlist, tables, tank
+from dasil import family, mim, netlist, sweep, tables, tank
 
 ROOT    = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "design" / "sized"
@@ -507,26 +508,50 @@ class Point:
     failure: str = ""
 
 
-def point(state, corner, vwell, ibias_p):
-    """Figures of one setting, each tail and reference read at the psrc and nsrc of the oscillation."""
+EVALUATION_ERRORS = (tank.TankError, tables.TableError, ValueError, ArithmeticError)
+
+
+def sweep_points(requests):
+    """Figures of many settings, each (state, corner, vwell, ibias_p), from one sweep of the tank equations.
+
+    Each tail and reference is read at the psrc and nsrc of the oscillation.
+    Returns the points and the sweep, whose start-up figures the search reads.
+    """
     try:
-        result = tank.oscillate(state, vwell, ibias_p)
-        room = tank.saturation(state, result.nsrc, result.psrc, ibias_p)
-        diodes = (tank.diode_voltage(state, state.preference, ibias_p),
-                  tank.diode_voltage(state, state.nreference, state.block.ibias_n))
-    except (tank.TankError, tables.TableError, ValueError, ArithmeticError) as error:
-        return Point(corner, vwell, ibias_p, failure=str(error))
-    supply = state.supply
-    ntank = supply - result.nmos.average_current * state.choke_resistance
-    ptank = result.pmos.average_current * state.choke_resistance
-    swing, pmos_swing = result.swing, result.pmos_swing
-    stress = max(ntank + swing / 2, swing, result.psrc - ptank + pmos_swing / 2, pmos_swing, *diodes)
-    forward = max(result.psrc, ptank + pmos_swing / 2) - vwell
-    device, margin = room.least
-    return Point(corner, vwell, ibias_p, frequency=result.frequency, swing=swing, current=result.current,
-                 ratio=max(pmos_swing / swing, swing / pmos_swing), stress=stress, forward=forward,
-                 pmos_current=2 * result.pmos.average_current, capacitance=result.tank_capacitance,
-                 saturation=margin, saturated=device)
+        run = sweep.Sweep([(state, vwell, ibias_p) for state, _, vwell, ibias_p in requests])
+    except tank.TankError as error:
+        raise SizerError(f"the tank equations cannot sweep these cores: {error}") from error
+    found = run.oscillate()
+    margins = run.saturation(found)
+    points = []
+    for element, (state, corner, vwell, ibias_p) in enumerate(requests):
+        failure = run.elements.failure[element]
+        room = {name: float(values[element]) for name, values in margins.items()}
+        if not failure and not all(math.isfinite(value) for value in room.values()):
+            failure = f"{run.elements.names[element]}: a mirror device is read past the tables"
+        if failure:
+            points.append(Point(corner, vwell, ibias_p, failure=failure))
+            continue
+        supply = state.supply
+        ntank = supply - found.nmos.average_current[element] * state.choke_resistance
+        ptank = found.pmos.average_current[element] * state.choke_resistance
+        swing, pmos_swing = float(found.swing[element]), float(found.pmos_swing[element])
+        psrc = float(found.psrc[element])
+        diodes = (float(run.pgate[element]), float(run.ngate[element]))
+        stress = max(ntank + swing / 2, swing, psrc - ptank + pmos_swing / 2, pmos_swing, *diodes)
+        forward = max(psrc, ptank + pmos_swing / 2) - vwell
+        device, margin = tank.Saturation(room).least
+        points.append(Point(corner, vwell, ibias_p, frequency=float(found.frequency[element]), swing=swing,
+                            current=float(found.current[element]), ratio=max(pmos_swing / swing, swing / pmos_swing),
+                            stress=float(stress), forward=float(forward),
+                            pmos_current=2 * float(found.pmos.average_current[element]),
+                            capacitance=float(found.tank_capacitance[element]), saturation=margin, saturated=device))
+    return points, run
+
+
+def point(state, corner, vwell, ibias_p):
+    """Figures of one setting."""
+    return sweep_points([(state, corner, vwell, ibias_p)])[0][0]
 
 
 def settings(block, every=True):
@@ -545,13 +570,19 @@ def corner_state(block, spec, corner, folder, supply=None):
 # ---------------------------------------------------------------- centring
 def plate_side(capacitance, folder):
     """Side of a square cap_cmim plate of a capacitance at the typical MIM corner."""
-    entry = mim.load(folder)[mim.TYPICAL]
+    entry = mim.load_once(folder)[mim.TYPICAL]
     area, perimeter = entry["Ca"], 4 * entry["Cp"]
     return (-perimeter + math.sqrt(perimeter**2 + 4 * area * capacitance)) / (2 * area)
 
 
 def centred(spec, block, folder):
-    """The block with C3 sized so that the highest fo at ff_cold lies on the band high bound.
+    """The block with C3 sized so that the highest fo at ff_cold lies on the band high bound."""
+    placed, points = centred_many(spec, [block], folder)
+    return placed[0], points[0]
+
+
+def centred_many(spec, blocks, folder):
+    """Each block with C3 sized so that the highest fo at ff_cold lies on the band high bound.
 
     ff_cold runs lowest of the corners, so its top end places the band and
     the band low budgets of the other corners take what the spread leaves.
@@ -559,32 +590,47 @@ def centred(spec, block, folder):
     band is already low, or the plate falls below the range, C3 is left out;
     above the range it is held at the largest. Where the core does not start
     with the first guess, the guess is kept, so that the core fails there.
+    Returns the blocks and the ff_cold points of each before C3 was sized.
     """
     target = spec.values["centre"] * (1 + spec.budget["high_margin"]) * (1 + PLACING_SLACK)
-    state = corner_state(block, spec, PLACING_CORNER, folder)
-    points = [point(state, PLACING_CORNER, vwell, ibias_p) for vwell, ibias_p in settings(block, every=False)]
-    high = greatest(points, "frequency")
-    if high is None or high.frequency <= target:
-        return block, points
+    states = [corner_state(block, spec, PLACING_CORNER, folder) for block in blocks]
+    requests, owners = [], []
+    for number, (block, state) in enumerate(zip(blocks, states)):
+        for vwell, ibias_p in settings(block, every=False):
+            requests.append((state, PLACING_CORNER, vwell, ibias_p))
+            owners.append(number)
+    found, _ = sweep_points(requests)
+    points = [[entry for entry, owner in zip(found, owners) if owner == number] for number in range(len(blocks))]
 
-    def top(added):
-        return high.frequency * math.sqrt(high.capacitance / (high.capacitance + added))
+    placed = list(blocks)
+    trials = []
+    for number, (block, state) in enumerate(zip(blocks, states)):
+        high = greatest(points[number], "frequency")
+        if high is None or high.frequency <= target:
+            continue
 
-    guess = brentq(lambda value: top(value) - target, 0.0, 10e-12, xtol=1e-17)
+        def top(added, high=high):
+            return high.frequency * math.sqrt(high.capacitance / (high.capacitance + added))
 
-    # The coupling capacitors hide part of the PMOS tank, so the guess is
-    # run once more and corrected, as 1/f^2 is linear in C3.
-    trial = with_plate(block, guess, state.fixed, folder, spec.ranges["c3_side"])
-    if trial is None:
-        return block, points
-    trial_state = corner_state(trial, spec, PLACING_CORNER, folder)
-    end = point(trial_state, PLACING_CORNER, high.vwell, high.ibias_p)
-    if not math.isfinite(end.frequency):
-        return trial, points
-    before, after = 1 / high.frequency**2, 1 / end.frequency**2
-    added = guess * (1 / target**2 - before) / (after - before)
-    centred_block = with_plate(block, added, state.fixed, folder, spec.ranges["c3_side"])
-    return (centred_block or block), points
+        guess = brentq(lambda value: top(value) - target, 0.0, 10e-12, xtol=1e-17)
+
+        # The coupling capacitors hide part of the PMOS tank, so the guess is
+        # run once more and corrected, as 1/f^2 is linear in C3.
+        trial = with_plate(block, guess, state.fixed, folder, spec.ranges["c3_side"])
+        if trial is not None:
+            trials.append((number, trial, high, guess, state))
+    if trials:
+        ends, _ = sweep_points([(corner_state(trial, spec, PLACING_CORNER, folder), PLACING_CORNER, high.vwell,
+                                 high.ibias_p) for _, trial, high, _, _ in trials])
+        for (number, trial, high, guess, state), end in zip(trials, ends):
+            if not math.isfinite(end.frequency):
+                placed[number] = trial
+                continue
+            before, after = 1 / high.frequency**2, 1 / end.frequency**2
+            added = guess * (1 / target**2 - before) / (after - before)
+            placed[number] = with_plate(blocks[number], added, state.fixed, folder, spec.ranges["c3_side"]) \
+                or blocks[number]
+    return placed, points
 
 
 def with_plate(block, added, present, folder, span=(0.0, math.inf)):
@@ -691,59 +737,123 @@ def band_budgets(spec, points_of):
     return budgets
 
 
-def assess(spec, block, folder, every=True, stages=None):
+def assess(spec, block, folder, every=True):
     """Every budget of one block; the search stops early after a large miss."""
-    budget = spec.budget
-    limits = spec.limits
-    result = Assessment(block)
-    points_of = {}
-    order = ["ss_hot", "ff_cold", "tt"] + [name for name in spec.corners if name not in ("ss_hot", "ff_cold", "tt")]
-    stages = stages or order
-    running = 0.0
+    return assess_many(spec, [block], folder, every)[0]
+
+
+def assess_many(spec, blocks, folder, every=True):
+    """Every budget of each block, the tank equations of all of them swept together.
+
+    In the search (every False) a block whose running miss passes STAGE_CUT
+    after a corner is not run at the corners that follow.
+    """
+    results = [Assessment(block) for block in blocks]
     if "C3" not in spec.explicit and "c3_side" in spec.ranges:
-        block, _ = centred(spec, block, folder)
-        result.block = block
+        placed, _ = centred_many(spec, blocks, folder)
+        for result, block in zip(results, placed):
+            result.block = block
+    order = ["ss_hot", "ff_cold", "tt"] + [name for name in spec.corners if name not in ("ss_hot", "ff_cold", "tt")]
+    running = [0.0] * len(blocks)
+    points_of = [{} for _ in blocks]
+    going = list(range(len(blocks)))
 
-    for index, corner in enumerate(stages):
-        if running > STAGE_CUT and not every:
-            result.skipped = len(stages) - index
+    # The search sweeps ss_hot alone, where most cuts fall, and then the
+    # other corners together; a block cut after ff_cold drops what it has
+    # past the cut, so its score is that of a block run corner by corner.
+    groups = [order] if every else [order[:1], order[1:]]
+    position = 0
+
+    def cut():
+        if every:
+            return going
+        for number in going:
+            if running[number] > STAGE_CUT:
+                results[number].skipped = len(order) - position
+        return [number for number in going if running[number] <= STAGE_CUT]
+
+    for group in groups:
+        going = cut()
+        swept = {}
+        requests, owners = [], []
+        for corner in group:
+            for number in going:
+                block = results[number].block
+                state = corner_state(block, spec, corner, folder)
+                # The middle of the ibias_p span can fail to start where both ends do.
+                every_setting = every or corner == "ss_hot"
+                for vwell, ibias_p in settings(block, every_setting):
+                    requests.append((state, corner, vwell, ibias_p))
+                    owners.append((number, corner))
+                swept[(number, corner)] = state
+        if not requests:
             break
-        state = corner_state(block, spec, corner, folder)
-        # The middle of the ibias_p span can fail to start where both ends do.
-        every_setting = every or corner == "ss_hot"
-        points_of[corner] = [point(state, corner, vwell, ibias_p)
-                             for vwell, ibias_p in settings(block, every_setting)]
-        result.points += points_of[corner]
-        running = sum(1.0 for entry in result.points if entry.failure)
+        found, run = sweep_points(requests)
+        elements_of = {}
+        for element, owner in enumerate(owners):
+            elements_of.setdefault(owner, []).append(element)
+        for corner in group:
+            going = cut()
+            position += 1
+            for number in going:
+                elements = elements_of[(number, corner)]
+                points_of[number][corner] = [found[element] for element in elements]
+                running[number] = book(spec, results[number], corner, points_of[number][corner],
+                                       {requests[element][2:]: element for element in elements}, run,
+                                       swept[(number, corner)])
 
-        if corner == "ss_hot":
-            weakest = least(points_of[corner], "swing")
-            if weakest is not None:
-                block = replace(block, weakest={"vwell": weakest.vwell, "ibias_p": weakest.ibias_p})
-                result.block = block
-            setting = block.weakest
-            try:
-                start = tank.start_up(state, setting["vwell"], setting["ibias_p"])
-                gain = start["loop_gain"]
-                result.notes["start_up"] = start
-            except (tank.TankError, tables.TableError, ValueError, ArithmeticError) as error:
-                gain = math.nan
-                result.notes["start_up"] = str(error)
-            result.budgets.append(Budget("start-up", gain, budget["start_up_margin"], "min", "", "ss_hot weakest",
-                                         HELD_WEIGHT))
-            running += result.budgets[-1].shortfall
-            swing = least(points_of[corner], "swing")
-            bound = limits["swing"] * (1 + budget["swing_margin"])
-            running += max(0.0, (bound - swing.swing) / bound) if swing else 1.0
-        if corner == "ff_cold":
-            strongest = greatest(points_of[corner], "current")
-            if strongest is not None:
-                block = replace(block, strongest={"vwell": strongest.vwell, "ibias_p": strongest.ibias_p})
-                result.block = block
-                bound = limits["core_current"] * (1 - budget["current_margin"])
-                running += max(0.0, (strongest.current * 1e3 - bound) / bound)
+    for result, points in zip(results, points_of):
+        finish(spec, result, points)
+    return results
 
-    # Rows over the corners of the specification
+
+def book(spec, result, corner, points, elements, run, state):
+    """Adds one corner's points to an assessment and returns its running miss."""
+    budget, limits = spec.budget, spec.limits
+    block = result.block
+    result.points += points
+    running = sum(1.0 for entry in result.points if entry.failure)
+
+    if corner == "ss_hot":
+        weakest = least(points, "swing")
+        if weakest is not None:
+            block = replace(block, weakest={"vwell": weakest.vwell, "ibias_p": weakest.ibias_p})
+            result.block = block
+        setting = block.weakest
+        gain, result.notes["start_up"] = start_up(run, elements.get((setting["vwell"], setting["ibias_p"])), state,
+                                                  setting)
+        result.budgets.append(Budget("start-up", gain, budget["start_up_margin"], "min", "", "ss_hot weakest",
+                                     HELD_WEIGHT))
+        running += result.budgets[-1].shortfall
+        swing = least(points, "swing")
+        bound = limits["swing"] * (1 + budget["swing_margin"])
+        running += max(0.0, (bound - swing.swing) / bound) if swing else 1.0
+    if corner == "ff_cold":
+        strongest = greatest(points, "current")
+        if strongest is not None:
+            result.block = replace(block, strongest={"vwell": strongest.vwell, "ibias_p": strongest.ibias_p})
+            bound = limits["core_current"] * (1 - budget["current_margin"])
+            running += max(0.0, (strongest.current * 1e3 - bound) / bound)
+    return running
+
+
+def start_up(run, element, state, setting):
+    """Loop gain at the weakest setting and its note, from the sweep where it read that setting."""
+    if element is None:
+        try:
+            start = tank.start_up(state, setting["vwell"], setting["ibias_p"])
+        except EVALUATION_ERRORS as error:
+            return math.nan, str(error)
+        return start["loop_gain"], start
+    start = {name: float(values[element]) for name, values in run.startup.items()}
+    if not math.isfinite(start["loop_gain"]):
+        return math.nan, run.elements.failure[element] or "no loop gain at the DC point"
+    return start["loop_gain"], start
+
+
+def finish(spec, result, points_of):
+    """Rows over the corners of the specification, and the band of every corner."""
+    budget, limits = spec.budget, spec.limits
     spec_points = [entry for entry in result.points if entry.corner in ("tt", "ss_hot", "ff_cold")]
     rows = (("swing", "swing", least, limits["swing"] * (1 + budget["swing_margin"]), "min", "V", 1.0),
             ("current", "current", greatest, limits["core_current"] * (1 - budget["current_margin"]), "max", "mA",
@@ -764,16 +874,18 @@ def assess(spec, block, folder, every=True, stages=None):
         result.budgets.append(Budget(name, value, bound, sense, unit, where, weight,
                                      SATURATION_SCALE if name == "saturation" else 0.0))
     result.budgets += band_budgets(spec, points_of)
-    return result
 
 
 # ---------------------------------------------------------------- search
-def objective(vector, spec, folder):
-    try:
-        block = sized_block(spec, vector, folder)
-    except (SizerError, family.FamilyError, mim.MimError) as error:
-        raise SizerError(f"cannot build a block from {list(vector)}: {error}") from error
-    return assess(spec, block, folder, every=False).score()
+def objective(vectors, spec, folder):
+    """Scores of a set of vectors of the search, one row each."""
+    blocks = []
+    for vector in vectors:
+        try:
+            blocks.append(sized_block(spec, vector, folder))
+        except (SizerError, family.FamilyError, mim.MimError) as error:
+            raise SizerError(f"cannot build a block from {list(vector)}: {error}") from error
+    return [result.score() for result in assess_many(spec, blocks, folder, every=False)]
 
 
 @dataclass
@@ -785,20 +897,40 @@ class Search:
 
 
 def search(spec, folder, processes=None):
+    """Differential evolution over the variables, each generation's trials shared out among the processes.
+
+    The whole population comes to the objective at once, and each process
+    sweeps its share of it as one array.
+    """
     names, bounds, integral = variables(spec)
     if not names:
         return Search(np.array([]), math.nan, 0, 0)
     function = functools.partial(objective, spec=spec, folder=str(folder))
-    processes = processes or multiprocessing.cpu_count()
+    processes = processes or len(os.sched_getaffinity(0))
     options = dict(seed=spec.fixed["seed"], popsize=spec.fixed["population"], maxiter=spec.fixed["generations"],
                    tol=0.0, atol=0.0, polish=False, init="latinhypercube", updating="deferred",
-                   integrality=integral)
+                   integrality=integral, vectorized=True)
+
+    evaluations = []
+
+    def scores(population, share):
+        vectors = list(np.asarray(population).T)
+        evaluations.append(len(vectors))
+        parts = [vectors[start::share] for start in range(share)]
+        found = list(share_map(function, parts))
+        result = np.empty(len(vectors))
+        for start, part in enumerate(found):
+            result[start::share] = part
+        return result
+
     if processes > 1:
         with multiprocessing.get_context("fork").Pool(processes) as pool:
-            found = differential_evolution(function, bounds, workers=pool.map, **options)
+            share_map = pool.map
+            found = differential_evolution(lambda population: scores(population, processes), bounds, **options)
     else:
-        found = differential_evolution(function, bounds, **options)
-    return Search(found.x, float(found.fun), int(found.nfev), int(found.nit))
+        share_map = map
+        found = differential_evolution(lambda population: scores(population, 1), bounds, **options)
+    return Search(found.x, float(found.fun), sum(evaluations), int(found.nit))
 
 
 # ---------------------------------------------------------------- report

@@ -31,9 +31,11 @@ PSRC_COARSE      = 8
 EXACT_PASSES     = 8
 
 # Smallest differential swing of the search, a start-up in all but name,
-# and the step by which the search brackets the swing
-SMALLEST_SWING = 0.01
-SWING_STEP     = 0.1
+# the step by which the search brackets the swing, and the tolerance of
+# its root
+SMALLEST_SWING  = 0.01
+SWING_STEP      = 0.1
+SWING_TOLERANCE = 1e-12
 
 
 class TankError(ValueError):
@@ -595,7 +597,7 @@ def oscillate(core, vwell, ibias_p):
     if high is None:
         raise TankError(f"{where}: the swing runs past {swing_limit(core):.3f} V, the edge of the tables")
 
-    swing = brentq(real, low, high, xtol=1e-4)
+    swing = brentq(real, low, high, xtol=SWING_TOLERANCE)
     result = found[swing] if swing in found else balance_at(core, swing, vwell, ibias_p, guess)
     omega = 2 * math.pi * result.frequency
     # The lossy form takes the coupling capacitors as shorts, as Eq. 1 does,

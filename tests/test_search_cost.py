@@ -31,6 +31,15 @@ def test_stretch_rows_come_from_the_specification():
     assert search_cost.stretch_rows() == {"power_flatness", "phase_noise"}
 
 
+def test_row_without_a_value_is_missed():
+    text = SIM.read_text().replace("row swing, met on the schematic: 0.490621 V (at least 0.4) at ss_hot; 3 values "
+                                   "from 0.49062 to 0.91473",
+                                   "row swing, not measured: 1 of 3 runs gave no value: at ss_hot, no start-up")
+    rows = search_cost.parse_rows(text, SIM)
+    assert rows["swing"] == (False, "not measured: 1 of 3 runs gave no value: at ss_hot, no start-up")
+    assert not search_cost.binding_met(rows, set())
+
+
 def test_garbled_row_line_fails():
     text = SIM.read_text().replace("row swing, met on the schematic:", "row swing met:")
     with pytest.raises(search_cost.CostError, match="cannot read the row line"):
@@ -59,3 +68,25 @@ def test_sizing_not_run_is_never_the_fewest():
     two = entry(5, ["tuning_range", "swing"])
     assert search_cost.fewest_missed([failed, two]) is two
     assert search_cost.fewest_missed([failed]) is None
+
+
+# ---------------------------------------------------------------- margins aimed at the schematic
+FAMILY = ROOT / "design" / "family.toml"
+
+
+def test_margins_replaced_in_the_family():
+    text = search_cost.with_margins(FAMILY.read_text(), {"low_margin": 0.005, "high_margin": 0.01})
+    assert "\nlow_margin      = 0.005\n" in text and "\nhigh_margin     = 0.01\n" in text
+    assert "-0.026" not in text.split("[coupled_vco_8g7.budget]")[1].split("[")[0]
+
+
+def test_missing_margin_key_fails():
+    text = FAMILY.read_text().replace("low_margin", "lowest_margin")
+    with pytest.raises(search_cost.CostError, match="expected one low_margin line, found 0"):
+        search_cost.with_margins(text, {"low_margin": 0.005})
+
+
+def test_margin_key_twice_fails():
+    text = FAMILY.read_text() + "\nlow_margin = 0.1\n"
+    with pytest.raises(search_cost.CostError, match="found 2"):
+        search_cost.with_margins(text, {"low_margin": 0.005})
