@@ -13,8 +13,11 @@ Sizer of the coupled VCO
 dasil/sizer.py sizes a block of design/family.toml from the gm/ID and capacitance tables
 (doc/tables.rst) and the tank equations (doc/tank_equations.rst). It runs no simulation. The search
 is scipy's differential evolution with a fixed seed, a fixed population and a fixed number of
-generations, so the record comes out equal on every machine. The population is evaluated in a
-process pool, and the deferred update makes the result independent of the number of processes.
+generations, so the record comes out equal on every machine. Each generation's trials come to the
+objective at once (the vectorised mode, with the deferred update). They are shared out among one
+process per core that the sizer may use, and each process runs the tank equations on its share as
+one set of arrays (section 7). A sizing's score does not depend on the sizings beside it nor on
+the number of processes.
 
 The searched variables are listed below with their ranges from the block's [search] table. The
 ranges hold the schematic probe's sizing (tests/cases/probe_250.toml) well inside them.
@@ -68,7 +71,9 @@ the one with the least swing. ff_cold follows, where the strongest setting is th
 greatest current. tt and the two crossed passive corners come last, at the four ends of the grid.
 The grid holds both vwell ends times three PMOS reference currents, the two ends and the middle.
 During the search a sizing whose points fail by more than half a point in the first stages is not
-run further and is charged for the stages left out.
+run further and is charged for the stages left out. The search runs ss_hot alone and then the
+other four corners together. A sizing cut after ff_cold drops the corners that follow, so its score
+is the one that a run corner by corner gives.
 
 2. Budgets
 ==========
@@ -472,10 +477,19 @@ The runs of the sizer on the current-biased core are listed below. Each ran the 
    * - M2
      - band low margin -2.6%, band high margin 6%
      - the record, sections 3 to 5
+   * - M2c
+     - as M2, with the tank equations as arrays (section 7)
+     - the record of M2 with every size equal. Ten budget figures moved in the fifth or sixth digit,
+       the most the ff_cold span, from 605.116 MHz to 605.103 MHz
+   * - M3
+     - as M2 with band low margin 0.5% and band high margin 1%, aimed at the schematic
+     - every binding row met on the schematic (search-cost study C3 below). On the equations band
+       high at ff_mim_wcs is missed (8.760 GHz)
 
 M1 was sized on six processes, once before and once after the table lookups moved to the length
 slice (run M1b), and the two records came out equal. M2 was sized on eight processes in 9 min 27 s
-on a machine shared with other runs.
+on a machine shared with other runs. M2c was sized with `make size` under `taskset -c 2,3` in 74 s
+(140 CPU seconds) on the same machine while other runs used its other cores.
 
 The runs on the voltage-biased core, which led to its record, are listed below. A record named
 "simulated" was run through the schematic benches at tt, ss_hot and ff_cold.
@@ -516,46 +530,105 @@ The runs on the voltage-biased core, which led to its record, are listed below. 
 The settings of S6 were sized a second time from design/family.toml on five processes (run S6b),
 and the record came out equal to the one of S6 on seven processes.
 
-The search-cost study below was run on the voltage-biased core and is not yet repeated on the
-current-biased one. The study (`python -m dasil.search_cost`, outside CI) counts the ngspice runs until a
-sizing meets every binding row on the schematic at tt, ss_hot and ff_cold. A sizing costs six runs
-(the start-up and tune benches at three corners). The sizer's record takes its six runs, and it
-misses tuning_range and tuning_low there, so the sizer reaches no such sizing. The random search
-draws the same variables as the sizer, with C3 drawn as one more, from seed 1, and is capped at
-100 sizings (600 runs).
+The search-cost study (`python -m dasil.search_cost`, outside CI) counts the ngspice runs until a
+sizing meets every binding row on the schematic at tt, ss_hot and ff_cold. The stretch rows
+power_flatness and phase_noise do not bind. A sizing costs six runs, the start-up and tune benches
+at three corners. The sizer's records are confirmed in order until one meets every binding row.
+The random search draws the sizer's own variables, with C3 as one more, from seed 1 and up to a cap
+of 100 sizings. It runs four sizings side by side, each in a folder of its own, and its count is
+that of a search run one sizing at a time. Study C1 was run on the voltage-biased core (run S7).
 
-The table below gives both counts from run C1 of the study (seed 1, cap 100 sizings), on the
-record of S7.
+On the current-biased core the record M2 misses tuning_low on the schematic, 8.915 GHz at ss_hot
+against at most 8.7 GHz. Its band is placed for extraction (section 2), which lowers fo, so on the
+schematic it starts above 8.7 GHz. Run M3 sizes the same block with band margins aimed at the
+schematic, and study C3 confirms M2 and then M3, with the code of commit a7bef9f. Study C2 ran the
+random search on commit 0794036 with the random search of the study as committed in a7bef9f, whose
+draws use the same variables. The table below gives both counts.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 20 80
 
    * - Search
      - ngspice runs and outcome
-   * - sizer
-     - 6 runs to confirm its record, which misses tuning_range and tuning_low on the schematic, so
-       no count to a sizing that meets every binding row
-   * - random
-     - no sizing met every binding row in 100 sizings. 97 were run (582 runs). The other three
-       drew more than 100 PMOS fingers, past the kit's limit, and C1 ran before the sizer held
-       fingers to it. The first random sizing that misses no more rows than the sizer's record
-       (tuning_range and tuning_low) is sizing 37, after 222 runs, and it is the only one
+   * - sizer (C3)
+     - 12 runs: 6 for M2, which misses tuning_low, and 6 for M3, which meets every binding row
+       (tuning_range 442.9 MHz at ss_hot, tuning_low 8.586 GHz at ss_hot, tuning_high 8.884 GHz at
+       ff_cold, start-up 2.79 ns and swing 0.608 V at ss_hot)
+   * - random (C2)
+     - no sizing met every binding row in 100 sizings (600 runs). Every sizing ran. The fewest
+       rows missed was one, by sizing 6 (tuning_range)
 
-Over the 97 random sizings, core_current was missed by 94, tuning_range by 95 and tuning_high by
-73.
+The ratio of the random search's count to the sizer's is therefore more than 600 / 12 = 50, and
+more than 100 against M3's six runs alone. Over the 100 random sizings tuning_range was missed by
+96, tuning_high by 81, startup and swing by 50 each, tuning_low by 49, core_current by 34,
+tank_balance by 32 and well_forward_bias by one. The random search was not run past its cap, so
+the ratio has a lower bound only.
 
-7. CI stage times
+7. Evaluation as arrays
+=======================
+
+dasil/sweep.py runs the steps of tank.oscillate on many elements at once, where an element is one
+sizing at one corner and one control setting. Each step works on the elements still active, as
+arrays over the elements, the grid points of psrc or nsrc and the points of the cycle, with one
+interpolation of each table slice and quantity. The roots of the swing, the resonance and the
+reference diodes are taken by scipy's elementwise find_root. The steps give the figures of
+tank.py by the following means.
+
+* The balance of a side is monotonic in psrc or nsrc, so its crossing on the 5 mV grid is found
+  from the last crossing's step, one step along the secant and then by halves. This is the step
+  that the coarse and fine scan of tank.py finds, and both ends of the grid are checked against the
+  tables as the scan reads them.
+* The resonance scan is read first within four steps of the guess. A crossing nearer than the
+  window's edge is the scan's nearest, and the whole scan is read where there is none.
+* Points k and 64 - k of the cycle sit at the same cos t, so half the cycle is read.
+* The describing functions read sums such as GM - GDS as one slice, because the interpolation is
+  linear.
+* The two ends of the swing's bracket were read while stepping and are not read again.
+
+tank.oscillate took the swing's root to 0.1 mV before, and the arrays cannot follow brentq's
+path, so its tolerance became 1e-12 V. tests/test_sweep.py holds every figure of every setting of
+the fixed cases of check-fo and check-sizer at tt, ss_hot and ff_cold (frequency, swing, current,
+tank capacitance, psrc, nsrc and both pairs' describing functions) within 1e-6 of tank.py, and a
+setting that fails in one must fail in the other. It also holds the mirror margins, the start-up
+figures, the high-supply point, a crossing found from any hint and a resonance inside and past the
+window.
+A sizing's score is the same alone and in a batch of two, in both orders.
+
+Run B1 (`python -m dasil.speed --before 0794036`) timed one evaluation of the record's sizing in CPU
+seconds, median of three, under `taskset -c 2,3` on a machine of 8 cores. The table below gives its
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Evaluation
+     - CPU seconds
+     - Ratio to before
+   * - before (commit 0794036, one setting at a time)
+     - 1.937
+     - 1
+   * - after, the sizing alone
+     - 1.222
+     - 1.6
+   * - after, in a batch of 36 sizings, as a process of the search has on two cores
+     - 0.129
+     - 15.0
+
+The batched figure predicts 936 x 0.129 s / 2 = 60 s for the search on two cores. Run M2c took
+74 s in all, which holds the search, the final assessment, the exact DC points and the reading of
+the tables.
+
+8. CI stage times
 =================
 
-Two runs of `bash .ci/run` on clean clones of main beside ../shared, each with an empty HOME and
-CI=true, ran side by side on one machine of 8 cores, so they shared its memory and disk. Run T2 ran
-under `taskset -c 0,1` on commit c14c81b, which lacks the start-up figure of check-sizer (section
-4). Run T6 ran under `taskset -c 2-7` on the commit that adds it. T6 ended with exit 0 and SIGNOFF
-OPEN, with tuning_range and the fault small_coupling_cap_range open as signoff/pending lists them;
-T2 was still in its faults when this section was written.
-The budgets are those of architecture section 10, on 2 cores and with one block here. The stage
-times of T6 are listed below, as .ci/run printed them.
+Two runs of `bash .ci/run` on clean clones of main at commit a7bef9f beside ../shared, each with an
+empty HOME and CI=true, ran one after the other on a machine of 8 cores. Run T7 ran under
+`taskset -c 0,1` and run T8 on all 8 cores. Both ended with exit 0 and SIGNOFF OPEN, with
+tuning_range and the fault small_coupling_cap_range open as signoff/pending lists them, and both
+sized a record equal to the committed one. The budgets are those of architecture section 10 on
+2 cores. The stage times are listed below, as .ci/run printed them.
 
 .. list-table::
    :header-rows: 1
@@ -563,29 +636,32 @@ times of T6 are listed below, as .ci/run printed them.
 
    * - Stage
      - Budget on 2 cores
-     - T6, 6 cores
-     - Verdict of T6 against the 2-core budget
+     - T7, 2 cores
+     - T8, 8 cores
    * - install, tables, check tables
      - 10 minutes for the rest
-     - 160 s
-     -
+     - 164 s
+     - 77 s
    * - size coupled_vco_8g7
-     - 120 s
-     - 925 s
-     - over by 7.7 times, on 6 cores
+     - 120 s a block
+     - 79 s
+     - 43 s
    * - check sizer, build, tests
      - (the rest)
-     - 407 s
-     - the rest comes to 567 s, inside 600 s
+     - 268 s
+     - 240 s
    * - signoff coupled_vco_8g7
-     - 840 s
-     - 4016 s
-     - over by 4.8 times, on 6 cores
+     - 840 s a block
+     - 684 s
+     - 365 s
+   * - whole run
+     - 3600 s with three blocks
+     - 1195 s
+     - 725 s
 
-In the signoff run of T6 the spec check took 1133 s and the faults 2882 s. The faults ran side by
-side: half_nmos_width took 10 minutes and the two small_coupling_cap faults 47 and 48 minutes, where
-each tune run of the three corners took more than 15 minutes of one core. On 2 cores (T2) the spec
-check alone took 2762 s, more than three times the whole budget of signoff; the other stage times of
-T2 were not yet printed when this section was written. The size stage is the subject of the sizer
-speed issue, and the length of the tune runs with the small coupling capacitors is not yet
-explained.
+On 2 cores every stage is inside its budget. The rest comes to 432 s of its 600 s, the size stage
+to 79 s of 120 s, and signoff to 684 s of 840 s, of which the spec check took 274 s and the faults
+410 s. The test stage runs pytest on one process, so it takes as long on 8 cores. With one block
+built, the three-block total cannot be measured yet. Three blocks that each size and sign off as
+coupled_vco_8g7 does in T7, with the rest as it is, would take 3 x (79 s + 684 s) + 432 s = 2721 s,
+inside 3600 s.

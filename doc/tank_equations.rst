@@ -82,7 +82,7 @@ device past VDS = 0 or below VGS = -0.25 V, it is read at the table's edge, and 
 kept with the result.
 
 The swing is found by stepping A in 0.1 V until the pairs no longer cover the loss and then by
-brentq. At each A the PMOS-tank swing follows from the coupling divider and the frequency from the
+brentq, to 1e-12 V. At each A the PMOS-tank swing follows from the coupling divider and the frequency from the
 nearest parallel resonance, because the coupled tanks also have a second mode. A swing whose NMOS
 drain passes 2.0 V, the edge of the tables, has no prediction. The gate-stress budget of the sizer
 rejects such a sizing long before, at 1.65 V less its margin.

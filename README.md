@@ -40,12 +40,12 @@ make test   # installs the package, builds the tables and passes the tests
 `make tables` builds the gm/ID and capacitance tables into build/tables (doc/tables.rst), in about
 a minute and a half on two cores, and `make check-tables` holds them against a second simulation.
 Both run before anything reads the tables. `make size` runs the sizer into build/sized
-(doc/sizer.rst), which takes about 41 CPU minutes (8.6 minutes on six processes in run S7 of
-doc/sizer.rst), so about 20 minutes on two cores. The netlist, benches and layout are always built
-from the committed record in design/sized/, and the sign-off run holds that record equal to the
-one just sized, so a changed family file or table needs the new record committed. `make check-fo` holds the tank equations
-(doc/tank_equations.rst) against the schematic benches on fixed sizes, and `make check-sizer` does
-the same for the sized record as well. Both need `signoff` on `PATH`.
+(doc/sizer.rst), which took 74 s on two cores in run M2c of doc/sizer.rst. The netlist, benches
+and layout are always built from the committed record in design/sized/, and the sign-off run holds
+that record equal to the one just sized, so a changed family file or table needs the new record
+committed. `make check-fo` holds the tank equations (doc/tank_equations.rst) against the
+schematic benches on fixed sizes, and `make check-sizer` does the same for the sized record as
+well. Both need `signoff` on `PATH`.
 
 The package depends on jinja2, numpy, scipy, pygmid and laygo2 from PyPI, with pytest as the test
 extra. laygo2 imports PyYAML and matplotlib without declaring them, so both are listed too. Every
@@ -55,8 +55,9 @@ generator writes its placement and routing as JSON and a KLayout script assemble
 The tables are written in pygmid's layout and read with its `Lookup`. Its `look_up` serves lookups
 over the outer product of the axes, as the charts use them. It does not serve lookups point by
 point along a swing, nor the finger terms of the overlap and junction capacitances, and it
-extrapolates past the grid without an error, so those lookups use scipy's `RegularGridInterpolator` behind a
-bounds check of our own.
+extrapolates past the grid without an error, so those lookups use scipy's `map_coordinates` on the
+slice of the device's length (`RegularGridInterpolator` between lengths) behind a bounds check of
+our own.
 
 ## 3. Sign-off
 
