@@ -913,23 +913,20 @@ def search(spec, folder, processes=None):
 
     evaluations = []
 
-    def scores(population, share):
+    def scores(population, share_map, share):
         vectors = list(np.asarray(population).T)
         evaluations.append(len(vectors))
-        parts = [vectors[start::share] for start in range(share)]
-        found = list(share_map(function, parts))
         result = np.empty(len(vectors))
-        for start, part in enumerate(found):
+        for start, part in enumerate(share_map(function, [vectors[start::share] for start in range(share)])):
             result[start::share] = part
         return result
 
     if processes > 1:
         with multiprocessing.get_context("fork").Pool(processes) as pool:
-            share_map = pool.map
-            found = differential_evolution(lambda population: scores(population, processes), bounds, **options)
+            found = differential_evolution(lambda population: scores(population, pool.map, processes), bounds,
+                                           **options)
     else:
-        share_map = map
-        found = differential_evolution(lambda population: scores(population, 1), bounds, **options)
+        found = differential_evolution(lambda population: scores(population, map, 1), bounds, **options)
     return Search(found.x, float(found.fun), sum(evaluations), int(found.nit))
 
 
