@@ -5,10 +5,10 @@
 import argparse
 import json
 import re
-from concurrent.futures import ThreadPoolExecutor
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -77,7 +77,11 @@ def fewest_missed(entries):
 
 
 def binding_met(rows, stretch):
-    return all(met for name, (met, _) in rows.items() if name not in stretch)
+    return not binding_missed(rows, stretch)
+
+
+def binding_missed(rows, stretch):
+    return sorted(name for name, (met, _) in rows.items() if not met and name not in stretch)
 
 
 def with_margins(text, margins, where="family"):
@@ -142,8 +146,7 @@ def run_random(index, block, work, stretch):
     except (CostError, family.FamilyError, subprocess.CalledProcessError) as error:
         entry["missed"] = [f"no run: {error}"]
         return entry
-    entry.update(ran=True, met=binding_met(rows, stretch),
-                 missed=sorted(name for name, (passed, _) in rows.items() if not passed and name not in stretch),
+    entry.update(ran=True, met=binding_met(rows, stretch), missed=binding_missed(rows, stretch),
                  unmeasured=sorted(name for name, (_, figure) in rows.items()
                                    if figure.startswith("not measured")))
     return entry
@@ -178,8 +181,7 @@ def main(argv=None):
     sizer_runs = None
     for index, record in enumerate(records):
         rows = simulate_rows(Path(record).resolve(), work / f"sizer_{index}")
-        met = binding_met(rows, stretch)
-        missed = sorted(name for name, (passed, _) in rows.items() if not passed and name not in stretch)
+        met, missed = binding_met(rows, stretch), binding_missed(rows, stretch)
         results["sizer"].append({"record": record, "runs": RUNS_PER_SIZING, "met": met, "missed": missed})
         print(f"sizer record {record}: {RUNS_PER_SIZING} ngspice runs, every binding row met: {met}"
               f" (missed: {', '.join(missed) or 'none'})", flush=True)
@@ -193,9 +195,10 @@ def main(argv=None):
     # sizing at a time, and a group past the first success is not started.
     drawn = random_blocks(spec, arguments.tables, arguments.seed, arguments.cap)
     first = None
-    with ThreadPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
-        for start in range(0, len(drawn), arguments.workers):
-            group = range(start, min(start + arguments.workers, len(drawn)))
+    workers = max(1, arguments.workers)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for start in range(0, len(drawn), workers):
+            group = range(start, min(start + workers, len(drawn)))
             for entry in pool.map(lambda index: run_random(index, drawn[index], work, stretch), group):
                 results["random"].append(entry)
                 print(f"random {entry['sizing']:3d}: every binding row met: {entry['met']} "

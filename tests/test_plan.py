@@ -90,27 +90,17 @@ def test_missing_included_limits(tmp_path):
         plan.block_plan(BLOCK, root)
 
 
-def test_garbled_configuration(tmp_path):
+@pytest.mark.parametrize("old, new, words", [
+    ('name = "startup"', 'name = "startup', "cannot parse TOML"),
+    ('fails = "spec:startup"', 'fails = "spec:no_such_row"', "no_such_row"),
+    ('figure = "tune.well_forward_v"', 'figure = "well_forward_v"', "BENCH.NAME"),
+], ids=["garbled", "fault_of_an_unknown_row", "row_without_a_figure"])
+def test_bad_configuration(tmp_path, old, new, words):
     root = project(tmp_path)
     path = root / "signoff" / f"{BLOCK}.toml"
-    path.write_text(path.read_text().replace('name = "startup"', 'name = "startup', 1))
-    with pytest.raises(plan.PlanError, match="cannot parse TOML"):
-        plan.block_plan(BLOCK, root)
-
-
-def test_fault_of_an_unknown_row(tmp_path):
-    root = project(tmp_path)
-    path = root / "signoff" / f"{BLOCK}.toml"
-    path.write_text(path.read_text().replace('fails = "spec:startup"', 'fails = "spec:no_such_row"'))
-    with pytest.raises(plan.PlanError, match="no_such_row"):
-        plan.block_plan(BLOCK, root)
-
-
-def test_row_without_a_figure(tmp_path):
-    root = project(tmp_path)
-    path = root / "signoff" / f"{BLOCK}.toml"
-    path.write_text(path.read_text().replace('figure = "tune.well_forward_v"', 'figure = "well_forward_v"'))
-    with pytest.raises(plan.PlanError, match="BENCH.NAME"):
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(plan.PlanError, match=words):
         plan.block_plan(BLOCK, root)
 
 
