@@ -612,7 +612,8 @@ figures.
    * - after, the sizing alone
      - 1.222
      - 1.6
-   * - after, in a batch of 36 sizings, as a process of the search has on two cores
+   * - after, in a batch of 36 copies of the sizing, the share of one process of the search on two
+       cores
      - 0.129
      - 15.0
 
