@@ -119,14 +119,15 @@ class Generator:
         # the other on Metal2, so the two links have the same length and shape
         # and cross only where the layers differ. Below the row each track is
         # a full Metal2 to Metal4 stack that stops one space short of the
-        # other net's link layer. A link ends on a joint at the inner end of
-        # its gate bar, no longer than two tracks, and the rest of the bar
-        # stays on Metal2, so a wide gate bar adds little tank capacitance.
+        # other net's link layer. A link ends on a joint that stacks its whole
+        # gate bar from Metal2 to Metal4. The gate's series resistance costs
+        # the PMOS tank more swing and span than the bar's few femtofarads,
+        # and a joint at the inner end alone left the two gates 13% apart.
         for drain_side, gate_side, sign, link in ((left, right, -1, "Metal4"), (right, left, 1, "Metal2")):
             drain = self.box(self.pin(drain_side, "D"))
             gate = self.box(self.pin(gate_side, "G"))
             low, high = sign * track_x - track // 2, sign * track_x + track // 2
-            joint = min(gate[1][0] - gate[0][0], 2 * track)
+            joint = gate[1][0] - gate[0][0]
             if sign < 0:
                 self.stack("Metal2", "Metal4", [[drain[1][0], drain[0][1]], [high, drain[1][1]]], cuts=False)
                 end = gate[0][0] + joint
@@ -321,6 +322,11 @@ class Generator:
                 pad = [[sign * land_x - half, middle - half], [sign * land_x + half, middle + half]]
             near = drain[0][0] if sign < 0 else drain[1][0]
             self.stack("Metal3", "Metal4", [[sign * land_x, drain[0][1]], [near, drain[1][1]]], cuts=False)
+            # The pad grows outward over the ring, where no other metal lies,
+            # so that its cut arrays no longer limit the drain's resistance.
+            grown = np.array(pad)
+            grown[0 if sign < 0 else 1][0] += sign * top
+            pad = grown.tolist()
             self.stack("Metal3", "TopMetal1", pad)
             pads.append(pad)
             self.stack("TopMetal1", "TopMetal1", [[sign * land_x - half, middle], [sign * land_x + half, strap_y]])
@@ -330,7 +336,9 @@ class Generator:
         self.route("strap", [[c1_plus[1][0] - top, strap_y], [-land_x, strap_y]])
         self.route("strap", [[land_x, strap_y], [c2_plus[0][0] + top, strap_y]])
         if has_c3:
-            self.route("strap", [[-land_x, strap_y], [c3_plus[0][0] + top, strap_y]])
+            # A plate narrower than the strap stops it short of the other
+            # net's TopMetal1, which lies one TM1_b space past the plate
+            self.route("strap", [[-land_x, strap_y], [min(c3_plus[0][0] + top, c3_plus[1][0] - top // 2), strap_y]])
             minus_x = (c3_minus[0][0] + c3_minus[1][0]) // 2
             self.route("top", [[minus_x, strap_y], [land_x, strap_y]], via_tag=[False, True])
 
@@ -384,6 +392,10 @@ class Generator:
             self.stack("Metal2", "Metal5", [[low_x, source[0][1]], [high_x, source[1][1]]])
             self.stack("Metal5", "Metal5", [[low_x, sink_drain[0][1]], [high_x, source[1][1]]])
             drops.append((low_x, high_x))
+        # Metal5 bridge between the two source drops under the pair, so the
+        # source-to-source path of the differential current stays short
+        source = self.box(self.pin("M1", "S"))
+        self.stack("Metal5", "Metal5", [[drops[0][0], source[0][1]], [drops[1][1], source[1][1]]])
         self.stack("Metal5", "Metal5", [[min(drops[0][0], sink_drain[0][0]), sink_drain[0][1]],
                                         [max(drops[1][1], sink_drain[1][0]), sink_drain[1][1]]])
 

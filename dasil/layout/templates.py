@@ -27,9 +27,10 @@ WIRES = {
     "top":  2500,
 }
 
-# Two contact rows on every poly gate bar, because the gate link of the
-# large PMOS pair is limited by the contacts and Via1 cuts of its bar.
-GATE_ROWS = 2
+# Three contact rows on every poly gate bar, because the gate link of the
+# large PMOS pair is limited by the contacts and Via1 cuts of its bar. A
+# fourth row would make the Via1 array take the wider array space.
+GATE_ROWS = 3
 
 
 # ---------------------------------------------------------------- kit data
