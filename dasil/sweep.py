@@ -150,6 +150,10 @@ class Elements:
         self.ibias_n = np.array([block.ibias_n for block in blocks], dtype=float)
         self.coupling = np.array([core.coupling for core in cores], dtype=float)
         self.fixed = np.array([core.fixed for core in cores], dtype=float)
+        self.nmos_wiring_capacitance = np.array([core.wiring.nmos_capacitance for core in cores], dtype=float)
+        self.pmos_wiring_capacitance = np.array([core.wiring.pmos_capacitance for core in cores], dtype=float)
+        self.nmos_wiring_resistance = np.array([core.wiring.nmos_resistance for core in cores], dtype=float)
+        self.pmos_wiring_resistance = np.array([core.wiring.pmos_resistance for core in cores], dtype=float)
         self.choke_resistance = np.array([core.choke_resistance for core in cores], dtype=float)
         self.tank_inductor = np.array([block.tank_inductor for block in blocks], dtype=float)
         self.choke_inductor = np.array([block.choke_inductor for block in blocks], dtype=float)
@@ -481,16 +485,32 @@ class Elements:
                                self.choke_dc[index].reshape(shape))
         return 1 / tank_part + 1 / (2 * choke_part)
 
+    def tank_capacitance(self, index, nmos, pmos):
+        """Capacitance of both tanks with the coupling capacitors as shorts, as tank.tank_capacitance."""
+        return nmos.capacitance + self.fixed[index] + self.nmos_wiring_capacitance[index] + pmos.capacitance \
+            + self.pmos_wiring_capacitance[index]
+
     def admittance(self, index, omega, nmos, pmos):
         shape = (len(index),) + (1,) * (np.ndim(omega) - 1)
 
         def column(values):
             return np.asarray(values).reshape(shape)
 
+        def through(pairs, resistance):
+            # Rows without wiring resistance keep the pair's values exactly, as in tank.through_resistance
+            conductance, capacitance = column(pairs.conductance), column(pairs.capacitance)
+            resistance = column(resistance)
+            pair = conductance + 1j * omega * capacitance
+            seen = pair / (1 + resistance * pair)
+            return (np.where(resistance == 0, conductance, seen.real),
+                    np.where(resistance == 0, capacitance, seen.imag / omega))
+
         inductive = self.side_admittance(index, omega)
-        nside = column(nmos.conductance) + 1j * omega * (column(nmos.capacitance) + column(self.fixed[index])) \
-            + inductive
-        pside = column(pmos.conductance) + 1j * omega * column(pmos.capacitance) + inductive
+        conductance, capacitance = through(nmos, self.nmos_wiring_resistance[index])
+        nside = conductance + 1j * omega * (capacitance + column(self.fixed[index])
+                                            + column(self.nmos_wiring_capacitance[index])) + inductive
+        conductance, capacitance = through(pmos, self.pmos_wiring_resistance[index])
+        pside = conductance + 1j * omega * (capacitance + column(self.pmos_wiring_capacitance[index])) + inductive
         coupled = 1j * omega * column(self.coupling[index]) / 2
         ratio = coupled / (coupled + pside)
         return nside + pside * ratio, np.abs(ratio)
@@ -658,8 +678,8 @@ class Sweep:
         pside = elements.side("pmos", index, swing, vwell=elements.vwell[index], gate=self.pgate[index])
         self.failing(index, pside.failure, "psrc")
         nmos, pmos = nside.pairs, pside.pairs
-        capacitance = nmos.capacitance + elements.fixed[index] + tank.series(elements.coupling[index] / 2,
-                                                                             pmos.capacitance)
+        capacitance = nmos.capacitance + elements.fixed[index] + elements.nmos_wiring_capacitance[index] \
+            + tank.series(elements.coupling[index] / 2, pmos.capacitance + elements.pmos_wiring_capacitance[index])
         bad = ~(capacitance > 0) & (nside.failure == "") & (pside.failure == "")
         elements.fail(index[bad], [f"{elements.names[element]}: the tank capacitance comes to {value:.4g} F"
                                    for element, value in zip(index[bad], capacitance[bad])])
@@ -793,7 +813,7 @@ class Sweep:
         count = elements.count
         figures = Oscillations.empty(count)
         omega = 2 * math.pi * result.frequency
-        capacitance = result.nmos.capacitance + elements.fixed[rows] + result.pmos.capacitance
+        capacitance = elements.tank_capacitance(rows, result.nmos, result.pmos)
         resistance, inductance = elements.series_resistance(rows, omega)
         with np.errstate(invalid="ignore"):
             square = 1 / (inductance * capacitance) - (resistance / inductance) ** 2

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 import functools
 import math
+import numbers
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -219,6 +220,81 @@ def small_signal(unit, gate_source, vsb):
                      cross=(look["CGD"] + look["CDG"]) / 2)
 
 
+# ---------------------------------------------------------------- wiring
+def wiring_amount(amount, what):
+    """A wiring figure as a float, which must be finite and not negative."""
+    if isinstance(amount, bool) or not isinstance(amount, numbers.Real):
+        raise TankError(f"{what} of {amount!r} is not a number")
+    if not math.isfinite(amount) or amount < 0:
+        raise TankError(f"{what} of {amount!r} is not a finite value of zero or more")
+    return float(amount)
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """Wiring of the layout on the tank nets.
+
+    The capacitances (F) lie across each tank, the resistances (ohm) in
+    series between each tank and its cross-coupled pair, both differential.
+    """
+    nmos_capacitance: float = 0.0
+    pmos_capacitance: float = 0.0
+    nmos_resistance:  float = 0.0
+    pmos_resistance:  float = 0.0
+    source:           str   = field(default="", compare=False)
+
+    def __post_init__(self):
+        for name in ("nmos_capacitance", "pmos_capacitance", "nmos_resistance", "pmos_resistance"):
+            amount = wiring_amount(getattr(self, name), f"wiring {self.source or 'given'}: {name}")
+            object.__setattr__(self, name, amount)
+
+    @classmethod
+    def from_figures(cls, resistance, capacitance, source=""):
+        """Differential figures from the ohms of each terminal and the farads of each tank net.
+
+        A net's capacitance counts its coupling to every other net as if to
+        ground, and a grounded C on each net of a pair is C/2 across it, so
+        the pair's sum is quartered. The coupling between the two nets of a
+        tank acts in full across it, so that part is undercounted by half.
+        Each side's series resistance is the mean of its drain and gate
+        terminals, and the two sides of a tank lie in series.
+        """
+        where = f"wiring {source or 'given'}"
+
+        def read(figures, keys, unit):
+            if not isinstance(figures, dict):
+                raise TankError(f"{where}: the {unit} figures are not a table of names")
+            missing = [key for key in keys if key not in figures]
+            if missing:
+                raise TankError(f"{where}: no {unit} figure for {', '.join(missing)}")
+            return [wiring_amount(figures[key], f"{where}: {key} in {unit}") for key in keys]
+
+        nmos_nets = read(capacitance, ("ntank_p", "ntank_n"), "F")
+        pmos_nets = read(capacitance, ("ptank_p", "ptank_n"), "F")
+        nmos_terminals = read(resistance, ("M1.D", "M2.D", "M1.G", "M2.G"), "ohm")
+        pmos_terminals = read(resistance, ("M3.D", "M4.D", "M3.G", "M4.G"), "ohm")
+        return cls(nmos_capacitance=sum(nmos_nets) / 4, pmos_capacitance=sum(pmos_nets) / 4,
+                   nmos_resistance=sum(nmos_terminals) / 2, pmos_resistance=sum(pmos_terminals) / 2,
+                   source=source)
+
+
+NO_WIRING = Wiring()
+
+
+def through_resistance(conductance, capacitance, omega, resistance):
+    """Conductance and capacitance of G + jwC seen through a series R: Y / (1 + R Y).
+
+    Where R is zero the pair's own values are returned, because Im(Y) / w
+    need not give C back to the last digit and a core without wiring must
+    keep its figures exactly.
+    """
+    if resistance == 0:
+        return conductance, capacitance
+    pair = conductance + 1j * omega * capacitance
+    seen = pair / (1 + resistance * pair)
+    return seen.real, seen.imag / omega
+
+
 # ---------------------------------------------------------------- core at one setting
 @dataclass
 class Core:
@@ -233,6 +309,7 @@ class Core:
     nreference: Device
     coupling: float
     fixed: float
+    wiring: Wiring = NO_WIRING
     diodes: dict = field(default_factory=dict)
     nsides: dict = field(default_factory=dict)
 
@@ -251,17 +328,21 @@ def table(device, corner, temperature, folder):
     return tables.load(device, corner, temperature, folder)
 
 
-def core(block, corner, folder="build/tables", limits=tables.LIMITS):
+def core(block, corner, folder="build/tables", limits=tables.LIMITS, wiring=None):
     """The core at a corner of the specification, with its MIM corner."""
     conditions = tables.corner_conditions(limits)
     if corner not in conditions:
         raise TankError(f"{corner}: the specification has no such corner")
     mos, temperature = conditions[corner]
-    return core_at(block, corner, mos, temperature, mim.corner_for(corner, limits), folder)
+    return core_at(block, corner, mos, temperature, mim.corner_for(corner, limits), folder, wiring)
 
 
-def core_at(block, name, mos, temperature, cap_corner, folder="build/tables"):
+def core_at(block, name, mos, temperature, cap_corner, folder="build/tables", wiring=None):
     """The core at any MOS corner, temperature and MIM corner, such as a crossed one."""
+    if wiring is None:
+        wiring = NO_WIRING
+    if not isinstance(wiring, Wiring):
+        raise TankError(f"{block.name} {name}: the wiring is a {type(wiring).__name__}, not a Wiring")
     transistors = block.transistors
     capacitors = block.capacitors
 
@@ -279,7 +360,7 @@ def core_at(block, name, mos, temperature, cap_corner, folder="build/tables"):
                 preference=device(pmos_table, transistors["M6"], -1),
                 ntail=device(nmos_table, transistors["M7"], 1),
                 nreference=device(nmos_table, transistors["M8"], 1),
-                coupling=plate("C1"), fixed=plate("C3"))
+                coupling=plate("C1"), fixed=plate("C3"), wiring=wiring)
 
 
 # ---------------------------------------------------------------- current mirrors
@@ -505,10 +586,20 @@ class Oscillation:
 
 
 def admittance(core, omega, nmos, pmos):
-    """Total differential admittance at the NMOS tank, and the ratio of the PMOS-tank voltage to it."""
+    """Total differential admittance at the NMOS tank, and the ratio of the PMOS-tank voltage to it.
+
+    Each pair is seen through its wiring resistance and the wiring
+    capacitance lies across its tank. The pairs are read at the tank swing,
+    so the small drop across the wiring resistance is left out of them.
+    """
+    wiring = core.wiring
     inductive = side_admittance(core.block, omega)
-    nside = nmos.conductance + 1j * omega * (nmos.capacitance + core.fixed) + inductive
-    pside = pmos.conductance + 1j * omega * pmos.capacitance + inductive
+    conductance, capacitance = through_resistance(nmos.conductance, nmos.capacitance, omega,
+                                                  wiring.nmos_resistance)
+    nside = conductance + 1j * omega * (capacitance + core.fixed + wiring.nmos_capacitance) + inductive
+    conductance, capacitance = through_resistance(pmos.conductance, pmos.capacitance, omega,
+                                                  wiring.pmos_resistance)
+    pside = conductance + 1j * omega * (capacitance + wiring.pmos_capacitance) + inductive
     coupled = 1j * omega * core.coupling / 2
     ratio = coupled / (coupled + pside)
     return nside + pside * ratio, abs(ratio)
@@ -601,8 +692,10 @@ def oscillate(core, vwell, ibias_p):
     result = found[swing] if swing in found else balance_at(core, swing, vwell, ibias_p, guess)
     omega = 2 * math.pi * result.frequency
     # The lossy form takes the coupling capacitors as shorts, as Eq. 1 does,
-    # where the network above carries them and both tanks' inductors.
-    capacitance = result.nmos.capacitance + core.fixed + result.pmos.capacitance
+    # where the network above carries them and both tanks' inductors. It
+    # leaves out the wiring resistance, which lies in series with the pairs
+    # and not with the inductors.
+    capacitance = tank_capacitance(core, result.nmos, result.pmos)
     resistance, inductance = series_resistance(core.block, omega)
     return Oscillation(frequency=result.frequency, swing=swing, pmos_swing=result.pmos_swing,
                        nmos=result.nmos, pmos=result.pmos, loss=2 * side_admittance(core.block, omega).real,
@@ -613,11 +706,18 @@ def oscillate(core, vwell, ibias_p):
                        + ibias_p + core.block.ibias_n)
 
 
+def tank_capacitance(core, nmos, pmos):
+    """Capacitance of both tanks with the coupling capacitors as shorts."""
+    wiring = core.wiring
+    return nmos.capacitance + core.fixed + wiring.nmos_capacitance + pmos.capacitance + wiring.pmos_capacitance
+
+
 def small_signal_frequency(core, vwell, ibias_p):
     """Lossy-form fo at the DC point, with the inductors of both tanks as one series branch."""
     _, _, nmos = nmos_side(core, SMALLEST_SWING)
     _, _, pmos = pmos_side(core, SMALLEST_SWING, vwell, ibias_p)
-    capacitance = nmos.capacitance + core.fixed + series(core.coupling / 2, pmos.capacitance)
+    capacitance = nmos.capacitance + core.fixed + core.wiring.nmos_capacitance \
+        + series(core.coupling / 2, pmos.capacitance + core.wiring.pmos_capacitance)
     if not capacitance > 0:
         raise TankError(f"{core.block.name} {core.corner}: the tank capacitance comes to {capacitance:.4g} F")
     inductance = tank_inductance(core.block.tank_inductor, core.block.choke_inductor)
@@ -755,9 +855,9 @@ class Band:
         return self.fmax - self.fmin
 
 
-def band(block, corner, folder="build/tables", limits=tables.LIMITS):
+def band(block, corner, folder="build/tables", limits=tables.LIMITS, wiring=None):
     """Predicted fo and swing over the block's control grid at one corner."""
-    state = core(block, corner, folder, limits)
+    state = core(block, corner, folder, limits, wiring)
     points = {}
     for vwell in block.grid["vwell"]:
         for ibias_p in block.grid["ibias_p"]:
@@ -765,6 +865,6 @@ def band(block, corner, folder="build/tables", limits=tables.LIMITS):
     return Band(corner, points)
 
 
-def weakest(block, corner, folder="build/tables", limits=tables.LIMITS):
-    state = core(block, corner, folder, limits)
+def weakest(block, corner, folder="build/tables", limits=tables.LIMITS, wiring=None):
+    state = core(block, corner, folder, limits, wiring)
     return oscillate(state, block.weakest["vwell"], block.weakest["ibias_p"])

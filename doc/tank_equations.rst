@@ -105,6 +105,24 @@ figure. The figure neglects the build-up of the second mode and the settling of 
 move with the swing on the bench. tests/test_tank.py holds the hand calculations of a constant and a
 falling rate.
 
+1.7 Wiring of the layout
+------------------------
+
+tank.Wiring holds what the layout adds to each tank: a differential capacitance across the NMOS tank
+and across the PMOS tank, and a differential series resistance between each tank and its
+cross-coupled pair. Each pair's admittance Y = G + jwC is seen through its resistance as
+Y / (1 + R Y), and the wiring capacitance lies beside it, in the admittance of section 1.5, the
+tank capacitance, the small-signal fo and the growth rate of section 1.6. The lossy form of section
+1.3 keeps the inductors' series resistance alone, as the wiring's lies in series with the pairs. The
+pairs are read at the tank swing, so the small drop across the wiring is left out of them, and the
+loop gain of the start-up budget takes the pairs without the wiring. Wiring.from_figures takes a
+side's resistance as the mean of its drain and gate terminals, the two sides in series, and its
+capacitance as a quarter of the sum of its two nets, which undercounts the coupling between the two
+nets by half. With zero wiring every figure is that of the equations without it, and
+dasil/sweep.py holds the same terms as arrays (tests/test_tank_wiring.py). The sizer takes the
+wiring from the layout estimate (doc/wiring.rst, section 4), and check-fo and the schematic part of
+check-sizer take none.
+
 2. Worked numbers
 =================
 

@@ -69,12 +69,13 @@ def test_every_setting_agrees_with_tank(fixed_cases):
             continue
         assert not run.elements.failure[element], f"{label}: the arrays fail ({run.elements.failure[element]})"
         for name in FIGURES:
-            assert getattr(found, name)[element] == pytest.approx(getattr(expected, name), rel=AGREEMENT), \
+            # abs=0, because the default absolute tolerance of 1e-12 would pass any capacitance
+            assert getattr(found, name)[element] == pytest.approx(getattr(expected, name), rel=AGREEMENT, abs=0), \
                 f"{label}: {name}"
         for side in ("nmos", "pmos"):
             for name in PAIR_FIGURES:
                 assert getattr(getattr(found, side), name)[element] == pytest.approx(
-                    getattr(getattr(expected, side), name), rel=AGREEMENT), f"{label}: {side} {name}"
+                    getattr(getattr(expected, side), name), rel=AGREEMENT, abs=0), f"{label}: {side} {name}"
         compared += 1
     # long_pmos does not start at ss_hot at five of its six settings
     assert compared >= 100 and failed >= 1
