@@ -17,9 +17,11 @@ TABLE_SOURCES := dasil/tables.py dasil/spice.py dasil/mim.py dasil/charts.py das
                  templates/tables_sweep.sp.j2 templates/tables_cmim.sp.j2
 
 SIZER_SOURCES := design/family.toml dasil/sizer.py dasil/sweep.py dasil/tank.py dasil/family.py dasil/mim.py dasil/tables.py \
-                 dasil/netlist.py templates/sized_record.toml.j2 signoff/$(BLOCK).limits.toml signoff/$(BLOCK).toml
+                 dasil/netlist.py dasil/estimate.py dasil/wiring.py design/wiring_estimate.toml \
+                 templates/sized_record.toml.j2 signoff/$(BLOCK).limits.toml signoff/$(BLOCK).toml
 
-.PHONY: all install tables size check-tables check-fo check-sizer netlist benches layout test clean
+.PHONY: all install tables size check-tables check-fo check-sizer netlist benches layout check-wiring \
+        check-extracted estimate test clean
 
 # ---------------------------------------------------------------- default block
 # The block is sized into build/sized, and built from its committed record.
@@ -78,6 +80,22 @@ layout: install
 	$(PYTHON) -m dasil.layout.generator $(BLOCK) --family $(RECORD) && \
 	TMPDIR=$$scratch $(KLAYOUT) -zz -r dasil/layout/finish.py -rd block=$(BLOCK) -rd build=$(BUILD); \
 	status=$$?; rm -rf $$scratch; exit $$status
+
+# ---------------------------------------------------------------- layout estimate and its checks
+# The estimate is fitted outside CI on the layout size cases and committed;
+# RUN names the run in the file it writes.
+estimate: $(VENV)/installed
+	$(PYTHON) -m dasil.estimate fit --run $(RUN)
+
+# Each tank and source net of the built layout against the estimate
+check-wiring: $(VENV)/installed
+	signoff extract signoff/$(BLOCK).toml --to $(BUILD)/wiring
+	$(PYTHON) -m dasil.estimate check $(BLOCK) --netlist $(BUILD)/wiring/$(BLOCK).spice --family $(RECORD)
+
+# The equations with the estimate against signoff's extracted benches, after a signoff run
+check-extracted: $(VENV)/installed | $(BUILD)/tables/manifest.json
+	$(PYTHON) -m dasil.check_extracted $(BLOCK) --tables $(BUILD)/tables \
+		--values $(BUILD)/signoff/$(BLOCK)/spec/values.csv --family $(RECORD)
 
 # ---------------------------------------------------------------- tests
 test: install tables netlist benches

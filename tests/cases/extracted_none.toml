@@ -1,0 +1,4 @@
+# ------------------------------------------------------------------------
+# extracted_none.toml
+# An empty list of misses for the tests of check_extracted
+# ------------------------------------------------------------------------
