@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, differential_evolution
 
-from dasil import family, mim, netlist, sweep, tables, tank
+from dasil import estimate, family, mim, netlist, sweep, tables, tank
 
 ROOT    = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "design" / "sized"
@@ -560,11 +560,26 @@ def settings(block, every=True):
     return [(vwell, ibias_p) for vwell in block.grid["vwell"] for ibias_p in currents]
 
 
+def layout_wiring(block):
+    """Wiring R and C of the block's layout, from the layout estimate at its sizes.
+
+    The kit's schematic model already carries an allowance for layout
+    capacitance, which extraction replaces, so each side of the tank takes
+    its wiring capacitance less the fitted allowance for its pair's gate
+    width, never under zero, and the whole of its resistance.
+    """
+    figures = estimate.wiring(block)
+    allowance = estimate.capacitance_allowance()
+    wiring = tank.Wiring.from_figures(figures["resistance"], figures["capacitance"], source=estimate.ESTIMATE)
+    return estimate.take_allowance(wiring, allowance, block.transistors["M1"].w, block.transistors["M3"].w)
+
+
 def corner_state(block, spec, corner, folder, supply=None):
     mos, temperature, cap = spec.corners[corner]
+    wiring = layout_wiring(block)
     if supply is not None:
         block = replace(block, supply=supply)
-    return tank.core_at(block, corner, mos, temperature, cap, folder)
+    return tank.core_at(block, corner, mos, temperature, cap, folder, wiring)
 
 
 # ---------------------------------------------------------------- centring
@@ -1098,10 +1113,11 @@ def record_text(report):
     budgets = [{"name": budget.name, "value": "no figure" if not math.isfinite(budget.value)
                 else f"{budget.value:.6g}", "bound": f"{budget.bound:.6g}", "unit": budget.unit,
                 "met": budget.met, "where": budget.where} for budget in assessment.budgets]
+    fitted = estimate.load_once(estimate.ROOT / estimate.ESTIMATE)
     return template.render(block=block, spec=spec, quantity=quantity, explicit=explicit, searched=searched,
                            budgets=budgets, missed=[budget.name for budget in assessment.missed],
                            evaluations=report.search.evaluations, report=report_lines(report),
-                           mirrored=family.MIRRORS)
+                           mirrored=family.MIRRORS, estimate=f"{estimate.ESTIMATE} (run {fitted.run})")
 
 
 def block_text(block):

@@ -230,7 +230,9 @@ which came after the first sized record. They are kept in the same form as secti
      - high
      - A budget per net and per side, and an own check of each extracted net against the
        sizer's estimate.
-     - Not built yet (dasil:miss:tank_wiring).
+     - `make check-wiring` (python -m dasil.estimate check) on every built block in CI, with
+       tests/test_wiring.py and tests/test_estimate.py. The budget is not met yet for the NMOS
+       pair's source and the tank capacitance (dasil:miss:tank_wiring, doc/wiring.rst).
    * - R18
      - The NMOS tail holds the pair current when M1 and M2 are halved, so half_nmos_width may
        go uncaught.
@@ -238,10 +240,12 @@ which came after the first sized record. They are kept in the same form as secti
      - check-sizer predicts the patched record at ss_hot and the weakest setting, and an
        uncaught fault is listed with its figures.
      - The case half_nmos of tests/cases/sizer_cases.toml and the [[fault]] half_nmos_width of
-       signoff/coupled_vco_8g7.toml. check-sizer predicts a loop gain of 1.609 at ss_hot and the
-       weakest setting (1.805 unpatched), a swing of 0.516 V there (0.500 V on the schematic) and
-       a start-up time of 3.06 ns (3.26 ns on the schematic). The signoff run's verdict is given in
-       doc/sizer.rst, section 5.
+       signoff/coupled_vco_8g7.toml. On record M5 check-sizer predicts a loop gain of 1.731 at
+       ss_hot and the weakest setting (1.913 unpatched), a swing of 0.619 V there (0.591 V on the
+       schematic) and a start-up time of 2.26 ns (2.40 ns on the schematic). The patched record
+       still starts after extraction, so half_nmos_width is uncaught and pending
+       (coupled_vco_8g7:faults:half_nmos_width), and the [[fault]] half_nmos_width_band takes the
+       same patch to tuning_low (doc/sizer.rst, section 5).
    * - R19
      - The own measurements of LU.b and the wide-metal spacing and the cut_spacing fault were
        dropped.

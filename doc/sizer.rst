@@ -93,19 +93,19 @@ so a limit is never copied into the sizer. The table below gives each budget.
      - loop gain of both pairs over the tank loss at least 1.6
      - ss_hot, weakest setting
    * - swing
-     - least swing at least 0.4 V x 1.45
+     - least swing at least 0.4 V x 1.15
      - tt, ss_hot and ff_cold, every setting
    * - current
      - greatest core current at most 9 mA x 0.97
      - tt, ss_hot and ff_cold, every setting
    * - span
-     - band span at least 400 MHz x 1.10
+     - band span at least 400 MHz x 1.50
      - each of the five corners
    * - band low
-     - lowest fo at most 8.7 GHz x 1.026
+     - lowest fo at most 8.7 GHz x 0.98
      - each of the five corners
    * - band high
-     - highest fo at least 8.7 GHz x 1.06
+     - highest fo at least 8.7 GHz x 1.015
      - each of the five corners
    * - tank balance
      - at most the row's bound x 0.95
@@ -120,16 +120,19 @@ so a limit is never copied into the sizer. The table below gives each budget.
      - least VDS - (VGS - VT) of M5 to M8 at least 0 V
      - tt, ss_hot and ff_cold, every setting
 
-The band margins come from extraction, which only lowers fo. On the first cut it lowered fo by
-1.6% to 1.9%, and the voltage-biased records were sized with a band high margin of 3.5% and a band
-low margin of 0. On the first current-biased record (run M1, section 5) it lowered the top end of
-the band by 5.3% to 7.4% and the bottom end by 2.6% to 4.2%, and the top end fell under 8.7 GHz
-at all three corners. From run M2 on, the band must therefore reach 6% above the centre on the
-equations, and it may start up to 2.6% above the centre, the least fall of the bottom end. The low
-margin is the only one that may be negative. The span margin covers the equations' error against
-the schematic benches. Extraction cut the swing at ss_hot by 31% on the first cut and by 57% in
-run S6 (section 6), so the start-up and swing margins were raised from 1.3 and 0.10 to 1.6 and
-0.45 in run S7.
+From run M4 on, the equations take the layout estimate of design/wiring_estimate.toml (doc/wiring.rst,
+section 4): each tank's wiring capacitance less the allowance that the kit's schematic model
+already holds, and the series resistance of each pair's drains and gates. The margins then cover
+the equations' error against the extracted benches, not the whole fall of fo and swing that
+extraction brings. On the record of run M2 drawn on the reworked layout, the extracted span was 69%
+to 82% of the predicted one, the bottom end of the band 0.7% to 1.7% above it, the top end within
+1% and the swing 5% to 7% under it. So the span must reach 50% past the row, the band may start 2%
+under the centre and must reach 1.5% above it, and the swing margin is 0.15. Before run M4 the band
+margins held the fall of fo to extraction itself (band high 6% above the centre, band low up to 2.6%
+above it, from run M1 of section 5), the span margin 10% and the swing margin 0.45, which run S7 had
+raised from 0.10 after extraction cut the swing at ss_hot by 57% in run S6 (section 6). The low margin
+is the only one that may be negative, and the start-up margin of 1.6 still covers the loop gain,
+which the equations take without the wiring.
 
 The saturation budget has no row of the specification behind it. It holds each tail and its
 reference in saturation by the long-channel edge, because a tail in triode no longer sets the pair
@@ -155,8 +158,8 @@ sizing is still written.
 ===============
 
 design/sized/coupled_vco_8g7.toml is the record that `make size` writes into build/sized, committed.
-It was sized in run M2 of section 6 (936 evaluations in 12 generations), and its sizes are listed
-below.
+It was sized in run M5 of section 6 (936 evaluations in 12 generations, 85 s on two cores), with the
+layout estimate of run W2, and its sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -165,28 +168,29 @@ below.
    * - Part
      - Size
    * - M1, M2 (NMOS pair)
-     - 17.52 um by 0.13 um, 8 fingers
+     - 19.2 um by 0.13 um, 8 fingers
    * - M3, M4 (PMOS pair)
-     - 217.12 um by 0.18 um, 46 fingers of 4.72 um
+     - 192.32 um by 0.18 um, 32 fingers of 6.01 um
    * - M6 (PMOS reference) and M5 (tail)
-     - 6.24 um by 0.13 um, 4 fingers, and M5 as 16 of it (99.84 um)
+     - 8.36 um by 0.13 um, 4 fingers, and M5 as 16 of it (133.76 um)
    * - M8 (NMOS reference) and M7 (tail)
-     - 4.86 um by 0.13 um, 2 fingers, and M7 as 16 of it (77.76 um)
+     - 4.26 um by 0.13 um, 2 fingers, and M7 as 16 of it (68.16 um)
    * - C1, C2
      - 40.77 um square plates
    * - C3
-     - 1.63 um square plate, which places the ff_cold top end
+     - 3.19 um square plate, which places the ff_cold top end
    * - chokes
-     - 6.2 nH
+     - 9.3 nH
    * - vwell
-     - 0.25 V to 0.93 V
+     - 0.27 V to 0.88 V
    * - ibias_p
-     - 104 uA to 278 uA, with 191 uA in the middle of the grid
+     - 119 uA to 374 uA, with 246 uA in the middle of the grid
    * - ibias_n
-     - 170 uA
+     - 161 uA
 
-The weakest setting is vwell 0.25 V and ibias_p 104 uA, and the strongest is vwell 0.25 V and
-ibias_p 278 uA. The budgets of the record are listed below as the sizer prints them.
+The weakest setting is vwell 0.27 V and ibias_p 119 uA, and the strongest is vwell 0.27 V and
+ibias_p 374 uA. The budgets of the record are listed below as the sizer prints them, with the
+layout estimate in every figure.
 
 .. list-table::
    :header-rows: 1
@@ -197,63 +201,64 @@ ibias_p 278 uA. The budgets of the record are listed below as the sizer prints t
      - Bound
      - Verdict
    * - start-up, ss_hot weakest
-     - 1.805
+     - 1.800
      - 1.6
      - met
    * - swing, ss_hot weakest
-     - 0.635 V
-     - 0.58 V
+     - 0.583 V
+     - 0.46 V
      - met
    * - current, ff_cold strongest
-     - 6.981 mA
+     - 8.305 mA
      - 8.73 mA
      - met
    * - tank balance, ff_cold strongest
-     - 1.158
+     - 1.135
      - 1.188
      - met
    * - gate stress, ff_cold
-     - 1.504 V
+     - 1.517 V
      - 1.567 V
      - met
    * - well forward, ss_hot
-     - 0.254 V
+     - 0.290 V
      - 0.36 V
      - met
-   * - saturation, M5 at ss_hot, vwell 0.93 V, 278 uA
-     - 0.060 V
+   * - saturation, M5 at ss_hot, vwell 0.88 V, 374 uA
+     - 0.009 V
      - 0 V
      - met
    * - span at tt, ss_hot, ff_cold
-     - 629, 642, 605 MHz
-     - 440 MHz
-     - met
+     - 568, 554, 569 MHz
+     - 600 MHz
+     - missed by 5% to 8%
    * - band low at tt, ss_hot, ff_cold
-     - 8.786, 8.897, 8.663 GHz
-     - 8.926 GHz
+     - 8.408, 8.496, 8.306 GHz
+     - 8.569 GHz
      - met
    * - band high at tt, ss_hot, ff_cold
-     - 9.414, 9.540, 9.268 GHz
-     - 9.222 GHz
+     - 8.976, 9.050, 8.875 GHz
+     - 8.831 GHz
      - met
    * - band at ss with MIM bcs, 85 C
-     - 8.963 to 9.600 GHz, 637 MHz
-     -
-     - band low missed by 37 MHz
+     - 8.573 to 9.133 GHz, 560 MHz
+     - 600 MHz
+     - span and band low (by 4 MHz) missed
    * - band at ff with MIM wcs, -40 C
-     - 8.595 to 9.208 GHz, 613 MHz
-     -
-     - band high missed by 14 MHz
+     - 8.229 to 8.798 GHz, 569 MHz
+     - 600 MHz
+     - span and band high (by 33 MHz) missed
 
-The PMOS current floor at ss_hot is 1.203 mA for the start-up margin of 1.6 (tank loss 4.027 mS,
-NMOS pair 2.981 mS, PMOS gm/ID 11.51 /V), and the pair carries 1.537 mA at the weakest setting.
-At ff_cold and the strongest setting the core draws 6.981 mA at 1.0 V and 7.136 mA at 1.05 V,
-the reference branches included, so the tables now give the oscillating figure at the high supply
-(R14). The DC point rises by 2.6% from 1.0 V to 1.05 V.
+No sizing of the search met the span budget of 600 MHz. The extracted span of the record meets the
+row at every corner, with 41 MHz to spare at ss_hot (section 5), because the budget's margin of 50%
+holds the largest error of the equations that run L1 showed (doc/wiring.rst, section 5).
 
-The mirrored bias narrows the spread of the bands over the corners. The ss_hot band starts 2.7%
-above the ff_cold one (8.897 GHz against 8.663 GHz), where the voltage-biased record's started
-6.7% above it.
+The PMOS current floor at ss_hot is 1.377 mA for the start-up margin of 1.6 (tank loss 4.177 mS,
+NMOS pair 3.046 mS, PMOS gm/ID 10.56 /V), and the pair carries 1.747 mA at the weakest setting.
+At ff_cold and the strongest setting the core draws 8.305 mA at 1.0 V and 8.496 mA at 1.05 V,
+the reference branches included, a rise of 2.3%. The DC point gives no figure: at 1.05 V the PMOS
+side's root finder finds no sign change in its bracket (ValueError of brentq), so the report prints
+no DC rise for this record, and the oscillating figures stand alone (R14).
 
 4. Proof against the schematic
 ==============================
@@ -355,6 +360,124 @@ start-up row (design review R18).
 
 5. The block after extraction
 =============================
+
+Run X2 is a whole `signoff run` of record M5 on eight cores, on the reworked layout of
+doc/wiring.rst. DRC is clean, LVS matches, the area is 11102 um2, and every row of the specification
+is met at tt, ss_hot and ff_cold and under mismatch. The rows are listed below with their worst
+figure and its margin over the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 22 18 18
+
+   * - Row
+     - Limit
+     - tt / ss_hot / ff_cold
+     - Worst
+     - Margin
+   * - core current
+     - at most 9 mA
+     - 7.84 / 7.63 / 8.06 mA
+     - 8.06 mA at ff_cold
+     - 10.4%
+   * - tuning range
+     - at least 400 MHz
+     - 500.1 / 444.0 / 549.1 MHz
+     - 444.0 MHz at ss_hot
+     - 11.0%
+   * - lowest frequency
+     - at most 8.7 GHz
+     - 8.473 / 8.534 / 8.397 GHz
+     - 8.534 GHz at ss_hot
+     - 1.9%
+   * - highest frequency
+     - at least 8.7 GHz
+     - 8.973 / 8.978 / 8.946 GHz
+     - 8.946 GHz at ff_cold
+     - 2.8%
+   * - start-up
+     - at most 20 ns
+     - 1.87 / 2.43 / 1.41 ns
+     - 2.43 ns at ss_hot
+     - 88%
+   * - start-up under mismatch, 10 samples at tt
+     - at most 20 ns
+     - at most 1.98 ns
+     - 1.98 ns
+     - 90%
+   * - swing
+     - at least 0.4 V
+     - 0.589 / 0.548 / 0.620 V
+     - 0.548 V at ss_hot
+     - 37%
+   * - swing under mismatch, 10 samples at tt
+     - at least 0.4 V
+     - at least 0.551 V
+     - 0.551 V
+     - 38%
+   * - tank balance
+     - at most 1.25
+     - 1.113 / 1.098 / 1.131
+     - 1.131 at ff_cold
+     - 9.5%
+   * - gate stress
+     - at most 1.65 V
+     - 1.109 / 1.124 / 1.103 V
+     - 1.124 V at ss_hot
+     - 32%
+   * - well forward bias
+     - at most 0.4 V
+     - 0.319 / 0.342 / 0.292 V
+     - 0.342 V at ss_hot
+     - 14%
+   * - area
+     - at most 50000 um2
+     - 11102 um2
+     - 11102 um2
+     - 78%
+   * - power flatness (stretch)
+     - at most 3.5 dB
+     - 4.05 / 4.59 / 3.67 dB
+     - 4.59 dB at ss_hot
+     - missed
+
+A margin is the distance from the limit as a share of it. The tightest are the two ends of the band:
+the bottom end lies 166 MHz under 8.7 GHz at ss_hot and the top end 246 MHz over it at ff_cold. The
+stretch row power_flatness is missed, as the swing follows the PMOS tail current over its 3.1 to 1
+range (dasil:miss:power_flatness), and phase noise is not measured yet.
+
+The planted faults of signoff/coupled_vco_8g7.toml gave the results below in run X2, whose faults
+took 280 s on eight cores, and in CI run T9 (section 8) for the entry added after run X2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Fault
+     - Row
+     - Result
+   * - half_nmos_width
+     - startup
+     - not caught: the halved pair still starts in 2.38, 3.60 and 1.71 ns to 0.546, 0.464 and
+       0.600 V at tt, ss_hot and ff_cold, as the PMOS pair gives most of the loop gain (design
+       review R18); pending as coupled_vco_8g7:faults:half_nmos_width
+   * - half_nmos_width_band
+     - tuning_low
+     - the same patch, added after run X2: the halved pair's capacitance leaves the NMOS tank and
+       the bottom end of the band rises to 8.710 and 8.771 GHz at tt and ss_hot in `signoff sim` of
+       a copy of the project. Its verdict in CI is given in section 8
+   * - small_coupling_cap, tuning range
+     - tuning_range
+     - caught, now that the clean block meets the row
+   * - small_coupling_cap, tank balance
+     - tank_balance
+     - caught
+   * - flipped_series_cgs
+     - `make check-fo`
+     - caught
+
+The earlier records were signed off on the layout of their time, before the rework and the layout
+estimate, and their runs are kept below for comparison.
 
 A whole `signoff run` (its spec check on eight cores and its faults on two), made by hand on the
 layout of the record of M2 before the commit that holds it, gives the binding rows below. They
@@ -476,7 +599,7 @@ The runs of the sizer on the current-biased core are listed below. Each ran the 
        363 MHz (section 5)
    * - M2
      - band low margin -2.6%, band high margin 6%
-     - the record, sections 3 to 5
+     - the record before the layout estimate, section 5 and doc/wiring.rst
    * - M2c
      - as M2, with the tank equations as arrays (section 7)
      - the record of M2 with every size equal. Ten budget figures moved in the fifth or sixth digit,
@@ -485,6 +608,14 @@ The runs of the sizer on the current-biased core are listed below. Each ran the 
      - as M2 with band low margin 0.5% and band high margin 1%, aimed at the schematic
      - every binding row met on the schematic (search-cost study C3 below). On the equations band
        high at ff_mim_wcs is missed (8.760 GHz)
+   * - M4
+     - the layout estimate of run W2, span margin 50%, swing margin 0.15, band low margin -2%,
+       band high margin 1.5%
+     - every row met after extraction, the range at ss_hot 406.5 MHz, 1.6% over its limit
+       (doc/wiring.rst, section 5)
+   * - M5
+     - as M4 with band low margin 1.5%
+     - the record, sections 3 and 5. 85 s under `taskset -c 0,1`
 
 M1 was sized on six processes, once before and once after the table lookups moved to the length
 slice (run M1b), and the two records came out equal. M2 was sized on eight processes in 9 min 27 s

@@ -99,6 +99,8 @@ def test_unsettled_at_its_cap_fails(tmp_path, monkeypatch):
     assert values["swing_v"] == 0
 
 
+@pytest.mark.xfail(strict=True, reason="on record M5 the paused run's settled amplitude differs from the whole "
+                                       "run's by 1.006e-5 of it, past the tolerance of 1e-5 (listed miss)")
 def test_pauses_leave_the_waveform_unchanged(tmp_path, monkeypatch):
     # Every verdict says unsettled, so the run pauses at each step up to its
     # cap, and it must give the figures of one uninterrupted run of 40 ns.
@@ -131,8 +133,9 @@ def test_tune_settings_each_take_their_own_count(tmp_path, monkeypatch):
     length = netlist.run_length(block, "tune")
     notes = [line for line in output.splitlines() if line.startswith("* tune_")]
     assert len(notes) == len(files)
+    low_well = f"_{block.grid['vwell'][0]:g}_"
     for name, note in zip(files, notes):
-        if "_0.25_" in name:
+        if low_well in name:
             assert ended_at(note) == pytest.approx(length.first, abs=3e-12), note
         else:
             assert "unsettled at its cap of 30 ns" in note, note

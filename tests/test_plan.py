@@ -31,11 +31,12 @@ def total(root):
 def test_committed_plan_by_hand():
     # Start-up at three corners and ten samples, six tune settings at three
     # corners, each of 80 cycles; the faults at 40 ns start-up and 30 ns
-    # tune caps, at three corners each.
+    # tune caps, at three corners each, one on the start-up bench and three
+    # on the tune bench.
     first = 80 / CENTRE
-    expected = 13 * first + 18 * first + 3 * 40e-9 + 2 * 18 * 30e-9
+    expected = 13 * first + 18 * first + 3 * 40e-9 + 3 * 18 * 30e-9
     assert total(ROOT) == pytest.approx(expected, rel=1e-12)
-    assert expected * 1e9 == pytest.approx(1485.1, abs=0.05)
+    assert expected * 1e9 == pytest.approx(2025.1, abs=0.05)
 
 
 def test_first_count_and_caps():

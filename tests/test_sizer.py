@@ -59,9 +59,9 @@ def test_missing_search_key_fails(tmp_path, key):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("swing_margin    = 0.45", 'swing_margin    = "a lot"', "plain number"),
-    ("swing_margin    = 0.45", "swing_margin    = -0.1", "at least zero"),
-    ("high_margin     = 0.06", "high_margin     = -0.001", "at least zero"),
+    ("swing_margin    = 0.15", 'swing_margin    = "a lot"', "plain number"),
+    ("swing_margin    = 0.15", "swing_margin    = -0.1", "at least zero"),
+    ("high_margin     = 0.015", "high_margin     = -0.001", "at least zero"),
     ('nmos_width     = ["6 um", "20 um"]', 'nmos_width     = ["20 um", "6 um"]', "not a range"),
     ('nmos_width     = ["6 um", "20 um"]', 'nmos_width     = ["6 um"]', "least, greatest"),
     ('nmos_length    = "0.13 um"', 'nmos_length    = "0.13 m"', "outside the kit's range"),

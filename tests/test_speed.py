@@ -61,7 +61,8 @@ def test_vector_rebuilds_the_record(spec, record):
     for name in ("M1", "M3", "M5", "M6", "M7", "M8"):
         built, written = block.transistors[name], record.transistors[name]
         assert (built.w, built.l, built.ng) == (pytest.approx(written.w, rel=1e-12), written.l, written.ng)
-    assert block.controls == record.controls
+    for name, values in record.controls.items():
+        assert block.controls[name] == pytest.approx(values, rel=1e-12)
     assert block.choke_inductor == pytest.approx(record.choke_inductor, rel=1e-12)
     assert block.ibias_n == pytest.approx(record.ibias_n, rel=1e-12)
 

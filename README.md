@@ -12,7 +12,7 @@ The blocks of the family are listed below with their state.
 
 | Block | Topology | Supply | State |
 |---|---|---|---|
-| coupled_vco_8g7 | capacitively coupled NMOS and PMOS tanks, 8.7 GHz | 1.0 V | sized by dasil.sizer (doc/sizer.rst), rows open in signoff/pending |
+| coupled_vco_8g7 | capacitively coupled NMOS and PMOS tanks, 8.7 GHz | 1.0 V | sized by dasil.sizer with the layout estimate, every row of the specification met after extraction (doc/sizer.rst), items open in signoff/pending |
 | coupled_vco_10g | capacitively coupled NMOS and PMOS tanks, 10 GHz | 1.0 V | not built yet |
 | stacked_vco_8g7 | stacked complementary pair, 8.7 GHz | 1.2 V | not built yet |
 
@@ -23,7 +23,8 @@ holds it against a second simulation.
 |---|---|
 | gm/ID and capacitance tables | proved by `make check-tables` (doc/tables.rst) |
 | tank equations | proved by `make check-fo` on fixed sizes, with listed misses (doc/tank_equations.rst) |
-| sizer | proved by `make check-sizer` on the sized coupled_vco_8g7, with one listed miss (doc/sizer.rst) |
+| sizer | proved by `make check-sizer` on the sized coupled_vco_8g7 against the schematic, and by `make check-extracted` after the sign-off run against the extracted benches, both with listed misses (doc/sizer.rst, doc/wiring.rst) |
+| layout estimate | fitted on the layout size cases by `make estimate RUN=NAME`, and `make check-wiring` holds each built layout's wiring against it (doc/wiring.rst) |
 | netlists, benches and layout | built from the sized record and judged by `signoff run` |
 | phase-noise bench, views, datasheets, crossings study | not built yet (signoff/pending) |
 
@@ -40,12 +41,14 @@ make test   # installs the package, builds the tables and passes the tests
 `make tables` builds the gm/ID and capacitance tables into build/tables (doc/tables.rst), in about
 a minute and a half on two cores, and `make check-tables` holds them against a second simulation.
 Both run before anything reads the tables. `make size` runs the sizer into build/sized
-(doc/sizer.rst), which took 74 s on two cores in run M2c of doc/sizer.rst. The netlist, benches
+(doc/sizer.rst), which took 85 s on two cores in run M5 of doc/sizer.rst. The netlist, benches
 and layout are always built from the committed record in design/sized/, and the sign-off run holds
 that record equal to the one just sized, so a changed family file or table needs the new record
 committed. `make check-fo` holds the tank equations (doc/tank_equations.rst) against the
 schematic benches on fixed sizes, and `make check-sizer` does the same for the sized record as
-well. Both need `signoff` on `PATH`.
+well. `make check-wiring` extracts the built layout and holds each tank and source net against the
+layout estimate, and `make check-extracted` holds the sized record's prediction against the
+extracted benches of the last `signoff run`. All four need `signoff` on `PATH`.
 
 The package depends on jinja2, numpy, scipy, pygmid and laygo2 from PyPI, with pytest as the test
 extra. laygo2 imports PyYAML and matplotlib without declaring them, so both are listed too. Every
@@ -88,7 +91,7 @@ The folders are listed below.
 | templates/ | Jinja2 templates of the cores and testbenches |
 | models/ | lumped_inductor.sp, the stand-in for the spiral inductors |
 | signoff/ | sign-off configurations, the locked limits and pending |
-| doc/ | design review table, the first-cut hand calculation, the tables, the tank equations, the sizer and the benches |
+| doc/ | design review table, the first-cut hand calculation, the tables, the tank equations, the sizer, the wiring of the layout and the benches |
 | tests/ | pytest tests, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 
 The tank and choke inductors are lumped models with a series loss set by a stated Q, because no
