@@ -267,9 +267,10 @@ no DC rise for this record, and the oscillating figures stand alone (R14).
 and on the record with the planted fault half_nmos_width applied (tests/cases/sizer_cases.toml),
 and on the fixed cases of `make check-fo`. It adds the negative conductance of the core at the
 weakest setting, Re(Y) at the NMOS tank from the admittance bench (an .ac run at the operating
-point, 4 GHz to 16 GHz), at tt and ss_hot, and the swing at the strongest setting at ff_cold. The
-table below gives the record of run M2 from a `make check-sizer` run before the commit that holds
-it.
+point, 4 GHz to 16 GHz), at tt and ss_hot, and the swing at the strongest setting at ff_cold. It
+runs the equations without the layout estimate, as the benches are those of the schematic. The
+table below gives record M5 from a `make check-sizer` run on it before its commit (1 min 51 s
+under `taskset -c 6,7`).
 
 .. list-table::
    :header-rows: 1
@@ -282,81 +283,77 @@ it.
      - Error
    * - tt
      - fmin, fmax
-     - 8.786, 9.414 GHz
-     - 8.794, 9.467 GHz
-     - -0.1%, -0.6%
+     - 8.688, 9.316 GHz
+     - 8.624, 9.378 GHz
+     - +0.7%, -0.7%
    * - tt
      - span
-     - 628.5 MHz
-     - 673.2 MHz
-     - -6.6%
+     - 628.1 MHz
+     - 754.7 MHz
+     - -16.8%, listed miss
    * - tt
      - conductance
-     - -5.273 mS
-     - -5.238 mS
-     - +0.7%
+     - -5.629 mS
+     - -5.585 mS
+     - +0.8%
+   * - tt
+     - start-up, weakest
+     - 1.371 ns
+     - 1.470 ns
+     - -6.7%
    * - ss_hot
      - fmin, fmax
-     - 8.897, 9.540 GHz
-     - 8.915, 9.573 GHz
-     - -0.2%, -0.3%
+     - 8.782, 9.429 GHz
+     - 8.742, 9.474 GHz
+     - +0.5%, -0.5%
    * - ss_hot
      - span
-     - 642.4 MHz
-     - 658.0 MHz
-     - -2.4%
+     - 646.3 MHz
+     - 732.0 MHz
+     - -11.7%, listed miss
    * - ss_hot
      - swing, weakest
-     - 0.635 V
-     - 0.595 V
-     - +6.7%
+     - 0.696 V
+     - 0.645 V
+     - +7.9%
    * - ss_hot
      - conductance
-     - -4.551 mS
-     - -4.518 mS
-     - +0.7%
-   * - tt
-     - start-up, weakest
-     - 1.596 ns
-     - 1.689 ns
-     - -5.5%
+     - -4.901 mS
+     - -4.856 mS
+     - +0.9%
    * - ss_hot
      - start-up, weakest
-     - 1.988 ns
-     - 2.109 ns
-     - -5.7%
+     - 1.658 ns
+     - 1.786 ns
+     - -7.2%
    * - ff_cold
      - fmin, fmax
-     - 8.663, 9.268 GHz
-     - 8.656, 9.337 GHz
-     - +0.1%, -0.7%
+     - 8.579, 9.185 GHz
+     - 8.490, 9.260 GHz
+     - +1.1%, -0.8%
    * - ff_cold
      - span
-     - 605.1 MHz
-     - 681.1 MHz
-     - -11.2%, listed miss
+     - 606.5 MHz
+     - 770.8 MHz
+     - -21.3%, listed miss
    * - ff_cold
      - swing, strongest
-     - 0.952 V
-     - 0.872 V
-     - +9.2%
+     - 1.072 V
+     - 0.995 V
+     - +7.7%
 
-The span at ff_cold is predicted narrow, as on the fixed cases where the swing is large, because
-the highest fo of the strongest settings is predicted 0.7% low while the lowest fo is within 0.1%
-(dasil:miss:fo_span). The swing is predicted 6.7% to 9.2% high. The record of run M1 gave the same
-picture, with fo within 1.1% and spans 10.6% to 18.3% narrow.
-
-The start-up time of the weakest setting (doc/tank_equations.rst, section 1.6) was added to the
-check after run M2, and the two rows of start-up above come from a `make check-sizer` run on the
-commit that adds it, on the same record.
+The span is predicted narrow wherever the swing is large, as on the fixed cases: record M5 runs its
+PMOS tail current over a 3.1 to 1 range, wider than record M2's 2.7 to 1, and its spans miss at all
+three corners (dasil:miss:fo_span), while every fo lies within 1.1%. The swing is predicted 7.7% to
+7.9% high. Record M2 gave fo within 0.7%, spans 2.4% to 11.2% narrow and swings 6.7% to 9.2% high.
 
 The record with M1 and M2 halved (case half_nmos) is predicted at ss_hot and the weakest setting
-with a loop gain of 1.609 (1.805 for the record) and a swing of 0.516 V, against 0.500 V on the
-schematic (+3.1%). Its negative conductance there is -3.562 mS predicted and -3.531 mS simulated
-(+0.9%), and its start-up time 3.058 ns predicted and 3.262 ns simulated (-6.3%; 2.180 ns and
-2.312 ns at tt). The NMOS tail holds the pair current, so halving the pair costs 11% of the loop gain,
-and on the schematic it still starts, with a swing 0.1 V above the 0.4 V end point of the
-start-up row (design review R18).
+with a loop gain of 1.731 (1.913 for the record) and a swing of 0.619 V, against 0.591 V on the
+schematic (+4.7%). Its negative conductance there is -3.944 mS predicted and -3.897 mS simulated
+(+1.2%), and its start-up time 2.262 ns predicted and 2.398 ns simulated (-5.7%; 1.721 ns and
+1.766 ns at tt). Its spans miss at tt and ff_cold (-13.6% and -18.4%, listed). The NMOS tail holds
+the pair current, so halving the pair costs 10% of the loop gain, and on the schematic it starts
+with a swing 0.19 V above the 0.4 V end point of the start-up row (design review R18).
 
 5. The block after extraction
 =============================
@@ -447,7 +444,8 @@ stretch row power_flatness is missed, as the swing follows the PMOS tail current
 range (dasil:miss:power_flatness), and phase noise is not measured yet.
 
 The planted faults of signoff/coupled_vco_8g7.toml gave the results below in run X2, whose faults
-took 280 s on eight cores, and in CI run T9 (section 8) for the entry added after run X2.
+took 280 s on eight cores, and in CI run T9 (section 8), which gave the same verdicts and ran the
+entry added after run X2.
 
 .. list-table::
    :header-rows: 1
@@ -463,9 +461,9 @@ took 280 s on eight cores, and in CI run T9 (section 8) for the entry added afte
        review R18); pending as coupled_vco_8g7:faults:half_nmos_width
    * - half_nmos_width_band
      - tuning_low
-     - the same patch, added after run X2: the halved pair's capacitance leaves the NMOS tank and
-       the bottom end of the band rises to 8.710 and 8.771 GHz at tt and ss_hot in `signoff sim` of
-       a copy of the project. Its verdict in CI is given in section 8
+     - caught in CI run T9 (section 8), where the entry first ran: the halved pair's capacitance
+       leaves the NMOS tank, and the bottom end of the band rises to 8.761 GHz at ss_hot (8.699 and
+       8.624 GHz at tt and ff_cold)
    * - small_coupling_cap, tuning range
      - tuning_range
      - caught, now that the clean block meets the row
@@ -755,45 +753,54 @@ the tables.
 8. CI stage times
 =================
 
-Two runs of `bash .ci/run` on clean clones of main at commit a7bef9f beside ../shared, each with an
-empty HOME and CI=true, ran one after the other on a machine of 8 cores. Run T7 ran under
-`taskset -c 0,1` and run T8 on all 8 cores. Both ended with exit 0 and SIGNOFF OPEN, with
-tuning_range and the fault small_coupling_cap_range open as signoff/pending lists them, and both
-sized a record equal to the committed one. The budgets are those of architecture section 10 on
-2 cores. The stage times are listed below, as .ci/run printed them.
+Run T9 is `bash .ci/run` on a clean clone of main at commit 1fb3b0c beside ../shared, with an empty
+HOME and CI=true, under `taskset -c 0,1` on a machine of 8 cores. It ended with exit 0 and SIGNOFF
+OPEN, with the fault half_nmos_width open as signoff/pending lists it and every other check
+passed, sized a record equal to the committed one, and caught the fault half_nmos_width_band on
+tuning_low at ss_hot (8.761 GHz, and 8.699 and 8.624 GHz at tt and ff_cold). Runs T7 and T8, at
+commit a7bef9f before the layout estimate, ran under `taskset -c 0,1` and on all 8 cores. The
+budgets are those of architecture section 10 on 2 cores, and the stage times are listed below as
+.ci/run printed them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 34 22 14 15 15
 
    * - Stage
      - Budget on 2 cores
+     - T9, 2 cores
      - T7, 2 cores
      - T8, 8 cores
    * - install, tables, check tables
      - 10 minutes for the rest
+     - 201 s
      - 164 s
      - 77 s
    * - size coupled_vco_8g7
      - 120 s a block
+     - 104 s
      - 79 s
      - 43 s
-   * - check sizer, build, tests
+   * - check sizer, build, check wiring, tests, check extracted
      - (the rest)
+     - 332 s
      - 268 s
      - 240 s
    * - signoff coupled_vco_8g7
      - 840 s a block
+     - 978 s
      - 684 s
      - 365 s
    * - whole run
      - 3600 s with three blocks
+     - 1615 s
      - 1195 s
      - 725 s
 
-On 2 cores every stage is inside its budget. The rest comes to 432 s of its 600 s, the size stage
-to 79 s of 120 s, and signoff to 684 s of 840 s, of which the spec check took 274 s and the faults
-410 s. The test stage runs pytest on one process, so it takes as long on 8 cores. With one block
-built, the three-block total cannot be measured yet. Three blocks that each size and sign off as
-coupled_vco_8g7 does in T7, with the rest as it is, would take 3 x (79 s + 684 s) + 432 s = 2721 s,
-inside 3600 s.
+In T9 the rest comes to 533 s of its 600 s and the size stage to 104 s of 120 s, but signoff takes
+978 s against its 840 s: the spec check 268 s and the faults 710 s, against 410 s of faults in T7.
+The fault half_nmos_width_band, added in this change, took 241 s of tune runs at three corners and
+small_coupling_cap_range 376 s, as their logs print them. The miss is listed as dasil:miss:ci_time.
+Three blocks
+that each size and sign off as coupled_vco_8g7 does in T9, with the rest as it is, would take
+3 x (104 s + 978 s) + 533 s = 3779 s, past 3600 s (an estimate, not a run).
