@@ -11,14 +11,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dasil import family, measure, sizer, tank
-from dasil.check_fo import PREDICTION_ERRORS
+from dasil.check_fo import CORNERS, PREDICTION_ERRORS, Line
 
 ROOT    = Path(__file__).resolve().parent.parent
 MISSES  = ROOT / "tests" / "cases" / "extracted_misses.toml"
 PENDING = ROOT / "signoff" / "pending"
 LABEL   = "check-extracted"
-
-CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # ---------------------------------------------------------------- aims
 AIMS = {
@@ -58,19 +56,6 @@ class Listed:
     figure: str
     row: str
     reason: str
-
-
-@dataclass
-class Line:
-    block: str
-    corner: str
-    figure: str
-    predicted: float
-    simulated: float
-    error: float
-    aim: float
-    verdict: str
-    note: str = ""
 
 
 # ---------------------------------------------------------------- listed misses
@@ -268,7 +253,7 @@ def report(lines, stream=None):
           f"{'error':>8} {'aim':>4}  verdict", file=stream)
     for line in lines:
         error = f"{line.error:+.2%}" if math.isfinite(line.error) else "-"
-        print(f"{line.block:16} {line.corner:8} {line.figure:6} {shown(line.predicted)} {shown(line.simulated)} "
+        print(f"{line.case:16} {line.corner:8} {line.figure:6} {shown(line.predicted)} {shown(line.simulated)} "
               f"{ROWS[line.figure][1]:4} {error:>8} {line.aim:4.0%}  {line.verdict}", file=stream)
         if line.note:
             print(f"{'':16} {line.note}", file=stream)
