@@ -77,7 +77,7 @@ layout: install
 	scratch=$$(mktemp -d) && \
 	TMPDIR=$$scratch $(KLAYOUT) -zz -r dasil/layout/templates.py -rd block=$(BLOCK) -rd family=$(RECORD) \
 		-rd out=$(BUILD)/layout && \
-	$(PYTHON) -m dasil.layout.generator $(BLOCK) --family $(RECORD) && \
+	$(PYTHON) -m dasil.layout.generator $(BLOCK) --family $(RECORD) --templates $(BUILD)/layout/templates.json && \
 	TMPDIR=$$scratch $(KLAYOUT) -zz -r dasil/layout/finish.py -rd block=$(BLOCK) -rd build=$(BUILD); \
 	status=$$?; rm -rf $$scratch; exit $$status
 

@@ -12,7 +12,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import textwrap
 import time
 import tomllib
@@ -916,15 +915,8 @@ def build_case(name, source):
     netlist.write_core(block, ROOT / folder)
     start = time.monotonic()
 
-    # The kit's PCells share a fixed temporary name, so each case has its own folder
-    with tempfile.TemporaryDirectory() as scratch:
-        environment = {**os.environ, "TMPDIR": scratch}
-        tool(["klayout", "-zz", "-r", "dasil/layout/templates.py", "-rd", f"block={BLOCK}",
-              "-rd", f"family={source}", "-rd", f"out={folder}/layout"], f"{name} templates", environment)
-        tool([sys.executable, "-m", "dasil.layout.generator", BLOCK, "--templates", f"{folder}/layout/templates.json",
-              "--out", f"{folder}/layout/{BLOCK}.json", "--family", source], f"{name} generator", environment)
-        tool(["klayout", "-zz", "-r", "dasil/layout/finish.py", "-rd", f"block={BLOCK}", "-rd", f"build={folder}"],
-             f"{name} finish", environment)
+    tool(["make", "--no-print-directory", "layout", f"BLOCK={BLOCK}", f"BUILD={folder}", f"RECORD={source}"],
+         f"{name} layout")
     built = time.monotonic()
 
     config = ROOT / folder / "signoff.toml"
