@@ -240,9 +240,10 @@ which came after the first sized record. They are kept in the same form as secti
      - check-sizer predicts the patched record at ss_hot and the weakest setting, and an
        uncaught fault is listed with its figures.
      - The case half_nmos of tests/cases/sizer_cases.toml and the [[fault]] half_nmos_width of
-       signoff/coupled_vco_8g7.toml. On record M5 check-sizer predicts a loop gain of 1.731 at
-       ss_hot and the weakest setting (1.913 unpatched), a swing of 0.619 V there (0.591 V on the
-       schematic) and a start-up time of 2.26 ns (2.40 ns on the schematic). The patched record
+       signoff/coupled_vco_8g7.toml. On record M5 check-sizer (CI run T9 of doc/sizer.rst)
+       predicts a loop gain of 1.731 at ss_hot and the weakest setting (1.913 unpatched), a swing
+       of 0.619 V there (0.591 V on the schematic) and a start-up time of 2.26 ns (2.40 ns on the
+       schematic). The patched record
        still starts after extraction, so half_nmos_width is uncaught and pending
        (coupled_vco_8g7:faults:half_nmos_width), and the [[fault]] half_nmos_width_band takes the
        same patch to tuning_low (doc/sizer.rst, section 5).

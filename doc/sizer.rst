@@ -269,8 +269,8 @@ and on the fixed cases of `make check-fo`. It adds the negative conductance of t
 weakest setting, Re(Y) at the NMOS tank from the admittance bench (an .ac run at the operating
 point, 4 GHz to 16 GHz), at tt and ss_hot, and the swing at the strongest setting at ff_cold. It
 runs the equations without the layout estimate, as the benches are those of the schematic. The
-table below gives record M5 from a `make check-sizer` run on it before its commit (1 min 51 s
-under `taskset -c 6,7`).
+table below gives record M5 from the check sizer stage of CI run T9 (section 8), whose figures
+equal those of a `make check-sizer` run on the record before its commit.
 
 .. list-table::
    :header-rows: 1
