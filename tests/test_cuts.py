@@ -36,3 +36,14 @@ def test_off_grid_edge_snaps_down():
 def test_spacing_is_kept():
     found = cuts.positions(-1234, 5678, SIZE, SPACE, GRID)
     assert all(b - a == SIZE + SPACE for a, b in zip(found, found[1:]))
+
+
+@pytest.mark.parametrize("low, high", [(1005, 2000), (-2000, -1005), (-1005, 2000), (-2000, 1005), (-3, 1003)])
+def test_mirror_image_of_a_box_gets_the_mirrored_row(low, high):
+    # A span of 995 nm leaves 155 nm beside three cuts, so the centred row
+    # falls between grid steps and must be snapped the same way on each side.
+    found = cuts.positions(low, high, SIZE, SPACE, GRID)
+    image = cuts.positions(-high, -low, SIZE, SPACE, GRID)
+    assert sorted(-(x + SIZE) for x in found) == image
+    assert found[0] >= low and found[-1] + SIZE <= high
+    assert all(x % GRID == 0 for x in found)
