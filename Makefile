@@ -20,8 +20,8 @@ SIZER_SOURCES := design/family.toml dasil/sizer.py dasil/sweep.py dasil/tank.py 
                  dasil/netlist.py dasil/estimate.py dasil/wiring.py design/wiring_estimate.toml \
                  templates/sized_record.toml.j2 signoff/$(BLOCK).limits.toml signoff/$(BLOCK).toml
 
-.PHONY: all install tables size check-tables check-fo check-sizer netlist benches layout check-wiring \
-        check-extracted estimate test clean
+.PHONY: all install tables size check-tables check-fo check-sizer netlist benches layout check-layout \
+        check-wiring check-extracted estimate test clean
 
 # ---------------------------------------------------------------- default block
 # The block is sized into build/sized, and built from its committed record.
@@ -80,6 +80,12 @@ layout: install
 	$(PYTHON) -m dasil.layout.generator $(BLOCK) --family $(RECORD) --templates $(BUILD)/layout/templates.json && \
 	TMPDIR=$$scratch $(KLAYOUT) -zz -r dasil/layout/finish.py -rd block=$(BLOCK) -rd build=$(BUILD); \
 	status=$$?; rm -rf $$scratch; exit $$status
+
+# Rings, mirror symmetry, LU.b and the wide-metal spaces of the built GDS,
+# measured by the project's own script
+check-layout:
+	$(KLAYOUT) -zz -r dasil/layout/checks.py -rd block=$(BLOCK) -rd gds=$(BUILD)/gds/$(BLOCK).gds \
+		-rd out=$(BUILD)/layout/$(BLOCK).checks.json
 
 # ---------------------------------------------------------------- layout estimate and its checks
 # The estimate is fitted outside CI on the layout size cases and committed;

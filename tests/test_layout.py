@@ -11,25 +11,37 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import klayout.db as pya
+
 from dasil import family
-from dasil.layout import generator
+from dasil.layout import checks, generator
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = "coupled_vco_8g7"
 FAMILY = ROOT / "tests" / "cases" / "first_cut.toml"
 
-# Smallest devices with the largest C3, 1 um NMOS fingers on the smallest pairs, the
-# current-biased probe with its 76-finger PMOS pair, a single-finger NMOS pair whose
-# source bus lies under the drain pad, and the committed record of the block
+# Smallest devices with the largest C3, 1 um NMOS fingers on the smallest pairs, a
+# single-finger NMOS reference on the axis, the current-biased probe with its 76-finger
+# PMOS pair, a single-finger NMOS pair whose source bus lies under the drain pad, and the
+# committed record of the block
 CASES = {
     "layout_d":  ROOT / "tests" / "cases" / "layout_d.toml",
     "layout_h":  ROOT / "tests" / "cases" / "layout_h.toml",
+    "layout_j":  ROOT / "tests" / "cases" / "layout_j.toml",
     "probe_250": ROOT / "tests" / "cases" / "probe_250.toml",
     "weak_core": ROOT / "tests" / "cases" / "weak_core.toml",
     "sized":     ROOT / "design" / "sized" / f"{BLOCK}.toml",
 }
 
 CASE_PARAMS = list(CASES)
+
+# own layout checks that a case is listed to miss, with the pending row that lists it
+LAYOUT_CHECK_MISSES = {
+    "layout_j": ("symmetry", "dasil:miss:odd_axis_fingers"),
+}
+
+# the kit's layout grid, in nm
+GRID = 5
 
 # devices on the symmetry axis, and the devices each ring encloses
 AXIS = ("M5", "M6", "M7", "M8")
@@ -340,3 +352,123 @@ def test_wiring_joins_terminals(nominal, tmp_path):
 
 def test_case_wiring_joins_terminals(case, tmp_path):
     check_wiring(case, tmp_path)
+
+
+# ---------------------------------------------------------------- own layout checks
+def layout_checks(gds):
+    return {result.name: result for result in checks.check(gds, BLOCK)}
+
+
+def failed_layout_checks(generated):
+    results = layout_checks(written_gds(generated))
+    return {name: result.failures for name, result in results.items() if not result.passed}
+
+
+def assert_layout_checks_pass(generated):
+    failed = failed_layout_checks(generated)
+    assert not failed
+
+
+def edited(generated, tmp_path, edit):
+    layout = pya.Layout()
+    layout.read(str(written_gds(generated)))
+    edit(layout, layout.cell(BLOCK))
+    path = tmp_path / "edited.gds"
+    layout.write(str(path))
+    return path
+
+
+def layer_index(generated, layout, name):
+    return layout.layer(*generated.tech.data["layers"][name]["drawing"])
+
+
+def test_layout_checks_pass(nominal):
+    assert_layout_checks_pass(nominal)
+
+
+def test_case_layout_checks_pass(case, request):
+    name = request.node.callspec.params["case"]
+    failed = failed_layout_checks(case)
+    if name in LAYOUT_CHECK_MISSES:
+        check, row = LAYOUT_CHECK_MISSES[name]
+        assert set(failed) == {check}, failed
+        pytest.xfail(f"listed miss {row}: {failed[check][0]}")
+    assert not failed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss dasil:miss:c3_symmetry: Metal5, TopVia1 and TopMetal1 "
+                                       "are not compared in the rows of C3")
+def test_metal_off_its_mirror_in_the_rows_of_c3(nominal, tmp_path):
+    c3 = boxes(nominal, "C3")
+    c1 = boxes(nominal, "C1")
+
+    def add(layout, top):
+        # a Metal5 box on the left alone, between C1 and C3
+        x = (c1[1][0] + c3[0][0]) // 2
+        y = (c3[0][1] + c3[1][1]) // 2
+        top.shapes(layer_index(nominal, layout, "Metal5")).insert(pya.Box(x - 100, y - 100, x + 100, y + 100))
+
+    assert not layout_checks(edited(nominal, tmp_path, add))["symmetry"].passed
+
+
+def test_variant_layout_checks_pass(variant):
+    _, generated = variant
+    assert_layout_checks_pass(generated)
+
+
+@pytest.mark.parametrize("step, passed", [((GRID, 0), False), ((0, GRID), False),
+                                          ((0, 0), True)])
+def test_device_one_step_off_its_mirror(nominal, tmp_path, step, passed):
+    assert nominal.tech.pitch == GRID
+    def move(layout, top):
+        for instance in top.each_inst():
+            if instance.cell.name == "tpl_M2":
+                instance.transform(pya.Trans(*step))
+
+    symmetry = layout_checks(edited(nominal, tmp_path, move))["symmetry"]
+    assert symmetry.passed is passed, symmetry.failures
+    if not passed:
+        assert any(line.startswith("Activ differs") for line in symmetry.failures)
+
+
+@pytest.mark.parametrize("gap, passed", [(GRID, False), (0, True)])
+def test_nmos_ring_with_a_gap(nominal, tmp_path, gap, passed):
+    ring = next(entry for entry in nominal.rings if entry["devices"] == ["M1", "M2"])
+    (left, bottom), (_, top_y) = ring["inner"]
+    middle = (bottom + top_y) // 2
+
+    def cut(layout, top):
+        index = layer_index(nominal, layout, "Activ")
+        region = pya.Region(top.shapes(index)) - pya.Region(pya.Box(left - ring["width"], middle, left, middle + gap))
+        top.shapes(index).clear()
+        top.shapes(index).insert(region)
+
+    rings = layout_checks(edited(nominal, tmp_path, cut))["rings"]
+    assert rings.passed is passed, rings.failures
+    if not passed:
+        assert sorted(line.split()[0] for line in rings.failures) == ["M1", "M2"]
+
+
+def test_nmos_rings_without_implant(nominal, tmp_path):
+    def strip(layout, top):
+        top.shapes(layer_index(nominal, layout, "pSD")).clear()
+
+    rings = layout_checks(edited(nominal, tmp_path, strip))["rings"]
+    assert sorted(line.split()[0] for line in rings.failures) == ["M1", "M2", "M7", "M8"]
+    assert all("no closed p+ ring encloses it (the diffusion ring around it is no p+ tap)" in line
+               for line in rings.failures)
+
+
+def test_check_script_runs_in_klayout(nominal, tmp_path):
+    # The way make check-layout runs it, on the clean layout and on one a step off
+    script = ROOT / "dasil" / "layout" / "checks.py"
+    for gds, code, verdict in ((written_gds(nominal), 0, "PASS"),
+                               (edited(nominal, tmp_path, lambda layout, top: [
+                                   instance.transform(pya.Trans(GRID, 0))
+                                   for instance in top.each_inst() if instance.cell.name == "tpl_M1"]), 1, "FAIL")):
+        result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"block={BLOCK}", "-rd", f"gds={gds}",
+                                 "-rd", f"out={tmp_path / 'report.json'}"],
+                                env=klayout_environment(), capture_output=True, text=True)
+        assert result.returncode == code, result.stdout + result.stderr
+        assert result.stdout.rstrip().endswith(f"LAYOUT CHECKS {verdict} {BLOCK}")
+        assert json.loads((tmp_path / "report.json").read_text())["passed"] is (code == 0)
