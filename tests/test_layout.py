@@ -264,39 +264,8 @@ def test_case_gds_keeps_mirror_and_labels(case, tmp_path):
 
 
 # ---------------------------------------------------------------- metal connectivity
-# Nets are traced on the flattened metals and vias alone, so each device
-# terminal is its own net. TopVia1 over MIM reaches the top plate, never Metal5.
-WIRING_CHECK = r"""
-import json
-import pya
-spec = json.loads(open(probes).read())
-layout = pya.Layout()
-layout.read(gds)
-top = layout.top_cell()
-top.flatten(-1, True)
-l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
-names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
-         "TopVia1", "TopMetal1", "MIM")
-regions = {name: l2n.make_layer(layout.layer(*spec["layers"][name]), name) for name in names}
-plate_cuts = regions["TopVia1"] & regions["MIM"]
-plain_cuts = regions["TopVia1"] - regions["MIM"]
-l2n.register(plate_cuts, "plate_cuts")
-l2n.register(plain_cuts, "plain_cuts")
-chain = [regions[name] for name in names[:9]] + [plain_cuts, regions["TopMetal1"]]
-for region in chain + [plate_cuts, regions["MIM"]]:
-    l2n.connect(region)
-for lower, upper in zip(chain, chain[1:]):
-    l2n.connect(lower, upper)
-l2n.connect(regions["MIM"], plate_cuts)
-l2n.connect(plate_cuts, regions["TopMetal1"])
-l2n.extract_netlist()
-found = []
-for probe in spec["probes"]:
-    net = l2n.probe_net(regions[probe["layer"]], pya.DPoint(probe["x"] / 1000, probe["y"] / 1000))
-    found.append(None if net is None else net.cluster_id)
-print("WIRING " + json.dumps(found))
-"""
-
+# Nets are traced on the flattened taps, metals and vias alone, so each device
+# terminal is its own net.
 # terminals joined on each net
 TERMINALS = {
     "ntank_p": ("M1.D", "M2.G", "C1.PLUS", "C3.PLUS"),
@@ -328,16 +297,19 @@ def wiring_probes(generated):
     return probes
 
 
-def check_wiring(generated, tmp_path):
+def check_wiring(generated):
     probes = wiring_probes(generated)
-    layers = {name: entry["drawing"] for name, entry in generated.tech.data["layers"].items()}
-    spec = tmp_path / "probes.json"
-    spec.write_text(json.dumps({"layers": layers, "probes": probes}))
-    found = run_check(WIRING_CHECK, tmp_path, "WIRING", gds=written_gds(generated), probes=spec)
+    layout = pya.Layout()
+    layout.read(str(written_gds(generated)))
+    top = layout.cell(BLOCK)
+    top.flatten(-1, True)
+    layer_map = checks.read_layers(checks.kit_folder() / checks.LAYER_FILE)
+    l2n, regions = checks.connectivity(layout, top, layer_map)
     clusters = {}
-    for probe, cluster in zip(probes, found):
-        assert cluster is not None, f"no metal under {probe['what']} of {probe['net']}"
-        clusters.setdefault(probe["net"], set()).add(cluster)
+    for probe in probes:
+        net = l2n.probe_net(regions[probe["layer"]], pya.DPoint(probe["x"] / 1000, probe["y"] / 1000))
+        assert net is not None, f"no metal under {probe['what']} of {probe['net']}"
+        clusters.setdefault(probe["net"], set()).add(net.cluster_id)
     for net, found_clusters in clusters.items():
         assert len(found_clusters) == 1, f"{net} is open"
     owners = {}
@@ -346,12 +318,12 @@ def check_wiring(generated, tmp_path):
         owners[cluster] = net
 
 
-def test_wiring_joins_terminals(nominal, tmp_path):
-    check_wiring(nominal, tmp_path)
+def test_wiring_joins_terminals(nominal):
+    check_wiring(nominal)
 
 
-def test_case_wiring_joins_terminals(case, tmp_path):
-    check_wiring(case, tmp_path)
+def test_case_wiring_joins_terminals(case):
+    check_wiring(case)
 
 
 # ---------------------------------------------------------------- own layout checks
@@ -380,6 +352,15 @@ def edited(generated, tmp_path, edit):
 
 def layer_index(generated, layout, name):
     return layout.layer(*generated.tech.data["layers"][name]["drawing"])
+
+
+def moved(name, step):
+    def move(layout, top):
+        for instance in top.each_inst():
+            if instance.cell.name == f"tpl_{name}":
+                instance.transform(pya.Trans(*step))
+
+    return move
 
 
 def test_layout_checks_pass(nominal):
@@ -420,12 +401,7 @@ def test_variant_layout_checks_pass(variant):
                                           ((0, 0), True)])
 def test_device_one_step_off_its_mirror(nominal, tmp_path, step, passed):
     assert nominal.tech.pitch == GRID
-    def move(layout, top):
-        for instance in top.each_inst():
-            if instance.cell.name == "tpl_M2":
-                instance.transform(pya.Trans(*step))
-
-    symmetry = layout_checks(edited(nominal, tmp_path, move))["symmetry"]
+    symmetry = layout_checks(edited(nominal, tmp_path, moved("M2", step)))["symmetry"]
     assert symmetry.passed is passed, symmetry.failures
     if not passed:
         assert any(line.startswith("Activ differs") for line in symmetry.failures)
@@ -463,9 +439,7 @@ def test_check_script_runs_in_klayout(nominal, tmp_path):
     # The way make check-layout runs it, on the clean layout and on one a step off
     script = ROOT / "dasil" / "layout" / "checks.py"
     for gds, code, verdict in ((written_gds(nominal), 0, "PASS"),
-                               (edited(nominal, tmp_path, lambda layout, top: [
-                                   instance.transform(pya.Trans(GRID, 0))
-                                   for instance in top.each_inst() if instance.cell.name == "tpl_M1"]), 1, "FAIL")):
+                               (edited(nominal, tmp_path, moved("M1", (GRID, 0))), 1, "FAIL")):
         result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"block={BLOCK}", "-rd", f"gds={gds}",
                                  "-rd", f"out={tmp_path / 'report.json'}"],
                                 env=klayout_environment(), capture_output=True, text=True)

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-# KLayout runs this file with its own module; the package serves tests and Python.
+# KLayout's own interpreter has pya, and the tests import the klayout package
 try:
     import pya
 except ImportError:
@@ -61,8 +61,8 @@ WIDE_RULES = (
 # The least space is searched up to twice the rule, to print a margin.
 SEARCH = 2
 
-# Polygon standing in for a circle in the LU.b distance; its vertices lie on
-# the circle, 0.4 nm inside it between them at 20 um.
+# Polygon standing in for a circle in the LU.b distance. At 20 um it lies
+# within 1 nm of the circle, vertices rounded to the database unit included.
 CIRCLE_POINTS = 512
 
 
@@ -114,6 +114,36 @@ def read_gds(path, block):
         names = sorted(cell.name for cell in layout.top_cells())
         raise CheckError(f"{path} has no cell {block} (top cells: {', '.join(names) or 'none'})")
     return layout, top
+
+
+# ---------------------------------------------------------------- connectivity
+def connectivity(layout, top, layer_map):
+    """Nets of a flat top cell, from the taps through Cont and every metal and via.
+
+    TopVia1 over MIM reaches the top plate only, never Metal5."""
+    l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name in ("Activ", "pSD", "NWell", "GatPoly", "MIM") + CONDUCTORS:
+        key = f"{name}.drawing"
+        if key not in layer_map:
+            raise CheckError(f"the kit's layer file holds no {key}")
+        layers[name] = l2n.make_layer(layout.layer(*layer_map[key]), name)
+    layers["tap"] = (((layers["Activ"] & layers["pSD"]) - layers["NWell"])
+                     + ((layers["Activ"] - layers["pSD"]) & layers["NWell"])) - layers["GatPoly"]
+    plate_cuts = layers["TopVia1"] & layers["MIM"]
+    plain_cuts = layers["TopVia1"] - layers["MIM"]
+    l2n.register(layers["tap"], "tap")
+    l2n.register(plate_cuts, "plate_cuts")
+    l2n.register(plain_cuts, "plain_cuts")
+    chain = [layers["tap"]] + [plain_cuts if name == "TopVia1" else layers[name] for name in CONDUCTORS]
+    for region in chain + [plate_cuts, layers["MIM"]]:
+        l2n.connect(region)
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(layers["MIM"], plate_cuts)
+    l2n.connect(plate_cuts, layers["TopMetal1"])
+    l2n.extract_netlist()
+    return l2n, layers
 
 
 # ---------------------------------------------------------------- results
@@ -215,31 +245,8 @@ class LayoutChecks:
         return {"p+": ((activ & psd) - nwell) - gates, "n+": ((activ - psd) & nwell) - gates}
 
     def nets(self):
-        # Net of every tap polygon, traced through contacts and metals to the
-        # labels of the top cell. TopVia1 over MIM reaches the top plate only.
-        l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(self.layout, self.top, []))
-        layers = {}
-        for name in ("Activ", "pSD", "NWell", "GatPoly", "MIM") + CONDUCTORS:
-            index = self.index(f"{name}.drawing")
-            if index is None:
-                index = self.layout.layer(*self.layers[f"{name}.drawing"])
-            layers[name] = l2n.make_layer(index, name)
-        tap = (((layers["Activ"] & layers["pSD"]) - layers["NWell"])
-               + ((layers["Activ"] - layers["pSD"]) & layers["NWell"])) - layers["GatPoly"]
-        plate_cuts = layers["TopVia1"] & layers["MIM"]
-        plain_cuts = layers["TopVia1"] - layers["MIM"]
-        l2n.register(tap, "tap")
-        l2n.register(plate_cuts, "plate_cuts")
-        l2n.register(plain_cuts, "plain_cuts")
-        chain = [tap] + [plain_cuts if name == "TopVia1" else layers[name] for name in CONDUCTORS]
-        for region in chain + [plate_cuts, layers["MIM"]]:
-            l2n.connect(region)
-        for lower, upper in zip(chain, chain[1:]):
-            l2n.connect(lower, upper)
-        l2n.connect(layers["MIM"], plate_cuts)
-        l2n.connect(plate_cuts, layers["TopMetal1"])
-        l2n.extract_netlist()
-
+        # Port labels on the net of each tap polygon
+        l2n, layers = connectivity(self.layout, self.top, self.layers)
         named = {}
         for text, layer, point in self.labels:
             net = l2n.probe_net(layers[layer], pya.DPoint(point.x * self.layout.dbu, point.y * self.layout.dbu))
@@ -251,7 +258,7 @@ class LayoutChecks:
             if inside.is_empty():
                 return set()
             point = next(inside.each()).point_hull(0)
-            net = l2n.probe_net(tap, pya.DPoint(point.x * self.layout.dbu, point.y * self.layout.dbu))
+            net = l2n.probe_net(layers["tap"], pya.DPoint(point.x * self.layout.dbu, point.y * self.layout.dbu))
             return set() if net is None else named.get(net.cluster_id, set())
 
         return labels_of
