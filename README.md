@@ -25,6 +25,7 @@ holds it against a second simulation.
 | tank equations | proved by `make check-fo` on fixed sizes, with listed misses (doc/tank_equations.rst) |
 | sizer | proved by `make check-sizer` on the sized coupled_vco_8g7 against the schematic, and by `make check-extracted` after the sign-off run against the extracted benches, both with listed misses (doc/sizer.rst, doc/wiring.rst) |
 | layout estimate | fitted on the layout size cases by `make estimate RUN=NAME`, and `make check-wiring` holds each built layout's wiring against it (doc/wiring.rst) |
+| own layout checks | `make check-layout` measures the guard rings, the mirror symmetry, LU.b and the wide-metal spaces of each built GDS, with listed misses (doc/layout_checks.rst) |
 | netlists, benches and layout | built from the sized record and judged by `signoff run` |
 | phase-noise bench, views, datasheets, crossings study | not built yet (signoff/pending) |
 
@@ -48,12 +49,15 @@ committed. `make check-fo` holds the tank equations (doc/tank_equations.rst) aga
 schematic benches on fixed sizes, and `make check-sizer` does the same for the sized record as
 well. `make check-wiring` extracts the built layout and holds each tank and source net against the
 layout estimate, and `make check-extracted` holds the sized record's prediction against the
-extracted benches of the last `signoff run`. All four need `signoff` on `PATH`.
+extracted benches of the last `signoff run`. All four need `signoff` on `PATH`. `make check-layout`
+runs the project's own layout checks on the built GDS in KLayout (doc/layout_checks.rst).
 
-The package depends on jinja2, numpy, scipy, pygmid and laygo2 from PyPI, with pytest as the test
-extra. laygo2 imports PyYAML and matplotlib without declaring them, so both are listed too. Every
-named package is served. laygo2's own GDS writer needs gdspy and drops instance transforms, so the
-generator writes its placement and routing as JSON and a KLayout script assembles the GDS from it.
+The package depends on jinja2, numpy, scipy, pygmid, laygo2 and klayout from PyPI, with pytest as
+the test extra. laygo2 imports PyYAML and matplotlib without declaring them, so both are listed too.
+The layout checks run in the KLayout of the machine, and the tests import the same script with the
+klayout module. Every named package is served. laygo2's own GDS writer needs gdspy and drops
+instance transforms, so the generator writes its placement and routing as JSON and a KLayout script
+assembles the GDS from it.
 
 The tables are written in pygmid's layout and read with its `Lookup`. Its `look_up` serves lookups
 over the outer product of the axes, as the charts use them. It does not serve lookups point by
@@ -91,7 +95,7 @@ The folders are listed below.
 | templates/ | Jinja2 templates of the cores and testbenches |
 | models/ | lumped_inductor.sp, the stand-in for the spiral inductors |
 | signoff/ | sign-off configurations, the locked limits and pending |
-| doc/ | design review table, the first-cut hand calculation, the tables, the tank equations, the sizer, the wiring of the layout and the benches |
+| doc/ | design review table, the first-cut hand calculation, the tables, the tank equations, the sizer, the wiring of the layout, the own layout checks and the benches |
 | tests/ | pytest tests, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 
 The tank and choke inductors are lumped models with a series loss set by a stated Q, because no
