@@ -40,8 +40,9 @@ def test_spacing_is_kept():
 
 @pytest.mark.parametrize("low, high", [(1005, 2000), (-2000, -1005), (-1005, 2000), (-2000, 1005), (-3, 1003)])
 def test_mirror_image_of_a_box_gets_the_mirrored_row(low, high):
-    # A span of 995 nm leaves 155 nm beside three cuts, so the centred row
-    # falls between grid steps and must be snapped the same way on each side.
+    # Where the room left beside the row is an odd count of grid steps (155 nm
+    # beside three cuts in 995 nm), its centre falls between grid steps and
+    # must be snapped the same way on each side.
     found = cuts.positions(low, high, SIZE, SPACE, GRID)
     image = cuts.positions(-high, -low, SIZE, SPACE, GRID)
     assert sorted(-(x + SIZE) for x in found) == image

@@ -266,6 +266,7 @@ def test_case_gds_keeps_mirror_and_labels(case, tmp_path):
 # ---------------------------------------------------------------- metal connectivity
 # Nets are traced on the flattened taps, metals and vias alone, so each device
 # terminal is its own net.
+
 # terminals joined on each net
 TERMINALS = {
     "ntank_p": ("M1.D", "M2.G", "C1.PLUS", "C3.PLUS"),
