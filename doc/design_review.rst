@@ -255,7 +255,7 @@ which came after the first sized record. They are kept in the same form as secti
      - `make check-layout` (dasil/layout/checks.py, doc/layout_checks.rst) measures LU.b and the
        wide-metal rules, with the guard rings and the mirror symmetry, on every built block in CI
        and on every layout the tests build. tests/test_layout_checks.py holds a case one grid step
-       past each limit and one on it. In CI run T11 the cut_spacing fault is caught by drc and
+       past each limit and one on it. In CI runs T11 and T12 cut_spacing is caught by drc and
        dropped_guard_ring by `make check-layout` (doc/layout_checks.rst, section 7). The kit's
        deck misses a space between two wide lines, which the fault cut_wide_spacing shows and the
        own check catches (a 'tool:' row in signoff/pending).

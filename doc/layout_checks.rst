@@ -128,7 +128,8 @@ alike there.
 The cut rows of every stack are centred on the grid with the centre snapped toward the axis, so a
 box and its mirror image get mirrored cuts. The rows were snapped downward before, and on the
 first-cut case the Via2 to Via4 cuts of one side lay a grid step off their mirror, which the check
-found.
+found. With the new rows, DRC and LVS of `signoff run --only drc,lvs` pass on every layout of run
+K1 (run K3, section 7).
 
 A transistor of one finger on the axis cannot mirror, because its source and drain lie on either
 side of its gate. The layout cases layout_e and layout_j place such an M8, and the check fails them
@@ -225,8 +226,10 @@ the rows of C3 stay in as listed misses.
 
 Run K1 built every layout case of tests/cases/ (the ten layout size cases and the first_cut,
 probe_250 and weak_core records) and the committed record with `make layout` and ran
-`make check-layout` on each, on the working tree of commit ebd0aa2. The table below gives its
-figures, with the worst LU.b distance and the least space beside a wide Metal2 line (Mn.e).
+`make check-layout` on each, on the working tree of commit ebd0aa2. Run K3 ran
+`signoff run --only drc,lvs` on each of these layouts with its record's netlist, and every one
+passed both. The table below gives the figures of run K1, with the worst LU.b distance and the
+least space beside a wide Metal2 line (Mn.e).
 
 .. list-table::
    :header-rows: 1
@@ -327,8 +330,8 @@ On every case the least Mn.e space of Metal3 and Metal4 equals that of Metal2, t
 template against its source bus (section 5), and no space beside a wide line lies within twice
 its rule on Metal5 (Mn.e), on Metal1 (M1.e, M1.f), on Metal2 to Metal5 (Mn.f) or on TopMetal2.
 
-The planted layout faults of signoff/coupled_vco_8g7.toml gave the results below in CI run T11 of
-doc/sizer.rst, section 8, where each took 10 s to 26 s of the faults check.
+The planted layout faults of signoff/coupled_vco_8g7.toml gave the results below in CI runs T11
+and T12 of doc/sizer.rst, section 8. In T11 each took 10 s to 26 s of the faults check.
 
 .. list-table::
    :header-rows: 1

@@ -753,24 +753,27 @@ the tables.
 8. CI stage times
 =================
 
-Run T11 is `bash .ci/run` on a clean clone of main at commit 9fabc65, the own layout checks and
-their faults, beside ../shared with an empty HOME and CI=true, under `taskset -c 2,3` on a machine
-of 8 cores, while run T10 ran on cores 0 and 1 for most of its length. Run T10 is the same on main
-at commit 59306b1, before that change, under `taskset -c 0,1`. Both ended with exit 0 and SIGNOFF
-OPEN, with half_nmos_width open as signoff/pending lists it, and T11 also with cut_wide_spacing
-open as a 'tool:' row (doc/layout_checks.rst, section 7). Run T9 is the same on commit 1fb3b0c
-under `taskset -c 0,1`. It sized a record equal to the committed one and caught the fault
-half_nmos_width_band on tuning_low at ss_hot (8.761 GHz, and 8.699 and 8.624 GHz at tt and
-ff_cold). Runs T7 and T8, at commit a7bef9f before the layout estimate, ran under
-`taskset -c 0,1` and on all 8 cores. The budgets are those of architecture section 10 on 2 cores,
-and the stage times are listed below as .ci/run printed them.
+Run T12 is `bash .ci/run` on a clean clone of main at commit dd650cf, the own layout checks and
+their faults, beside ../shared with an empty HOME and CI=true, under `taskset -c 0,1` on a machine
+of 8 cores with no other run. Run T11 is the same at commit 9fabc65, the same checks before two
+commits of tests and docs, under `taskset -c 2,3` while run T10 ran on cores 0 and 1 for most of
+its length. Run T10 is the same on main at commit 59306b1, before that change, under
+`taskset -c 0,1`. All three ended with exit 0 and SIGNOFF OPEN, with half_nmos_width open as
+signoff/pending lists it, and T11 and T12 also with cut_wide_spacing open as a 'tool:' row
+(doc/layout_checks.rst, section 7). Run T9 is the same on commit 1fb3b0c under `taskset -c 0,1`.
+It sized a record equal to the committed one and caught the fault half_nmos_width_band on
+tuning_low at ss_hot (8.761 GHz, and 8.699 and 8.624 GHz at tt and ff_cold). Runs T7 and T8, at
+commit a7bef9f before the layout estimate, ran under `taskset -c 0,1` and on all 8 cores. The
+budgets are those of architecture section 10 on 2 cores, and the stage times are listed below as
+.ci/run printed them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 10 10 10 10 12
+   :widths: 26 16 9 9 9 9 9 13
 
    * - Stage
      - Budget on 2 cores
+     - T12, 2 cores
      - T11, 2 cores
      - T10, 2 cores
      - T9, 2 cores
@@ -778,6 +781,7 @@ and the stage times are listed below as .ci/run printed them.
      - T8, 8 cores
    * - install, tables, check tables
      - 10 minutes for the rest
+     - 190 s
      - 179 s
      - 178 s
      - 201 s
@@ -785,6 +789,7 @@ and the stage times are listed below as .ci/run printed them.
      - 77 s
    * - size coupled_vco_8g7
      - 120 s a block
+     - 91 s
      - 79 s
      - 76 s
      - 104 s
@@ -792,6 +797,7 @@ and the stage times are listed below as .ci/run printed them.
      - 43 s
    * - check sizer, build, check layout, check wiring, tests, check extracted
      - (the rest)
+     - 379 s
      - 380 s
      - 343 s
      - 332 s
@@ -799,6 +805,7 @@ and the stage times are listed below as .ci/run printed them.
      - 240 s
    * - signoff coupled_vco_8g7
      - 840 s a block
+     - 861 s
      - 960 s
      - 1011 s
      - 978 s
@@ -806,17 +813,18 @@ and the stage times are listed below as .ci/run printed them.
      - 365 s
    * - whole run
      - 3600 s with three blocks
+     - 1521 s
      - 1598 s
      - 1608 s
      - 1615 s
      - 1195 s
      - 725 s
 
-In T11 the rest comes to 559 s of its 600 s (521 s in T10), of which the tests took 229 s against
-204 s and check layout 4 s, and the size stage to 79 s of 120 s. Signoff takes 960 s against its
-840 s: the spec check 245 s and the faults 715 s, against 262 s and 748 s in T10, so the five
-layout fault entries, 10 s to 26 s each by the times of their files, fit inside the spread of
-the spec faults between runs.
-The miss is listed as dasil:miss:ci_time. Three blocks that each size and sign off as
-coupled_vco_8g7 does in T11, with the rest as it is, would take 3 x (79 s + 960 s) + 559 s =
-3676 s, past 3600 s (an estimate, not a run).
+In T12 the rest comes to 569 s of its 600 s (521 s in T10), of which the tests took 227 s against
+204 s and check layout 4 s, and the size stage to 91 s of 120 s. Signoff takes 861 s against its
+840 s: the spec check 251 s and the faults 609 s, against 245 s and 715 s in T11 and 262 s and
+748 s in T10. The five layout fault entries took 10 s to 26 s each in T11 by the times of their
+files, so most of the spread between runs lies in the spec faults. The miss is listed as
+dasil:miss:ci_time. Three blocks that each size and sign off as coupled_vco_8g7 does in T12, with
+the rest as it is, would take 3 x (91 s + 861 s) + 569 s = 3425 s, and 3676 s at the rates of
+T11 (estimates, not runs).
