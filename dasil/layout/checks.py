@@ -364,7 +364,6 @@ class LayoutChecks:
             if not deviation.sized(-shrink).is_empty():
                 result.failures.append(f"{label} differs from its mirror image over "
                                        f"{deviation.area() * 1e-6:.4f} um2 within {place(deviation.bbox())}")
-            return deviation.area()
 
         compared = 0
         for name in SYMMETRIC:
@@ -435,8 +434,8 @@ class LayoutChecks:
         def reaches(radius):
             return (n_plus - grown(radius)).is_empty()
 
-        if not reaches(limit):
-            far = n_plus - grown(limit)
+        far = n_plus - grown(limit)
+        if not far.is_empty():
             result.failures.append(f"N+ area farther than {microns(limit)} um from a substrate tie "
                                    f"within {place(far.bbox())}")
 
