@@ -19,8 +19,7 @@ GRID = 5
 # ---------------------------------------------------------------- drawing
 class Drawing:
     def __init__(self, top=TOP):
-        self.kit = checks.kit_folder()
-        self.layers = checks.read_layers(self.kit / checks.LAYER_FILE)
+        self.layers = checks.read_layers(checks.kit_folder() / checks.LAYER_FILE)
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(top)
@@ -156,12 +155,12 @@ def test_ring_with_two_ports_fails(tmp_path):
 
 
 def test_pmos_ring_outside_the_device_well(tmp_path):
+    # the pair's well, and a well of the ring's own 0.3 um away from it
     drawing = core()
     drawing.cut("NWell", -5300, 7700, 5300, 14300)
     drawing.box("NWell", -3400, 9600, 3400, 12400)
-    for outer, inner in (((-5300, 7700, 5300, 14300), (-3700, 9300, 3700, 12700)),):
-        band = pya.Region(pya.Box(*outer)) - pya.Region(pya.Box(*inner))
-        drawing.top.shapes(drawing.index("NWell")).insert(band)
+    band = pya.Region(pya.Box(-5300, 7700, 5300, 14300)) - pya.Region(pya.Box(-3700, 9300, 3700, 12700))
+    drawing.top.shapes(drawing.index("NWell")).insert(band)
     rings = run(drawing, tmp_path)["rings"]
     assert len(rings.failures) == 2
     assert all("does not lie in the device's own well" in line for line in rings.failures)
@@ -264,6 +263,12 @@ def n_area(drawing, x1, y1, x2, y2):
     drawing.box("Activ", x1, y1, x2, y2)
 
 
+def sorted_box(side, x1, y1, x2, y2):
+    # the box, or its mirror image about x = 0
+    xs = sorted((side * x1, side * x2))
+    return xs[0], y1, xs[1], y2
+
+
 @pytest.mark.parametrize("far, passed", [(20005, False), (20000, True)])
 @pytest.mark.parametrize("side", [1, -1])
 def test_n_area_beside_a_tie(tmp_path, far, passed, side):
@@ -275,11 +280,6 @@ def test_n_area_beside_a_tie(tmp_path, far, passed, side):
     latchup = run(drawing, tmp_path)["LU.b"]
     assert latchup.passed is passed
     assert latchup.figures["worst_um"] == pytest.approx(far / 1000, abs=0.001)
-
-
-def sorted_box(side, x1, y1, x2, y2):
-    xs = sorted((side * x1, side * x2))
-    return xs[0], y1, xs[1], y2
 
 
 @pytest.mark.parametrize("far_y, passed", [(16005, False), (16000, True)])
