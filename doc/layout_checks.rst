@@ -354,5 +354,4 @@ and T12 of doc/sizer.rst, section 8. In T11 each took 10 s to 26 s of the faults
      - not caught by drc, as section 5 explains, and pending as a 'tool:' row
    * - cut_wide_spacing_own
      - the same patch
-     - caught by `make check-layout`, seven spaces of 0.235 um on Metal2 and four each on
-       Metal3 and Metal4
+     - caught by `make check-layout`, "beside a line wider than 0.390 um"
