@@ -196,7 +196,8 @@ kept with its failing case and the test or run that covers it.
      - high
      - The band budget also holds at the crossed passive corners.
      - The sizer's band budgets at ss, 85 C with MIM bcs and ff, -40 C with MIM wcs
-       (doc/sizer.rst, section 3). The crossings study is not run yet (dasil:crossings).
+       (doc/sizer.rst, section 3). No budget holds ss, -40 C with MIM bcs, where tuning_low
+       fails. The crossings study is not run yet (dasil:crossings).
 
 4. Findings on the move to mirrored current bias
 ================================================

@@ -439,9 +439,11 @@ figure and its margin over the limit.
      - missed
 
 A margin is the distance from the limit as a share of it. The tightest are the two ends of the band:
-the bottom end lies 166 MHz under 8.7 GHz at ss_hot and the top end 246 MHz over it at ff_cold. The
-stretch row power_flatness is missed, as the swing follows the PMOS tail current over its 3.1 to 1
-range (dasil:miss:power_flatness), and phase noise is not measured yet.
+the bottom end lies 166 MHz under 8.7 GHz at ss_hot and the top end 246 MHz over it at ff_cold.
+At ss, -40 C with bcs passives, outside the three corners, the bottom end lies above 8.7 GHz, so
+tuning_low fails there (dasil:crossings). The stretch row power_flatness is missed, as the swing
+follows the PMOS tail current over its 3.1 to 1 range (dasil:miss:power_flatness), and phase noise
+is not measured yet.
 
 The planted faults of signoff/coupled_vco_8g7.toml gave the results below in run X2, whose faults
 took 280 s on eight cores, and in CI run T9 (section 8), which gave the same verdicts and ran the

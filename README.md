@@ -12,7 +12,7 @@ The blocks of the family are listed below with their state.
 
 | Block | Topology | Supply | State |
 |---|---|---|---|
-| coupled_vco_8g7 | capacitively coupled NMOS and PMOS tanks, 8.7 GHz | 1.0 V | sized by dasil.sizer with the layout estimate, every row of the specification met after extraction (doc/sizer.rst), items open in signoff/pending |
+| coupled_vco_8g7 | capacitively coupled NMOS and PMOS tanks, 8.7 GHz | 1.0 V | sized by dasil.sizer with the layout estimate, every row of the specification met after extraction at tt, ss_hot and ff_cold, and tuning_low failing at ss, -40 C with bcs passives (doc/sizer.rst), items open in signoff/pending |
 | coupled_vco_10g | capacitively coupled NMOS and PMOS tanks, 10 GHz | 1.0 V | not built yet |
 | stacked_vco_8g7 | stacked complementary pair, 8.7 GHz | 1.2 V | not built yet |
 
