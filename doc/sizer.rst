@@ -755,26 +755,33 @@ the tables.
 8. CI stage times
 =================
 
-Run T12 is `bash .ci/run` on a clean clone of main at commit dd650cf, the own layout checks and
-their faults, beside ../shared with an empty HOME and CI=true, under `taskset -c 0,1` on a machine
-of 8 cores with no other run. Run T11 is the same at commit 9fabc65, the same checks before two
-commits of tests and docs, under `taskset -c 2,3` while run T10 ran on cores 0 and 1 for most of
-its length. Run T10 is the same on main at commit 59306b1, before that change, under
-`taskset -c 0,1`. All three ended with exit 0 and SIGNOFF OPEN, with half_nmos_width open as
-signoff/pending lists it, and T11 and T12 also with cut_wide_spacing open as a 'tool:' row
-(doc/layout_checks.rst, section 7). Run T9 is the same on commit 1fb3b0c under `taskset -c 0,1`.
-It sized a record equal to the committed one and caught the fault half_nmos_width_band on
-tuning_low at ss_hot (8.761 GHz, and 8.699 and 8.624 GHz at tt and ff_cold). Runs T7 and T8, at
-commit a7bef9f before the layout estimate, ran under `taskset -c 0,1` and on all 8 cores. The
-budgets are those of architecture section 10 on 2 cores, and the stage times are listed below as
-.ci/run printed them.
+Run T16 is `bash .ci/run` on a clean clone of main at commit 28709b2, which changed documents
+only, and run T17 the same at its parent bb9723a, one after the other under `taskset -c 0,1` on
+another machine of 8 cores with no other run. Both ended with exit 0 and SIGNOFF OPEN, with
+half_nmos_width and cut_wide_spacing open as signoff/pending lists them. By the rows of the table
+below, T16 took 1.1 times (size) to 1.6 times (signoff) as long as T12, and T17 lies within 6% of
+T16, so the change of T16 does not set these times. Run T12 is the same at commit dd650cf, the own
+layout checks and their faults, beside ../shared with an empty HOME and CI=true, under
+`taskset -c 0,1` on a machine of 8 cores with no other run. Run T11 is the same at commit 9fabc65,
+the same checks before two commits of tests and docs, under `taskset -c 2,3` while run T10 ran on
+cores 0 and 1 for most of its length. Run T10 is the same on main at commit 59306b1, before that
+change, under `taskset -c 0,1`. T10, T11 and T12 ended with exit 0 and SIGNOFF OPEN, with
+half_nmos_width open as signoff/pending lists it, and T11 and T12 also with cut_wide_spacing open
+as a 'tool:' row (doc/layout_checks.rst, section 7). Run T9 is the same on commit 1fb3b0c under
+`taskset -c 0,1`. It sized a record equal to the committed one and caught the fault
+half_nmos_width_band on tuning_low at ss_hot (8.761 GHz, and 8.699 and 8.624 GHz at tt and
+ff_cold). Runs T7 and T8, at commit a7bef9f before the layout estimate, ran under
+`taskset -c 0,1` and on all 8 cores. The budgets are those of architecture section 10 on 2 cores,
+and the stage times are listed below as .ci/run printed them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 16 9 9 9 9 9 13
+   :widths: 24 14 8 8 8 8 8 8 8 11
 
    * - Stage
      - Budget on 2 cores
+     - T16, 2 cores
+     - T17, 2 cores
      - T12, 2 cores
      - T11, 2 cores
      - T10, 2 cores
@@ -783,6 +790,8 @@ budgets are those of architecture section 10 on 2 cores, and the stage times are
      - T8, 8 cores
    * - install, tables, check tables
      - 10 minutes for the rest
+     - 232 s
+     - 245 s
      - 190 s
      - 179 s
      - 178 s
@@ -791,6 +800,8 @@ budgets are those of architecture section 10 on 2 cores, and the stage times are
      - 77 s
    * - size coupled_vco_8g7
      - 120 s a block
+     - 102 s
+     - 108 s
      - 91 s
      - 79 s
      - 76 s
@@ -799,6 +810,8 @@ budgets are those of architecture section 10 on 2 cores, and the stage times are
      - 43 s
    * - check sizer, build, check layout, check wiring, tests, check extracted
      - (the rest)
+     - 455 s
+     - 445 s
      - 379 s
      - 380 s
      - 343 s
@@ -807,6 +820,8 @@ budgets are those of architecture section 10 on 2 cores, and the stage times are
      - 240 s
    * - signoff coupled_vco_8g7
      - 840 s a block
+     - 1351 s
+     - 1373 s
      - 861 s
      - 960 s
      - 1011 s
@@ -815,12 +830,19 @@ budgets are those of architecture section 10 on 2 cores, and the stage times are
      - 365 s
    * - whole run
      - 3600 s with three blocks
+     - 2140 s
+     - 2171 s
      - 1521 s
      - 1598 s
      - 1608 s
      - 1615 s
      - 1195 s
      - 725 s
+
+In T16 the rest comes to 687 s against its 600 s (690 s in T17), of which the tests took 274 s,
+the size stage to 102 s of 120 s, and signoff to 1351 s against 840 s, the spec check 366 s and
+the faults 985 s (355 s and 1017 s in T17). Three blocks at the rates of T16 would take
+3 x (102 s + 1351 s) + 687 s = 5046 s (an estimate, not a run).
 
 In T12 the rest comes to 569 s of its 600 s (521 s in T10), of which the tests took 227 s against
 204 s and check layout 4 s, and the size stage to 91 s of 120 s. Signoff takes 861 s against its
